@@ -1,0 +1,37 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+sys.path.insert(0, ".")
+from clupas import bench, measure
+
+folder = bench.run_dir()
+corner = os.environ.get("SIGNOFF_CORNER")
+if not corner:
+    sys.exit("frontend: SIGNOFF_CORNER is not set")
+
+states = []
+for state in (0, 1):
+    network = measure.read_ngspice_sparams(folder / f"frontend_b2{state}", ports=4)
+    dd, _ = measure.mixed_mode(network)
+    states.append(dd)
+
+s22 = [dd.s[:, 1, 1] for dd in states]
+s21 = [dd.s[:, 1, 0] for dd in states]
+bench.emit("frontend_s22_max_db", 20 * np.log10(np.abs(np.concatenate(s22)).max()))
+bench.emit("frontend_s22_state_diff", np.abs(s22[1] - s22[0]).max())
+bench.emit("frontend_s21_min_db", 20 * np.log10(np.abs(np.concatenate(s21)).min()))
+bench.emit("frontend_s21_max_db", 20 * np.log10(np.abs(np.concatenate(s21)).max()))
+step = np.angle(s21[1] / s21[0], deg=True)
+bench.emit("frontend_b2_step_err_max_deg", np.abs(measure.wrap_deg(step - 180)).max())
+
+# the pair's synthesis reads the output reflection, 100 ohm differential
+out = Path("build/design")
+out.mkdir(parents=True, exist_ok=True)
+reflection = skrf.Network(frequency=states[0].frequency, s=states[0].s[:, 1:, 1:], z0=100.0,
+                          comments=f"made by signoff sim signoff/clupas.toml frontend "
+                                   f"--corner {corner}")
+reflection.write_touchstone(str(out / f"frontend_{corner}"))

@@ -1,0 +1,35 @@
+CLUPAS front end (lna, lat180, isamp), output reflection for the pair's synthesis
+* Input ports terminate the LNA in 100 ohm differential; the output ports look back into
+* the interstage amplifier. B2 is taken in both states, since the 180 degree cell must not
+* move the interstage output.
+.include $ROOT/spice/coil.sp
+.include $ROOT/spice/lat180.sp
+.param b2=0
+
+vdd vdd 0 {vdd}
+iref 0 iref 100u
+xbias iref vdd 0 nb vcas bias
+xlna inp inn lna_p lna_n vdd 0 nb vcas lna
+xlat180 lna_p lna_n mid_p mid_n b2 vdd 0 lat180
+xisamp mid_p mid_n outp outn vdd 0 nb isamp
+
+* CODE BIT
+vb2 b2_drive 0 {vdd*b2}
+rb2 b2_drive b2 1k
+
+* PORTS
+v1 inp 0 dc 0 ac 1 portnum=1 z0=50
+v2 inn 0 dc 0 ac 1 portnum=2 z0=50
+v3 outp 0 dc 0 ac 1 portnum=3 z0=50
+v4 outn 0 dc 0 ac 1 portnum=4 z0=50
+
+.control
+foreach state 0 1
+  alterparam b2 = $state
+  reset
+  sp lin 41 2e9 4e9 0
+  wrdata frontend_b2$state S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,21 @@
+CLUPAS mixed-mode S-parameters, 0.1 to 12 GHz, eight codes, both modes
+* Four 50 ohm single-ended ports stand in for ideal baluns with 100 ohm differential ports;
+* the post script forms the differential and common modes.
+.include $ROOT/benches/chain_codes.inc
+
+* PORTS
+v1 inp 0 dc 0 ac 1 portnum=1 z0=50
+v2 inn 0 dc 0 ac 1 portnum=2 z0=50
+v3 outp 0 dc 0 ac 1 portnum=3 z0=50
+v4 outn 0 dc 0 ac 1 portnum=4 z0=50
+
+.control
+foreach c 0 1 2 3 4 5 6 7
+  alterparam code = $c
+  reset
+  sp dec 40 1e8 12e9 0
+  wrdata stability_code$c S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+  destroy all
+end
+.endc
+.end

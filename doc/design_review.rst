@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was reviewed before design work started, and a second review of the plan followed.
+Each finding below has its failing case, its severity, the fix the design carries (or the
+reason for none) and the test or run that covers it. Rows whose test needs a part that is not
+built yet say so, and the part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The budget closed only at gm/Id near 16, where the nfet_01v8 fT falls to 9 GHz and the
+       LNA input match is lost at 4 GHz. At gm/Id 10 to 11 the planned currents gave chain
+       S21 near -5 dB.
+     - serious
+     - LNA at gm/Id near 11 (4.2 mA a side). Current-reuse interstage amplifier at gm/Id
+       near 13, whose input capacitance the 180 degree cell absorbs.
+     - ``lna`` bench figure ``lna_gm_id`` and row ``lna_gm_id``; rows ``supply_power``,
+       ``gain`` and ``noise_figure``.
+   * - R2
+     - MIM density moves 11 % each way while the coils stay fixed, so a pair tuned at tt
+       reached 1.8 to 2.1 dB RMS gain error at cap low.
+     - serious
+     - The pair is optimised min-max over tt, cap high with slow switches, cap low with fast
+       switches and the two passive-against-transistor crossings.
+     - ``tests/test_lattice.py`` evaluates the chosen sizes at 1.778 and 2.231 fF/um2;
+       rows ``gain_rms`` and ``phase_rms`` at every corner.
+   * - R3
+     - The switch terminal capacitances were left out of the pair, which moved its error
+       from 3.2 to 15.4 degrees.
+     - serious
+     - The synthesis carries Ron, Cds, both terminal capacitances and the MIM bottom plates
+       from the switch bench at each corner, and sizes the series switches.
+     - ``core`` bench: each simulated core against the synthesis in both states over
+       2 to 4 GHz; ``switch`` bench at every corner.
+   * - R4
+     - A shunt-feedback interstage output resistance followed the 180 degree cell's
+       impedance, which took the pair from 2.8 to 8.8 degrees.
+     - serious
+     - The interstage output resistance is set by load resistors behind cascodes. The pair
+       is tuned into the front end's simulated output at each corner.
+     - ``frontend`` bench at every corner (output reflection, and its change with B2),
+       read by the synthesis; row ``phase_rms``.
+   * - R5
+     - The error budgets were smaller than their largest terms (the pair's own error).
+     - serious
+     - Error terms add in quadrature from the pair's worst case over corners, with the
+       interstage output spread and mismatch.
+     - Rows ``gain_rms``, ``phase_rms`` and ``phase_rms_mismatch``. The model's sweep of
+       the interstage output comes with the model and is pending.
+   * - R6
+     - A noisy bench load adds 1/|S21|^2 to the noise factor.
+     - minor
+     - The noise bench load is noiseless (``noisy=0``).
+     - ``tests/test_measure.py`` pad cases; ``noise_pad`` bench at every corner (row
+       ``noise_bench_source``).
+   * - R7
+     - A code change settles in 23 to 45 ns behind a 5 to 10 kOhm gate resistor, so a fit
+       that starts early measures a moving output.
+     - minor
+     - Gate resistors are at most 10 kOhm, each code dwells 60 ns and the fit starts 50 ns
+       after the edge.
+     - ``steps`` bench, rows ``function_typical`` and ``function`` (ss_cold included).
+   * - R8
+     - A lattice node reaches DC only through its ground resistor; 60 kOhm with 10 pF takes
+       2.1 us.
+     - minor
+     - Ground resistors of 20 kOhm (200 ns with the coupling MIMs); the lattice ports are
+       among the nodes the start-up figure watches.
+     - ``startup`` bench, row ``startup`` at every corner.
+   * - R9
+     - A model without the switch capacitance to ground disagrees with the transistors by
+       10.5 degrees.
+     - serious
+     - The model will carry each switch per state from the switch bench, with bottom
+       plates and wire loads.
+     - Not built yet: the model and its ``model_agreement`` row are pending. The synthesis
+       already carries the same switch (R3).
+   * - R10
+     - The plan's figures for the equation pair were wrong: at CD = 0 the 45 degree cell
+       steps 113.7 degrees at 2.0 GHz with state B at -11.3 dB.
+     - minor
+     - Figures corrected. The equation function is kept apart from the optimiser, and the
+       180 degree cell's equal arms are scaled together.
+     - ``tests/test_lattice.py`` reproduces the failure at 2.0 GHz.
+   * - R11
+     - The plan's RMS definition counted a phase common to every code as error.
+     - minor
+     - Microwaves101's definitions, with the mean of the eight code errors removed.
+     - ``tests/test_measure.py``: a common phase that must not count and a per-code error
+       that must.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - One DC feedback resistor per side put the interstage NMOS and PMOS gates at the
+       output's DC level, which needs Vgs(N) + abs(Vgs(P)) above 1.71 V at ss_cold.
+     - serious
+     - The NMOS and PMOS gates are coupled through separate MIMs. The NMOS gates are biased
+       from a local replica, and only the PMOS gates take DC feedback from the output.
+     - ``isamp`` bench headroom figure at every corner (row ``isamp_headroom``).
+   * - S2
+     - The source resistor of the noise bench took the circuit temperature, so NF read low
+       at 85 C.
+     - serious
+     - The source resistors are held at 290 K. ngspice 45 takes a resistor's instance
+       ``temp`` plus 27 K, so they carry ``temp=-10.15`` (see ``notes/``).
+     - ``noise_pad`` bench against ``1 + (L - 1) T / T0`` at every corner.
+   * - S3
+     - K and mu were taken in the differential mode only, so a common-mode instability
+       would pass.
+     - serious
+     - The stability benches use four single-ended ports from 0.1 to 12 GHz, and each K and
+       mu figure is the worse of the differential and common modes.
+     - ``stability`` and ``amp_stability`` benches (figures ``*_dd`` and ``*_cc``).
+   * - S4
+     - RFOUT was lat45's bare port, so a load biased at 0.9 V would turn the lattice
+       switches off.
+     - serious
+     - 10 pF MIMs couple lat45 to RFOUT inside ``clupas.sp``, and the pair's synthesis
+       carries them.
+     - ``sparam_cmload`` bench with a 0.9 V load common mode (rows
+       ``biased_load_phase_rms`` and ``biased_load_gain``).
