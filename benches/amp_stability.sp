@@ -27,5 +27,11 @@ v8 isamp_outn 0 dc 0 ac 1 portnum=8 z0=50
 sp dec 40 1e8 12e9 0
 wrdata amp_lna S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 wrdata amp_isamp S_5_5 S_5_6 S_5_7 S_5_8 S_6_5 S_6_6 S_6_7 S_6_8 S_7_5 S_7_6 S_7_7 S_7_8 S_8_5 S_8_6 S_8_7 S_8_8
+destroy all
+
+* band only, for the 180 degree cell's synthesis
+sp lin 41 2e9 4e9 0
+wrdata band_lna S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+wrdata band_isamp S_5_5 S_5_6 S_5_7 S_5_8 S_6_5 S_6_6 S_6_7 S_6_8 S_7_5 S_7_6 S_7_7 S_7_8 S_8_5 S_8_6 S_8_7 S_8_8
 .endc
 .end

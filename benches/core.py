@@ -1,0 +1,52 @@
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, ".")
+from clupas import bench, lattice, measure  # noqa: E402
+
+CELLS = {"lat180": lattice.R0_180, "lat90": lattice.R0_PAIR, "lat45": lattice.R0_PAIR}
+
+folder = bench.run_dir()
+corner = os.environ.get("SIGNOFF_CORNER")
+if corner not in lattice.CORNER_DENSITY:
+    sys.exit(f"core: unknown corner {corner!r}")
+data, sizes = lattice.read_sizes()
+# an optional argument names another folder of switch figures
+switch, _ = lattice.load_switch(corner, directory=sys.argv[1] if len(sys.argv) > 1 else None)
+density = lattice.CORNER_DENSITY[corner]
+
+gain_worst = phase_worst = reflection_worst = 0.0
+through = {}
+for cell, r0 in CELLS.items():
+    fingerprint = lattice.cell_fingerprint(data["cells"][cell])
+    for state in (lattice.STATE_A, lattice.STATE_B):
+        differential = measure.read_ngspice_sparams(folder / f"core_{cell}_b{state}", ports=2,
+                                                    z0=r0)
+        differential.name = f"core_{cell}_b{state}"
+        differential.comments = f"{cell} state {state} at {corner}, sizes {fingerprint}"
+        differential.write_touchstone(str(folder / differential.name), skrf_comment=False)
+
+        # model of the same cell at the same corner
+        model = lattice.lattice_network(sizes[cell], state, differential.f, switch, density, r0)
+        simulated = differential.s
+        through[cell, state] = simulated[:, 1, 0]
+        gain = np.abs(20 * np.log10(np.abs(simulated[:, 1, 0] / model[:, 1, 0])))
+        phase = np.abs(measure.wrap_deg(np.angle(simulated[:, 1, 0] / model[:, 1, 0], deg=True)))
+        reflection = np.abs(simulated[:, 0, 0] - model[:, 0, 0])
+        bench.emit(f"{cell}_b{state}_s21_err_db", gain.max())
+        bench.emit(f"{cell}_b{state}_phase_err_deg", phase.max())
+        bench.emit(f"{cell}_b{state}_s11_err", reflection.max())
+        bench.emit(f"{cell}_b{state}_s21_min_db",
+                   20 * np.log10(np.abs(simulated[:, 1, 0])).min())
+        gain_worst = max(gain_worst, gain.max())
+        phase_worst = max(phase_worst, phase.max())
+        reflection_worst = max(reflection_worst, reflection.max())
+
+# lat180 is exact by symmetry, so its step shows any asymmetry
+step = measure.wrap_deg(np.angle(through["lat180", 1] / through["lat180", 0], deg=True) - 180)
+bench.emit("lat180_step_err_deg", np.abs(step).max())
+bench.emit("core_s21_err_max_db", gain_worst)
+bench.emit("core_phase_err_max_deg", phase_worst)
+bench.emit("core_s11_err_max", reflection_worst)

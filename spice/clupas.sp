@@ -1,0 +1,27 @@
+.subckt clupas RFINP RFINN RFOUTP RFOUTN B2 B1 B0 IREF VDD VSS
+
+* BIAS
+xbias IREF VDD VSS nb vcas bias
+
+* FRONT END
+xlna RFINP RFINN lna_p lna_n VDD VSS nb vcas lna
+xlat180 lna_p lna_n mid_p mid_n B2 VDD VSS lat180
+xisamp mid_p mid_n isa_p isa_n VDD VSS nb isamp
+
+* 90/45 PAIR
+xlat90 isa_p isa_n pair_p pair_n B1 VDD VSS lat90
+xlat45 pair_p pair_n out_p out_n B0 VDD VSS lat45
+
+* OUTPUT COUPLING
+* keeps a biased next stage off the lattice, whose switches need 0 V DC
+xcout_p1 RFOUTP out_p sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 ; four 2.5 pF squares, 5 ohm at 3 GHz in all
+xcout_p2 RFOUTP out_p sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+xcout_p3 RFOUTP out_p sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+xcout_p4 RFOUTP out_p sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+xcout_n1 RFOUTN out_n sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+xcout_n2 RFOUTN out_n sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+xcout_n3 RFOUTN out_n sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+xcout_n4 RFOUTN out_n sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+cw_cout_p out_p VSS 300f ; bottom plates, 3 % of the MIMs
+cw_cout_n out_n VSS 300f
+.ends clupas
