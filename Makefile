@@ -1,16 +1,28 @@
 CONFIG := signoff/clupas.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 CHAIN_BENCHES := sparam noise stability amp_stability steps startup
-PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
+
+# PYTHON ENVIRONMENT
+# post scripts run as python3 from PATH, so the environment goes first on it
+VENV := build/venv
+BASE_PYTHON := $(shell command -v python3.11 || command -v python3)
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export MPLBACKEND := Agg
 
 .PHONY: all chain design sizes cores test signoff clean
 
 all: chain
 
+$(VENV)/installed: pyproject.toml
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -e '.[test]'
+	touch $@
+
 # CHAIN AT TYPICAL
 # each bench at tt, then the rows that signoff printed for it, in one table
-chain:
+chain: $(VENV)/installed
 	@set -e; for bench in $(CHAIN_BENCHES); do $(SIM) $$bench --corner tt; done
 	@mkdir -p build
 	@{ echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; \
@@ -19,27 +31,30 @@ chain:
 	     tail -n +3 build/signoff/clupas.sim.$$bench/spec/table.md; done; } > build/results.md
 	@echo; cat build/results.md
 
-# DESIGN BENCHES
-# the switch and the front end at every corner, read by the synthesis and its tests
-design:
+# DESIGN BENCHES AND SYNTHESIS
+# lat180 is sized between the simulated amplifiers, then the pair into the simulated
+# front end; the corners run one after another because signoff sim takes one at a time
+design: $(VENV)/installed
 	@set -e; for corner in $(CORNERS); do \
 	  $(SIM) switch --corner $$corner; \
-	  $(SIM) frontend --corner $$corner; \
-	  $(SIM) core --corner $$corner; done
+	  $(SIM) amp_stability --corner $$corner; done
 
-# SYNTHESIS
 sizes: design
-	$(PYTHON) -m clupas.lattice optimise --out clupas/lattice_sizes.json
+	$(PYTHON) -m clupas.lattice size180
 	$(PYTHON) -m clupas.cores
+	@set -e; for corner in $(CORNERS); do $(SIM) frontend --corner $$corner; done
+	$(PYTHON) -m clupas.lattice pair
+	$(PYTHON) -m clupas.cores
+	@set -e; for corner in $(CORNERS); do $(SIM) core --corner $$corner; done
 
-cores:
+cores: $(VENV)/installed
 	$(PYTHON) -m clupas.cores
 
 # TESTS
-test: design
+test: $(VENV)/installed
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: $(VENV)/installed
 	signoff run $(CONFIG)
 
 clean:

@@ -17,8 +17,8 @@ rload_p outp 0 50
 rload_n outn 0 50
 
 .control
-save i(vdd) v(vdd) xdut.nb xdut.vcas xdut.xlna.drain_p xdut.xlna.drain_n xdut.xisamp.d_p xdut.xisamp.d_n xdut.lna_p xdut.mid_p xdut.isa_p xdut.pair_p xdut.out_p
+save i(vdd) v(vdd) xdut.nb xdut.vcas xdut.xlna.drain_p xdut.xlna.drain_n xdut.xisamp.drain_p xdut.xisamp.drain_n xdut.lna_p xdut.mid_p xdut.isa_p xdut.pair_p xdut.out_p
 tran 2n 8u 0 10n
-wrdata startup_nodes i(vdd) v(xdut.nb) v(xdut.vcas) v(xdut.xlna.drain_p) v(xdut.xlna.drain_n) v(xdut.xisamp.d_p) v(xdut.xisamp.d_n) v(xdut.lna_p) v(xdut.mid_p) v(xdut.isa_p) v(xdut.pair_p) v(xdut.out_p)
+wrdata startup_nodes i(vdd) v(xdut.nb) v(xdut.vcas) v(xdut.xlna.drain_p) v(xdut.xlna.drain_n) v(xdut.xisamp.drain_p) v(xdut.xisamp.drain_n) v(xdut.lna_p) v(xdut.mid_p) v(xdut.isa_p) v(xdut.pair_p) v(xdut.out_p)
 .endc
 .end

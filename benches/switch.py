@@ -1,29 +1,64 @@
-import json
 import os
 import re
 import sys
 from pathlib import Path
 
-KEYS = ("ron_ohm_um", "cds_ff_per_um", "cterm_on_ff_per_um", "cterm_off_ff_per_um")
+import numpy as np
 
-log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-if not log.is_file():
-    sys.exit(f"switch: no run log at {log}")
+sys.path.insert(0, ".")
+from clupas import bench, lattice  # noqa: E402
+
+DECK = Path("benches/switch.sp")
+INSTANCE = re.compile(r"^xdrain(\d+) .* switch_dut w=(\S+)", re.M)
+
+
+def significant(value):
+    return float(f"{value:.9g}")
+
+
+folder = bench.run_dir()
 corner = os.environ.get("SIGNOFF_CORNER")
 if not corner:
     sys.exit("switch: SIGNOFF_CORNER is not set")
+widths = [float(width) for _, width in sorted(
+    INSTANCE.findall(DECK.read_text()), key=lambda match: int(match[0]))]
+if not widths:
+    sys.exit(f"switch: no switches found in {DECK}")
 
-figures = {}
-for key in KEYS:
-    match = re.search(rf"^switch_{key} = (\S+)$", log.read_text(), re.M)
-    if not match:
-        sys.exit(f"switch: switch_{key} missing from the run log")
-    figures[key] = float(match.group(1))
+record = {"widths_um": widths}
+for state, label in ((1, "on"), (0, "off")):
+    path = folder / f"switch_state{state}"
+    if not path.is_file():
+        sys.exit(f"switch: {path} is missing")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 3 * 4 * len(widths):
+        sys.exit(f"switch: {path} has {data.shape[1]} columns for {len(widths)} widths")
+    freq = data[:, 0]
+    # the current into a terminal is minus its source's current
+    current = -(data[:, 1::3] + 1j * data[:, 2::3])
+    # frequency, width, driven terminal, terminal; Y is terminal by driven terminal
+    current = current.reshape(len(freq), len(widths), 2, 2)
+    y = current.transpose(1, 0, 3, 2) / np.array(widths)[:, None, None, None]
+    omega = 2 * np.pi * freq[None, :, None, None]
+    record["freq_hz"] = freq.tolist()
+    record[f"g_{label}_s_per_um"] = np.vectorize(significant)(y.real).tolist()
+    record[f"c_{label}_ff_per_um"] = np.vectorize(significant)(y.imag / omega * 1e15).tolist()
 
-# the synthesis reads these per corner
-figures["corner"] = corner
-figures["made_by"] = f"signoff sim signoff/clupas.toml switch --corner {corner}"
+# symmetric pi figures at 100 um and 3 GHz, for the record
+at = lattice.switch_table_at(record, 100.0, 3e9)
+record.update(lattice.pi_figures(at))
+record["corner"] = corner
+record["made_by"] = f"signoff sim signoff/clupas.toml switch --corner {corner}"
 out = Path("build/design") / f"switch_{corner}.json"
 out.parent.mkdir(parents=True, exist_ok=True)
-out.write_text(json.dumps(figures, indent=1) + "\n")
-print(f"switch_json = 1")
+out.write_text(lattice.dump_json(record))
+for key in lattice.SWITCH_KEYS:
+    bench.emit(f"switch_{key}", record[key])
+
+# losses at the ends of the grid and at the reference width
+for width in (widths[0], 100.0, widths[-1]):
+    at = lattice.switch_table_at(record, width, 3e9)
+    bench.emit(f"switch_ron_ohm_um_w{width:g}", -1 / at["g_on"][1, 0])
+    bench.emit(f"switch_goff_us_per_um_w{width:g}", at["g_off"][0, 0] * 1e6)
+    bench.emit(f"switch_gon_ground_us_per_um_w{width:g}",
+               (at["g_on"][0, 0] + at["g_on"][1, 0]) * 1e6)

@@ -31,7 +31,7 @@ INVERTER_P = 8.0
 GATE_WIRE_LOAD = 5e-15
 
 REASONS = {
-    "lat180": "optimiser, least loss at 200 ohm, tt",
+    "lat180": "optimiser, front-end gain min-max over corners",
     "lat90": "optimiser, min-max over corners",
     "lat45": "optimiser, min-max over corners",
 }

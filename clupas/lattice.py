@@ -37,8 +37,9 @@ BOTTOM_PLATE = 0.03  # estimate, fraction of the MIM's typical value
 GROUND_RES = 20e3  # AP and AN to VSS
 CORE_WIRE_LOAD = 10e-15  # each port, inside the core
 COIL_WIRE_LOAD = 15e-15  # each port, between the core and its coils
-COUPLING_CAP = 10e-12  # output MIMs, one a side
-COUPLING_SIDE = 70.56  # um, one square as drawn in the chain
+COUPLING_CAP = 10e-12  # output MIMs, each side
+COUPLING_SQUARES = 4  # as drawn in the chain
+COUPLING_SIDE = 35.2  # um
 
 # SWITCHES
 WIDTH_MIN = 20.0  # um
@@ -51,7 +52,8 @@ ASSUMED_SWITCH = {
     "cterm_off_ff_per_um": 0.7,
 }
 SWITCH_KEYS = tuple(ASSUMED_SWITCH)
-MATRIX_KEYS = ("g_on_s_per_um", "c_on_ff_per_um", "g_off_s_per_um", "c_off_ff_per_um")
+# simulated 2x2 tables per um, by width and frequency
+TABLE_KEYS = ("g_on_s_per_um", "c_on_ff_per_um", "g_off_s_per_um", "c_off_ff_per_um")
 # a short when on, open when off, no capacitance to ground
 IDEAL_SWITCH = dict.fromkeys(SWITCH_KEYS, 0.0)
 
@@ -111,19 +113,56 @@ def denormalise(values, r0, f0=F0):
 
 
 # SWITCH
+def _interpolate(axis_values, point, table):
+    """Linear in one axis, held at the ends."""
+    axis_values = np.asarray(axis_values, dtype=float)
+    point = np.clip(point, axis_values[0], axis_values[-1])
+    upper = np.clip(np.searchsorted(axis_values, point, side="right"), 1, axis_values.size - 1)
+    lower = upper - 1
+    t = (point - axis_values[lower]) / (axis_values[upper] - axis_values[lower])
+    t = np.reshape(t, np.shape(t) + (1,) * (table.ndim - 1))
+    return table[lower] * (1 - t) + table[upper] * t
+
+
+def switch_table_at(switch, width, freq):
+    """Per-um 2x2 conductance (S) and capacitance (F) of each state at one width."""
+    widths = np.asarray(switch["widths_um"], dtype=float)
+    table_freq = np.asarray(switch["freq_hz"], dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    out = {}
+    for key in TABLE_KEYS:
+        table = np.asarray(switch[key], dtype=float)  # width, frequency, row, column
+        at_width = _interpolate(widths, float(width), table)
+        values = _interpolate(table_freq, freq.ravel(), at_width).reshape(freq.shape + (2, 2))
+        out[key[:key.index("_", 2)]] = values * (1e-15 if key.startswith("c") else 1.0)
+    return out
+
+
+def pi_figures(at):
+    """Ron, Cds and terminal capacitances seen from the drain, in the record's units."""
+    return {
+        "ron_ohm_um": float(-1 / at["g_on"][..., 1, 0]),
+        "cds_ff_per_um": float(-at["c_off"][..., 1, 0] * 1e15),
+        "cterm_on_ff_per_um": float((at["c_on"][..., 0, 0] + at["c_on"][..., 1, 0]) * 1e15),
+        "cterm_off_ff_per_um": float((at["c_off"][..., 0, 0] + at["c_off"][..., 1, 0]) * 1e15),
+    }
+
+
 def switch_admittance(switch, on, width, jw):
     """2x2 admittance of one switch, drain (lattice port) first, source (inner node) second.
 
-    The full matrix is used where the characterisation gives it, because the
-    FET's charge partition leaves it asymmetric and non-reciprocal at Vds = 0;
-    otherwise a symmetric pi of Ron or Cds with one terminal capacitance.
+    The simulated matrices are used where the characterisation gives them,
+    interpolated in width and frequency, because the FET's charge partition
+    leaves the switch asymmetric and non-reciprocal at Vds = 0 and its losses
+    per um grow with width; otherwise a symmetric pi of Ron or Cds with one
+    terminal capacitance.
     """
     label = "on" if on else "off"
-    if f"c_{label}_ff_per_um" in switch:
-        g = np.asarray(switch[f"g_{label}_s_per_um"], dtype=float)
-        c = np.asarray(switch[f"c_{label}_ff_per_um"], dtype=float) * 1e-15
-        return [[width * (g[row, column] + jw * c[row, column]) for column in (0, 1)]
-                for row in (0, 1)]
+    if "widths_um" in switch:
+        freq = np.imag(jw) / (2 * math.pi)
+        at = switch_table_at(switch, width, freq)
+        y = width * (at["g_" + label] + jw[..., None, None] * at["c_" + label])
+        return [[y[..., row, column] for column in (0, 1)] for row in (0, 1)]
     if on:
         through = width / switch["ron_ohm_um"] + 0 * jw
         shunt = jw * switch["cterm_on_ff_per_um"] * width * 1e-15
@@ -182,10 +221,11 @@ def mim_squares(capacitance):
 
 
 def mim_at(capacitance, density):
-    """A MIM sized for capacitance at typical, as it comes out at another density."""
-    if capacitance <= 0 or density == DENSITY_TYPICAL:
+    """A MIM sized for capacitance at typical, as drawn (side on its grid) at a density."""
+    if capacitance <= 0:
         return capacitance
     count, side = mim_squares(capacitance)
+    side = round(side / MIM_SIDE_STEP) * MIM_SIDE_STEP
     return count * density * (side + mim_dw(density)) ** 2 * 1e-15
 
 
@@ -275,8 +315,10 @@ def lattice_admittance(sizes, state, freq, switch, density=DENSITY_TYPICAL, para
         tag = "x" if kind == "series" else "y"
         width = sizes["w_" + kind]
         on = (state == STATE_B) == (kind == "series")
-        mim = mim_at(sizes["c" + tag], density)
-        cd = mim_at(sizes["cd"], density)
+        if parasitics:
+            mim, cd = mim_at(sizes["c" + tag], density), mim_at(sizes["cd"], density)
+        else:
+            mim, cd = sizes["c" + tag], sizes["cd"]
         stamp(port_switch, port_mim, 1 / coil_impedance(sizes["l" + tag], freq, parasitics))
 
         # inner node: switch source, CD, MIM bottom plate
@@ -310,7 +352,7 @@ def lattice_abcd(sizes, state, freq, switch, density=DENSITY_TYPICAL):
 def coupling_abcd(freq, density=DENSITY_TYPICAL):
     # bottom plates face the lattice
     jw = 2j * math.pi * np.asarray(freq, dtype=float)
-    count, side = 1, COUPLING_SIDE
+    count, side = COUPLING_SQUARES, COUPLING_SIDE
     cap = count * density * (side + mim_dw(density)) ** 2 * 1e-15
     return cascade(abcd_shunt(jw * BOTTOM_PLATE * COUPLING_CAP / 2), abcd_series(2 / (jw * cap)))
 
@@ -348,6 +390,33 @@ def figures(codes):
 
 
 # CORNER DATA
+def check_switch(switch, where):
+    """Raise SystemExit unless switch holds usable figures and, if any, whole tables."""
+    scalars = [switch.get(key) for key in SWITCH_KEYS]
+    if not all(isinstance(value, float) and math.isfinite(value) and value >= 0
+               for value in scalars) or not switch["ron_ohm_um"] > 0:
+        raise SystemExit(f"{where} holds unphysical figures "
+                         f"{dict(zip(SWITCH_KEYS, scalars))}")
+    present = [key for key in TABLE_KEYS + ("widths_um", "freq_hz") if key in switch]
+    if not present:
+        return
+    if len(present) != len(TABLE_KEYS) + 2:
+        raise SystemExit(f"{where} holds only part of the switch tables ({', '.join(present)})")
+    widths = np.asarray(switch["widths_um"], dtype=float)
+    freq = np.asarray(switch["freq_hz"], dtype=float)
+    for axis, name in ((widths, "widths_um"), (freq, "freq_hz")):
+        if axis.ndim != 1 or axis.size < 2 or not np.all(np.diff(axis) > 0) or axis[0] <= 0:
+            raise SystemExit(f"{where}: {name} must rise from a positive value")
+    if widths[0] > WIDTH_MIN or widths[-1] < WIDTH_MAX:
+        raise SystemExit(f"{where}: widths {widths[0]:g} to {widths[-1]:g} um do not cover "
+                         f"the optimiser's {WIDTH_MIN:g} to {WIDTH_MAX:g} um")
+    for key in TABLE_KEYS:
+        table = np.asarray(switch[key], dtype=float)
+        if table.shape != (widths.size, freq.size, 2, 2) or not np.all(np.isfinite(table)):
+            raise SystemExit(f"{where}: {key} is not a finite table of "
+                             f"{widths.size} widths by {freq.size} frequencies")
+
+
 def load_switch(corner, assumed=False, directory=None):
     directory = DESIGN_DIR if directory is None else directory
     path = Path(directory) / f"switch_{corner}.json"
@@ -359,18 +428,13 @@ def load_switch(corner, assumed=False, directory=None):
     try:
         data = json.loads(path.read_text())
         switch = {key: float(data[key]) for key in SWITCH_KEYS}
-        for key in MATRIX_KEYS:
+        for key in TABLE_KEYS + ("widths_um", "freq_hz"):
             if key in data:
-                switch[key] = np.asarray(data[key], dtype=float).reshape(2, 2).tolist()
+                switch[key] = np.asarray(data[key], dtype=float)
     except (ValueError, KeyError, TypeError) as error:
         raise SystemExit(f"lattice: {path} is garbled ({error!r})") from None
-    if not switch["ron_ohm_um"] > 0 or min(switch[key] for key in SWITCH_KEYS) < 0 or not all(
-            math.isfinite(switch[key]) for key in SWITCH_KEYS) or not all(
-            np.all(np.isfinite(switch[key])) for key in MATRIX_KEYS if key in switch):
-        raise SystemExit(f"lattice: {path} holds unphysical figures {switch}")
-    if any(key in switch for key in MATRIX_KEYS) and not all(key in switch for key in MATRIX_KEYS):
-        raise SystemExit(f"lattice: {path} holds only part of the switch matrices")
-    return switch, f"{path.as_posix()}, {data.get('made_by', 'no generator recorded')}"
+    check_switch(switch, f"lattice: {path}")
+    return switch, f"{path.as_posix()}, made by {data.get('made_by', 'no generator recorded')}"
 
 
 def load_source(corner, assumed_ohms=None, directory=None, freq=BAND):
@@ -403,51 +467,127 @@ def load_cases(assumed_switch=False, assumed_source=None, switch_directory=None)
     return cases
 
 
-def recorded_cases(data):
-    """The optimiser's cases as recorded in a sizes file."""
-    return [{"name": name, "corner": case["switch_corner"],
-             "density": case["density_ff_per_um2"], "switch": case["switch"],
-             "source_gamma": np.array(case["source_gamma_re"]) + 1j * np.array(
-                 case["source_gamma_im"])}
-            for name, case in data["cases"].items()]
-
-
 # 180 DEGREE CELL
-def cell180_sizes(scale, width, cd_norm):
-    # u = 1 keeps the arms equal with CD absorbed, so the cell stays exact
-    values = design_equations(180, cd_norm)
-    sizes = denormalise(values, R0_180)
-    for name in ("lx", "cx", "ly", "cy"):
-        sizes[name] *= scale
-    sizes.update(w_series=width, w_cross=width)
-    return sizes
+# The cell sits between the LNA's output and the interstage amplifier's input, so it
+# is sized for the front end's gain between the simulated amplifiers, with the
+# chain's input match as a constraint because the LNA's feedback passes its load on.
+RETURN_LOSS_MIN = 11.0  # dB, chain input
+COIL_MAX = 20e-9
+RETURN_LOSS_WEIGHT = 2.0  # per dB short of the minimum
+FLATNESS_WEIGHT = 0.05  # per dB of gain spread at tt
+CASES_180 = tuple((corner, density) for corner in CORNERS
+                  for density in (DENSITY_LOW, DENSITY_TYPICAL, DENSITY_HIGH))
+
+
+def abcd_from_s(s, r0):
+    s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
+    a = ((1 + s11) * (1 - s22) + s12 * s21) / (2 * s21)
+    b = r0 * ((1 + s11) * (1 + s22) - s12 * s21) / (2 * s21)
+    c = ((1 - s11) * (1 - s22) - s12 * s21) / (2 * s21 * r0)
+    d = ((1 - s11) * (1 + s22) + s12 * s21) / (2 * s21)
+    return np.stack([np.stack([a, b], -1), np.stack([c, d], -1)], -2)
+
+
+def load_amplifier(name, corner, directory=None, freq=BAND):
+    """Differential 2-port of an amplifier alone, as ABCD on freq."""
+    path = Path(DESIGN_DIR if directory is None else directory) / f"{name}_{corner}.s2p"
+    if not path.is_file():
+        raise SystemExit(f"lattice: {path} is missing (made by the amp_stability bench)")
+    return read_amplifier(path, freq), path.as_posix()
+
+
+def read_amplifier(path, freq=BAND):
+    network = read_touchstone(path, ports=2)
+    network.renormalize(R0_PAIR)
+    if network.f[0] > freq[0] * (1 + 1e-9) or network.f[-1] < freq[-1] * (1 - 1e-9):
+        raise SystemExit(f"lattice: {path} does not cover {freq[0]:g} to {freq[-1]:g} Hz")
+    s = np.empty((len(freq), 2, 2), dtype=complex)
+    for row in (0, 1):
+        for column in (0, 1):
+            values = network.s[:, row, column]
+            s[:, row, column] = (np.interp(freq, network.f, values.real)
+                                 + 1j * np.interp(freq, network.f, values.imag))
+    return abcd_from_s(s, R0_PAIR)
+
+
+def cell180_sizes(inductance, capacitance, width, cd=0.0):
+    # equal arms keep the cell exact whatever the values
+    return {"lx": inductance, "ly": inductance, "cx": capacitance, "cy": capacitance,
+            "cd": cd, "w_series": width, "w_cross": width}
+
+
+def front_end_s(sizes, case, freq=BAND):
+    """LNA, lat180 and interstage amplifier at 100 ohm; both states give the same S11 and |S21|."""
+    cell = lattice_abcd(sizes, STATE_A, freq, case["switch"], case["density"])
+    return s_from_abcd(cascade(case["lna"], cell, case["isamp"]), R0_PAIR)
+
+
+def front_end_figures(sizes, case, freq=BAND):
+    s = front_end_s(sizes, case, freq)
+    gain = 20 * np.log10(np.abs(s[:, 1, 0]))
+    return {"s21_min_db": float(gain.min()), "s21_max_db": float(gain.max()),
+            "s11_max_db": float(20 * np.log10(np.abs(s[:, 0, 0])).max())}
 
 
 def cell180_loss_db(sizes, freq, switch, density=DENSITY_TYPICAL):
+    """Worst state's loss between 200 ohm ports, for the record."""
     loss = [-20 * np.log10(np.abs(
         lattice_network(sizes, state, freq, switch, density, R0_180)[:, 1, 0]))
         for state in (STATE_A, STATE_B)]
     return np.max(loss, axis=0)
 
 
-def size_180(switch, freq=BAND, density=DENSITY_TYPICAL, iterations=400):
+def load_front_end_cases(switch_directory=None, assumed_switch=False):
+    cases = []
+    for corner, density in CASES_180:
+        switch, switch_from = load_switch(corner, assumed_switch, switch_directory)
+        lna, lna_from = load_amplifier("lna", corner)
+        isamp, isamp_from = load_amplifier("isamp", corner)
+        cases.append({"name": f"{corner}_{density:.3f}", "corner": corner, "density": density,
+                      "switch": switch, "switch_from": switch_from, "lna": lna,
+                      "lna_from": lna_from, "isamp": isamp, "isamp_from": isamp_from})
+    return cases
+
+
+def front_end_objective(sizes, cases):
+    """Worst-case S21 to maximise, less penalties for input match and gain spread."""
+    results = [front_end_figures(sizes, case) for case in cases]
+    worst = min(r["s21_min_db"] for r in results)
+    # the LNA alone misses the match at ss_hot into any load that keeps its gain, so the
+    # constraint holds at tt and the other corners are reported
+    shortfall = max(max(r["s11_max_db"] for r, case in zip(results, cases)
+                        if case["corner"] == "tt") + RETURN_LOSS_MIN, 0.0)
+    typical = next(r for r, case in zip(results, cases)
+                   if case["corner"] == "tt" and case["density"] == DENSITY_TYPICAL)
+    spread = typical["s21_max_db"] - typical["s21_min_db"]
+    return -worst + RETURN_LOSS_WEIGHT * shortfall + FLATNESS_WEIGHT * spread
+
+
+def size_180(cases, iterations=600, log=print):
+    def unpack(x):
+        return cell180_sizes(math.exp(x[0]) * 1e-9, math.exp(x[1]) * 1e-15, math.exp(x[2]),
+                             max(math.exp(x[3]) - CD_OFFSET, 0.0) * 1e-15)
+
     def cost(x):
-        scale, width, cd_norm = x[0], math.exp(x[1]), x[2] ** 2
-        if not 0.5 < scale < 3 or not WIDTH_MIN <= width <= WIDTH_MAX:
+        sizes = unpack(x)
+        if sizes["lx"] > COIL_MAX or not WIDTH_MIN <= sizes["w_series"] <= WIDTH_MAX:
             return 1e3
-        return float(np.max(cell180_loss_db(cell180_sizes(scale, width, cd_norm), freq,
-                                            switch, density)))
+        return front_end_objective(sizes, cases)
 
     best = None
-    for scale in (1.2, 1.4, 1.6):
-        start = np.array([scale, math.log(300.0), 0.3])
-        result = optimize.minimize(cost, start, method="Nelder-Mead",
-                                   options={"maxiter": iterations, "maxfev": iterations,
-                                            "xatol": 1e-4, "fatol": 1e-5})
-        if best is None or result.fun < best.fun:
-            best = result
-    scale, width, cd_norm = best.x[0], math.exp(best.x[1]), best.x[2] ** 2
-    return {"scale": scale, "cd_norm": cd_norm, "sizes": cell180_sizes(scale, width, cd_norm)}
+    for scale in (0.6, 1.0, 1.4):
+        for width in (100.0, 300.0):
+            start = denormalise(design_equations(180), R0_180)
+            x = np.array([math.log(min(start["lx"] * scale, 0.95 * COIL_MAX) * 1e9),
+                          math.log(start["cx"] * scale * 1e15), math.log(width),
+                          math.log(CD_OFFSET)])
+            result = optimize.minimize(cost, x, method="Nelder-Mead",
+                                       options={"maxiter": iterations, "maxfev": iterations,
+                                                "xatol": 1e-4, "fatol": 1e-5})
+            log(f"lat180 start scale {scale:g} width {width:g}: cost {result.fun:.4f}")
+            if best is None or result.fun < best.fun:
+                best = result
+    return unpack(best.x)
 
 
 # PAIR OPTIMISER
@@ -587,6 +727,21 @@ def optimise_pair(cases, starts=CD_STARTS, first_evaluations=2500, polish_rounds
 
 
 # RECORD
+def dump_json(value, indent=0):
+    """JSON with one line per list of numbers, so that tables stay readable in a diff."""
+    pad = " " * indent
+    if isinstance(value, dict) and value:
+        items = [f'{pad} {json.dumps(key)}: {dump_json(item, indent + 1).lstrip()}'
+                 for key, item in value.items()]
+        text = "{\n" + ",\n".join(items) + f"\n{pad}}}"
+    elif isinstance(value, list) and any(isinstance(item, dict) for item in value):
+        items = [pad + " " + dump_json(item, indent + 1).lstrip() for item in value]
+        text = "[\n" + ",\n".join(items) + f"\n{pad}]"
+    else:
+        text = json.dumps(value)
+    return pad + text + ("\n" if indent == 0 else "")
+
+
 def cell_record(sizes):
     record = to_units(sizes)
     return {name: round(float(value), 3 if name.endswith("_nh") else 1)
@@ -600,99 +755,168 @@ def cell_fingerprint(record):
     return hashlib.sha256(text.encode()).hexdigest()[:12]
 
 
-def read_sizes(path="clupas/lattice_sizes.json"):
+SIZES = Path("clupas/lattice_sizes.json")
+
+
+def read_sizes(path=SIZES):
     data = json.loads(Path(path).read_text())
     return data, {cell: from_units(data["cells"][cell]) for cell in ("lat180", "lat90", "lat45")}
 
 
-def optimise(arguments, command):
+def recorded_cases(data):
+    """The pair optimiser's cases as recorded in a sizes file."""
+    switches = {corner: switch_from_record(record) for corner, record in data["switches"].items()}
+    return [{"name": name, "corner": case["switch_corner"],
+             "density": case["density_ff_per_um2"], "switch": switches[case["switch_corner"]],
+             "source_gamma": np.array(case["source_gamma_re"]) + 1j * np.array(
+                 case["source_gamma_im"])}
+            for name, case in data["cases"].items()]
+
+
+def switch_from_record(record):
+    switch = {key: float(record[key]) for key in SWITCH_KEYS}
+    for key in TABLE_KEYS + ("widths_um", "freq_hz"):
+        if key in record:
+            switch[key] = np.asarray(record[key], dtype=float)
+    return switch
+
+
+def switch_record(switch, source):
+    record = {key: (value.tolist() if isinstance(value, np.ndarray) else value)
+              for key, value in switch.items()}
+    record["from"] = source
+    return record
+
+
+def round_list(values, digits=6):
+    return [float(f"{value:.{digits}g}") for value in values]
+
+
+def start_record(path):
+    """The sizes file as it stands, or an empty one."""
+    if Path(path).is_file():
+        return json.loads(Path(path).read_text())
+    return {"made_by": {}, "cells": {}, "switches": {}}
+
+
+def common_record(data):
+    data.update({"band_hz": [float(BAND[0]), float(BAND[-1]), int(BAND.size)],
+                 "centre_hz": F0, "coil_q_at_3ghz": COIL_Q, "bottom_plate": BOTTOM_PLATE})
+    return data
+
+
+def size_180_record(arguments, command):
+    cases = load_front_end_cases(arguments.switch_dir, arguments.assumed_switch)
+    sizes = rounded(size_180(cases))
+    data = common_record(start_record(arguments.sizes))
+    data["made_by"]["lat180"] = command
+    record = cell_record(sizes)
+    typical = next(case for case in cases if case["corner"] == "tt")
+    loss = cell180_loss_db(sizes, BAND, typical["switch"])
+    record["loss_200_ohm_tt_db"] = [round(float(loss.min()), 3), round(float(loss.max()), 3)]
+    data["cells"]["lat180"] = record
+    data["front_end"] = {
+        "return_loss_min_db": RETURN_LOSS_MIN,
+        "coil_max_nh": COIL_MAX * 1e9,
+        "objective": front_end_objective(sizes, cases),
+        "cases": {case["name"]: {
+            "corner": case["corner"], "density_ff_per_um2": case["density"],
+            "lna_from": case["lna_from"], "isamp_from": case["isamp_from"],
+            "switch_from": case["switch_from"],
+            **{name: round(value, 3) for name, value in front_end_figures(sizes, case).items()},
+        } for case in cases},
+    }
+    return data
+
+
+def pair_record(arguments, command):
     cases = load_cases(arguments.assumed_switch, arguments.assumed_source, arguments.switch_dir)
-    typical = next(case for case in cases if case["name"] == "tt")
-
-    # LAT180
-    cell180 = size_180(typical["switch"])
-    sizes180 = rounded(cell180["sizes"])
-    loss180 = cell180_loss_db(sizes180, BAND, typical["switch"])
-    record180 = cell_record(sizes180)
-    record180["scale"] = round(cell180["scale"], 3)
-    record180["loss_tt_db"] = {f"{f / 1e9:.1f}GHz": round(float(loss), 3)
-                               for f, loss in zip(BAND, loss180) if f in (2e9, 3e9, 4e9)}
-    record180["loss_worst_db"] = {case["name"]: round(float(np.max(cell180_loss_db(
-        sizes180, BAND, case["switch"], case["density"]))), 3) for case in cases}
-
-    # LAT90 AND LAT45
     problem, (sizes90, sizes45) = optimise_pair(cases)
     sizes90, sizes45 = rounded(sizes90), rounded(sizes45)
     results = problem.evaluate(sizes90, sizes45)
-
-    return {
-        "generated_by": command,
-        "band_hz": [float(BAND[0]), float(BAND[-1]), int(BAND.size)],
-        "centre_hz": F0,
-        "bottom_plate": BOTTOM_PLATE,
-        "objective": objective(results),
-        "evaluations": problem.evaluations,
-        "cells": {
-            "lat180": record180,
-            "lat90": cell_record(sizes90),
-            "lat45": cell_record(sizes45),
-        },
-        "cases": {case["name"]: {
-            "switch_corner": case["corner"],
-            "density_ff_per_um2": case["density"],
-            "switch": case["switch"],
-            "switch_from": case["switch_from"],
-            "source_from": case["source_from"],
-            "source_gamma_re": [float(value) for value in case["source_gamma"].real],
-            "source_gamma_im": [float(value) for value in case["source_gamma"].imag],
-            **results[case["name"]],
-        } for case in cases},
-    }
+    data = common_record(start_record(arguments.sizes))
+    data["made_by"]["lat90, lat45"] = command
+    data["cells"]["lat90"] = cell_record(sizes90)
+    data["cells"]["lat45"] = cell_record(sizes45)
+    data["pair"] = {"objective": objective(results), "evaluations": problem.evaluations,
+                    "coupling": f"{COUPLING_SQUARES} squares of {COUPLING_SIDE} um a side"}
+    data["switches"] = {case["corner"]: switch_record(case["switch"], case["switch_from"])
+                        for case in cases}
+    data["cases"] = {case["name"]: {
+        "switch_corner": case["corner"],
+        "density_ff_per_um2": case["density"],
+        "source_from": case["source_from"],
+        "source_gamma_re": round_list(case["source_gamma"].real),
+        "source_gamma_im": round_list(case["source_gamma"].imag),
+        **results[case["name"]],
+    } for case in cases}
+    return data
 
 
 def report(path):
     data = json.loads(Path(path).read_text())
-    print(f"made by: {data['generated_by']}")
+    for part, command in data["made_by"].items():
+        print(f"{part} made by: {command}")
     names = ("lx_nh", "cx_ff", "ly_nh", "cy_ff", "cd_ff", "w_series_um", "w_cross_um")
     print(f"{'cell':8}" + "".join(f"{name:>13}" for name in names))
     for cell in ("lat180", "lat90", "lat45"):
-        values = data["cells"][cell]
-        print(f"{cell:8}" + "".join(f"{values[name]:13.3f}" for name in names))
-    lat180 = data["cells"]["lat180"]
-    print(f"lat180 scale {lat180['scale']}, loss at tt: " + ", ".join(
-        f"{loss} dB at {freq}" for freq, loss in lat180["loss_tt_db"].items()))
-    print(f"{'case':15}{'switch':>9}{'density':>9}{'phase_rms':>11}{'gain_rms':>10}"
-          f"{'pair loss':>11}{'lat180 loss':>13}")
-    for name, case in data["cases"].items():
-        print(f"{name:15}{case['switch_corner']:>9}{case['density_ff_per_um2']:9.3f}"
-              f"{case['phase_rms_deg']:11.3f}{case['gain_rms_db']:10.3f}"
-              f"{case['loss_worst_db']:11.3f}{lat180['loss_worst_db'][name]:13.3f}")
-    for name, case in data["cases"].items():
-        print(f"{name}: switch from {case['switch_from']}; source {case['source_from']}")
+        if cell in data["cells"]:
+            values = data["cells"][cell]
+            print(f"{cell:8}" + "".join(f"{values[name]:13.3f}" for name in names))
+    if "front_end" in data:
+        front_end = data["front_end"]
+        loss = data["cells"]["lat180"]["loss_200_ohm_tt_db"]
+        print(f"lat180 loss between 200 ohm ports at tt: {loss[0]} to {loss[1]} dB")
+        print(f"front end, lna + lat180 + isamp at 100 ohm (input match held at tt to "
+              f"{front_end['return_loss_min_db']} dB)")
+        print(f"{'case':15}{'S21 min':>9}{'S21 max':>9}{'S11 max':>9}")
+        for name, case in front_end["cases"].items():
+            print(f"{name:15}{case['s21_min_db']:9.2f}{case['s21_max_db']:9.2f}"
+                  f"{case['s11_max_db']:9.2f}")
+    if "cases" in data:
+        print(f"{'case':15}{'switch':>9}{'density':>9}{'phase_rms':>11}{'gain_rms':>10}"
+              f"{'pair loss':>11}")
+        for name, case in data["cases"].items():
+            print(f"{name:15}{case['switch_corner']:>9}{case['density_ff_per_um2']:9.3f}"
+                  f"{case['phase_rms_deg']:11.3f}{case['gain_rms_db']:10.3f}"
+                  f"{case['loss_worst_db']:11.3f}")
+        for name, case in data["cases"].items():
+            print(f"{name}: source {case['source_from']}")
+        for corner, switch in data["switches"].items():
+            print(f"switch {corner}: {switch['from']}")
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="python3 -m clupas.lattice")
     commands = parser.add_subparsers(dest="command", required=True)
-    run = commands.add_parser("optimise", help="size lat180, lat90 and lat45")
-    run.add_argument("--out", default="clupas/lattice_sizes.json")
-    run.add_argument("--assumed-switch", action="store_true",
-                     help="use the architecture's tt switch figures where a corner's file is missing")
-    run.add_argument("--switch-dir", metavar="DIR",
-                     help=f"folder of switch_CORNER.json (default {DESIGN_DIR.as_posix()})")
-    run.add_argument("--assumed-source", type=float, metavar="OHMS",
-                     help="resistive differential source where a corner's front end file is missing")
+    cell180 = commands.add_parser(
+        "size180", help="size lat180 between the simulated LNA and interstage amplifier")
+    pair = commands.add_parser("pair", help="size lat90 and lat45 into the front end's output")
+    for command in (cell180, pair):
+        command.add_argument("--sizes", default=SIZES.as_posix(),
+                             help="sizes file, updated in place")
+        command.add_argument("--assumed-switch", action="store_true",
+                             help="use the architecture's tt switch figures where a corner's "
+                                  "file is missing")
+        command.add_argument("--switch-dir", metavar="DIR",
+                             help=f"folder of switch_CORNER.json (default {DESIGN_DIR.as_posix()})")
+    pair.add_argument("--assumed-source", type=float, metavar="OHMS",
+                      help="resistive differential source where a corner's front end file is missing")
     show = commands.add_parser("report", help="print the recorded sizes and figures")
-    show.add_argument("--sizes", default="clupas/lattice_sizes.json")
+    show.add_argument("--sizes", default=SIZES.as_posix())
     arguments = parser.parse_args(argv)
 
-    if arguments.command == "optimise":
-        data = optimise(arguments, "python3 -m clupas.lattice " + " ".join(argv))
-        Path(arguments.out).write_text(json.dumps(data, indent=1) + "\n")
-        report(arguments.out)
+    command = "python3 -m clupas.lattice " + " ".join(argv)
+    if arguments.command == "size180":
+        data = size_180_record(arguments, command)
+    elif arguments.command == "pair":
+        data = pair_record(arguments, command)
     else:
         report(arguments.sizes)
+        return
+    Path(arguments.sizes).write_text(dump_json(data))
+    report(arguments.sizes)
 
 
 if __name__ == "__main__":
