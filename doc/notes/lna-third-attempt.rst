@@ -51,11 +51,11 @@ The attempt's headroom was 99, 14, 40 and 215 mV at tt, ss_hot, ss_cold and ff_c
 Why it did not beat the second cut
 ----------------------------------
 
-- The lattice input falls from about 55 ohm to about 25 ohm a side (mostly capacitive) across
-  the band, so the loop gain of the shunt feedback falls too. The input resistance then rises
-  from about 28 ohm at 2 GHz to 74 ohm at 4 GHz. To keep Sdd11 within the band at ss_hot and
-  ff_cold, the feedback resistor has to stay near 125 ohm. Its own noise is then about 0.85 of
-  the noise factor, and it multiplies the devices' noise by about (1 + Rs/Rf)^2 = 1.9. These
+- Across the band the lattice input falls from about 55 ohm to about 25 ohm a side and turns
+  capacitive, so the loop gain of the shunt feedback falls too. The input resistance then
+  rises from about 43 ohm at 2 GHz to 74 ohm at 4 GHz at tt. To keep Sdd11 in bounds at
+  ss_hot and ff_cold, the feedback resistor has to stay near 125 ohm. Its own noise is then about 0.95 of
+  the noise factor, and it multiplies the devices' noise by about (1 + Rs/Rf)^2 = 1.95. These
   two effects use up the extra gm that current reuse provides.
 - The PMOS gate capacitance, seen through its coupling MIM, costs more match at 4 GHz than its
   gm saves in noise. The size sweeps kept shrinking the PMOS until it ran at gm/Id near 5, where
@@ -75,7 +75,7 @@ Failures met
   apart from the NMOS gate, for example with the interstage amplifier's common-mode feedback
   to the PMOS gates.
 - The first sizing (NMOS 240 um, PMOS 400 um, coupling MIMs of 6 pF and 3 pF) reached only
-  -1.2 dB Sdd11. The MIM bottom plates alone put 0.27 pF on the input side.
+  -1.2 dB Sdd11 into the earlier lat180 with 33 nH coils. The MIM bottom plates alone put 0.27 pF on the input side.
 
 What the input needs
 --------------------
@@ -83,8 +83,8 @@ What the input needs
 A 2 to 4 GHz match to -11 dB with a real 50 ohm part allows no more than about 0.46 pF of
 shunt capacitance a side at 4 GHz. The current-reuse pair with useful gm (NMOS 240 um and
 PMOS 400 um) presents 0.55 to 0.6 pF, and about 0.2 pF of that is coupling-MIM bottom plate.
-We also ran the stage with a resistive 200 ohm differential stand-in load and a coil of 9 nH a
-side (Q 12) across the input pins, using NMOS 320 um and PMOS 400 um at 18.3 mW. It gave 12.5 dB
-of gain, a 4.2 dB noise figure and -10 dB Sdd11 at tt. So a noise figure of 4 dB needs both
-an input coil that absorbs the gate capacitance and a lattice that presents a resistive load
-near 100 ohm a side. Even then, at this power, the margin is small.
+We also ran the stage into a resistive 200 ohm differential stand-in load, with a 9 nH coil
+(Q 12) across the input pins (4.5 nH a side), NMOS 320 um and PMOS 400 um at 18.3 mW. It
+gave 12.5 dB of gain, a 4.2 dB noise figure and -10 dB Sdd11 at tt. A 4 dB noise figure
+therefore needs both an input coil that absorbs the gate capacitance and a lattice that
+presents a resistive load near 100 ohm a side. Even then, at this power, the margin is small.
