@@ -25,24 +25,28 @@ First review
      - serious
      - LNA at gm/Id near 11 (4.2 mA a side). Current-reuse interstage amplifier at gm/Id
        near 13, whose input capacitance the 180 degree cell absorbs.
-     - ``lna`` bench figure ``lna_gm_id`` and row ``lna_gm_id``; rows ``supply_power``,
-       ``gain`` and ``noise_figure``.
+     - ``lna`` bench figure ``lna_gm_id`` and row ``lna_gm_id`` (9.3 to 12.8 over the
+       corners); rows ``supply_power`` (met), ``gain`` and ``noise_figure`` (measured and
+       pending). The LNA did not reach its budget in three attempts, see ``notes/``.
    * - R2
      - MIM density moves 11 % each way while the coils stay fixed, so a pair tuned at tt
        reached 1.8 to 2.1 dB RMS gain error at cap low.
      - serious
      - The pair is optimised min-max over tt, cap high with slow switches, cap low with fast
        switches and the two passive-against-transistor crossings.
-     - ``tests/test_lattice.py`` evaluates the chosen sizes at 1.778 and 2.231 fF/um2;
-       rows ``gain_rms`` and ``phase_rms`` at every corner.
+     - ``test_chosen_sizes_hold_at_mim_corners`` evaluates the chosen sizes at 1.778 and
+       2.231 fF/um2 (a listed miss, 6.15 degrees at one crossing); rows ``gain_rms`` and
+       ``phase_rms`` at every corner (met).
    * - R3
      - The switch terminal capacitances were left out of the pair, which moved its error
        from 3.2 to 15.4 degrees.
      - serious
      - The synthesis carries Ron, Cds, both terminal capacitances and the MIM bottom plates
        from the switch bench at each corner, and sizes the series switches.
-     - ``core`` bench: each simulated core against the synthesis in both states over
-       2 to 4 GHz; ``switch`` bench at every corner.
+     - ``core`` bench, rows ``synthesis_phase`` and ``synthesis_gain``: each simulated
+       core against the synthesis in both states over 2 to 4 GHz at every corner;
+       ``test_model_matches_simulated_cell`` on the tt Touchstone files; ``switch`` bench
+       at eleven widths and every corner.
    * - R4
      - A shunt-feedback interstage output resistance followed the 180 degree cell's
        impedance, which took the pair from 2.8 to 8.8 degrees.
@@ -50,7 +54,8 @@ First review
      - The interstage output resistance is set by load resistors behind cascodes. The pair
        is tuned into the front end's simulated output at each corner.
      - ``frontend`` bench at every corner (output reflection, and its change with B2),
-       read by the synthesis; row ``phase_rms``.
+       read by the synthesis in ``make sizes``; rows ``frontend_b2_exact`` and
+       ``phase_rms``.
    * - R5
      - The error budgets were smaller than their largest terms (the pair's own error).
      - serious
@@ -62,8 +67,8 @@ First review
      - A noisy bench load adds 1/|S21|^2 to the noise factor.
      - minor
      - The noise bench load is noiseless (``noisy=0``).
-     - ``tests/test_measure.py`` pad cases; ``noise_pad`` bench at every corner (row
-       ``noise_bench_source``).
+     - ``test_pad_noise_figure_is_its_loss`` and ``test_hot_pad_with_source_at_290_kelvin``;
+       ``noise_pad`` bench at every corner (row ``noise_bench_source``).
    * - R7
      - A code change settles in 23 to 45 ns behind a 5 to 10 kOhm gate resistor, so a fit
        that starts early measures a moving output.
@@ -92,13 +97,13 @@ First review
      - minor
      - Figures corrected. The equation function is kept apart from the optimiser, and the
        180 degree cell's equal arms are scaled together.
-     - ``tests/test_lattice.py`` reproduces the failure at 2.0 GHz.
+     - ``test_equation_pair_fails_at_band_edge`` reproduces the 113.7 degree step and
+       the -11.35 dB state at 2.0 GHz.
    * - R11
      - The plan's RMS definition counted a phase common to every code as error.
      - minor
      - Microwaves101's definitions, with the mean of the eight code errors removed.
-     - ``tests/test_measure.py``: a common phase that must not count and a per-code error
-       that must.
+     - ``test_common_phase_is_no_error`` and ``test_one_code_error_counts_exactly``.
 
 Second review
 -------------
