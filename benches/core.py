@@ -13,8 +13,10 @@ corner = os.environ.get("SIGNOFF_CORNER")
 if corner not in lattice.CORNER_DENSITY:
     sys.exit(f"core: unknown corner {corner!r}")
 data, sizes = lattice.read_sizes()
-# an optional argument names another folder of switch figures
-switch, _ = lattice.load_switch(corner, directory=sys.argv[1] if len(sys.argv) > 1 else None)
+# the switch as the synthesis recorded it, since benches share no results
+if corner not in data.get("switches", {}):
+    sys.exit(f"core: the sizes record holds no switch figures for {corner}")
+switch = lattice.switch_from_record(data["switches"][corner])
 density = lattice.CORNER_DENSITY[corner]
 
 gain_worst = phase_worst = reflection_worst = 0.0

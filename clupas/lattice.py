@@ -599,6 +599,9 @@ LOSS_PENALTY = 0.5  # per dB beyond the target
 CD_OFFSET = 20.0  # fF, so that CD can reach zero in log space
 CD_STARTS = (0.0, 0.1, 0.3)  # normalised
 ELEMENTS = ("lx", "ly", "cx", "cy")
+MARGIN_SHARPNESS = 100.0  # per unit of error over its limit
+POLISH_STEP = 0.03  # log units, about 3 % on each size
+POLISH_ROUND = 1000  # evaluations before a fresh simplex
 
 
 def to_units(sizes):
@@ -633,9 +636,10 @@ def rounded(sizes):
 
 
 class PairProblem:
-    def __init__(self, cases, freq=BAND):
+    def __init__(self, cases, freq=BAND, cost_of=None):
         self.cases = cases
         self.freq = freq
+        self.cost_of = objective if cost_of is None else cost_of
         nominal = [denormalise(design_equations(theta), R0_PAIR) for theta in (90, 45)]
         lower, upper = [], []
         for values in nominal:
@@ -674,7 +678,7 @@ class PairProblem:
 
     def cost(self, x):
         self.evaluations += 1
-        return objective(self.evaluate(*self.unpack(x)))
+        return self.cost_of(self.evaluate(*self.unpack(x)))
 
 
 def evaluate_pair(sizes90, sizes45, cases, freq=BAND):
@@ -683,11 +687,30 @@ def evaluate_pair(sizes90, sizes45, cases, freq=BAND):
         for case in cases}
 
 
-def objective(results):
-    error = max(max(r["phase_rms_deg"] / PHASE_LIMIT, r["gain_rms_db"] / GAIN_LIMIT)
-                for r in results.values())
+def loss_cost(results):
     loss = results["tt"]["loss_worst_db"]
-    return error + LOSS_WEIGHT * loss + LOSS_PENALTY * max(loss - LOSS_TARGET, 0.0)
+    return LOSS_WEIGHT * loss + LOSS_PENALTY * max(loss - LOSS_TARGET, 0.0)
+
+
+def error_ratios(results):
+    return np.array([[r["phase_rms_deg"] / PHASE_LIMIT, r["gain_rms_db"] / GAIN_LIMIT]
+                     for r in results.values()]).ravel()
+
+
+def objective(results):
+    return float(error_ratios(results).max()) + loss_cost(results)
+
+
+def margin_objective(results):
+    """Smooth worst case of every phase and gain error against its limit.
+
+    A hard maximum lets the simplex trade one case that sits at its limit for
+    another, so each figure near the worst one is charged as well.
+    """
+    ratios = error_ratios(results)
+    worst = ratios.max()
+    near = np.log(np.sum(np.exp(MARGIN_SHARPNESS * (ratios - worst)))) / MARGIN_SHARPNESS
+    return float(worst + near) + loss_cost(results)
 
 
 def starting_sizes(cd_norm, width_series=300.0, width_cross=60.0):
@@ -724,6 +747,40 @@ def optimise_pair(cases, starts=CD_STARTS, first_evaluations=2500, polish_rounds
         if result.fun < best.fun:
             best = result
     return problem, problem.unpack(best.x)
+
+
+def polish_pair(cases, sizes90, sizes45, evaluations, log=print):
+    """Restart the simplex from given sizes, charging the margin at the worst case.
+
+    Rounds of POLISH_ROUND evaluations start from a small simplex round the best
+    point so far. The rounded start is kept unless the rounded result beats it.
+    """
+    problem = PairProblem(cases, cost_of=margin_objective)
+    start = problem.pack(rounded(sizes90), rounded(sizes45))
+    best_x, best_cost = start, problem.cost(start)
+    log(f"polish start: cost {best_cost:.4f}")
+    left = evaluations
+    while left > 0:
+        budget = min(POLISH_ROUND, left)
+        simplex = np.vstack([best_x] + [best_x + POLISH_STEP * row
+                                        for row in np.eye(best_x.size)])
+        result = optimize.minimize(problem.cost, best_x, method="Nelder-Mead",
+                                   bounds=problem.bounds,
+                                   options={"maxfev": budget, "maxiter": budget,
+                                            "initial_simplex": simplex, "xatol": 1e-5,
+                                            "fatol": 1e-7, "adaptive": True})
+        left -= budget
+        log(f"  after {result.nfev} evaluations: cost {result.fun:.4f}")
+        if result.fun < best_cost:
+            best_x, best_cost = result.x, result.fun
+
+    polished = [rounded(sizes) for sizes in problem.unpack(best_x)]
+    initial = [rounded(sizes) for sizes in problem.unpack(start)]
+    if margin_objective(problem.evaluate(*polished)) >= margin_objective(
+            problem.evaluate(*initial)):
+        log("polish: rounded result no better than the start, start kept")
+        return problem, initial
+    return problem, polished
 
 
 # RECORD
@@ -805,10 +862,18 @@ def common_record(data):
     return data
 
 
+def switches_record(arguments):
+    # every corner, so that the core bench can hold the cores against this record
+    return {corner: switch_record(*load_switch(corner, arguments.assumed_switch,
+                                               arguments.switch_dir))
+            for corner in CORNERS}
+
+
 def size_180_record(arguments, command):
     cases = load_front_end_cases(arguments.switch_dir, arguments.assumed_switch)
     sizes = rounded(size_180(cases))
     data = common_record(start_record(arguments.sizes))
+    data["switches"] = switches_record(arguments)
     data["made_by"]["lat180"] = command
     record = cell_record(sizes)
     typical = next(case for case in cases if case["corner"] == "tt")
@@ -831,17 +896,28 @@ def size_180_record(arguments, command):
 
 def pair_record(arguments, command):
     cases = load_cases(arguments.assumed_switch, arguments.assumed_source, arguments.switch_dir)
-    problem, (sizes90, sizes45) = optimise_pair(cases)
+    data = common_record(start_record(arguments.sizes))
+    if arguments.start == "recorded":
+        if "lat90" not in data["cells"] or "lat45" not in data["cells"]:
+            raise SystemExit(f"lattice: {arguments.sizes} holds no pair to start from")
+        previous = data["made_by"]["lat90, lat45"]
+        problem, (sizes90, sizes45) = polish_pair(
+            cases, from_units(data["cells"]["lat90"]), from_units(data["cells"]["lat45"]),
+            arguments.evaluations)
+        # the polish is only reproducible after the command that made its start
+        command = f"{previous}, then {command}"
+    else:
+        problem, (sizes90, sizes45) = optimise_pair(cases)
     sizes90, sizes45 = rounded(sizes90), rounded(sizes45)
     results = problem.evaluate(sizes90, sizes45)
-    data = common_record(start_record(arguments.sizes))
     data["made_by"]["lat90, lat45"] = command
     data["cells"]["lat90"] = cell_record(sizes90)
     data["cells"]["lat45"] = cell_record(sizes45)
     data["pair"] = {"objective": objective(results), "evaluations": problem.evaluations,
                     "coupling": f"{COUPLING_SQUARES} squares of {COUPLING_SIDE} um a side"}
-    data["switches"] = {case["corner"]: switch_record(case["switch"], case["switch_from"])
-                        for case in cases}
+    if arguments.start == "recorded":
+        data["pair"]["margin_objective"] = margin_objective(results)
+    data["switches"] = switches_record(arguments)
     data["cases"] = {case["name"]: {
         "switch_corner": case["corner"],
         "density_ff_per_um2": case["density"],
@@ -903,9 +979,20 @@ def main(argv=None):
                              help=f"folder of switch_CORNER.json (default {DESIGN_DIR.as_posix()})")
     pair.add_argument("--assumed-source", type=float, metavar="OHMS",
                       help="resistive differential source where a corner's front end file is missing")
+    pair.add_argument("--start", choices=("equations", "recorded"), default="equations",
+                      help="start from the design equations (default) or polish the sizes "
+                           "file's pair against the margin at the worst case")
+    pair.add_argument("--evaluations", type=int, metavar="N",
+                      help="polish budget in model evaluations, with --start recorded")
     show = commands.add_parser("report", help="print the recorded sizes and figures")
     show.add_argument("--sizes", default=SIZES.as_posix())
     arguments = parser.parse_args(argv)
+    if arguments.command == "pair" and (arguments.start == "recorded") != (
+            arguments.evaluations is not None):
+        parser.error("--start recorded and --evaluations N go together")
+    if arguments.command == "pair" and arguments.evaluations is not None \
+            and arguments.evaluations < 1:
+        parser.error("--evaluations must be positive")
 
     command = "python3 -m clupas.lattice " + " ".join(argv)
     if arguments.command == "size180":

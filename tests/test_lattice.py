@@ -324,6 +324,42 @@ def test_chosen_sizes_hold_at_mim_corners(recorded, capsys):
         assert figures["gain_rms_db"] <= lattice.GAIN_LIMIT
 
 
+def pair_results(phase, gain, loss=6.0):
+    return {f"case{index}": {"phase_rms_deg": p, "gain_rms_db": g, "loss_worst_db": loss}
+            for index, (p, g) in enumerate(zip(phase, gain))} | {
+        "tt": {"phase_rms_deg": 1.0, "gain_rms_db": 0.1, "loss_worst_db": loss}}
+
+
+def test_margin_objective_charges_cases_near_the_worst():
+    alone = pair_results((6.0, 3.0), (0.6, 0.6))
+    crowded = pair_results((6.0, 5.97), (0.6, 0.6))
+    assert lattice.objective(alone) == pytest.approx(lattice.objective(crowded))
+    assert lattice.margin_objective(crowded) > lattice.margin_objective(alone)
+    # never below the hard worst case, and above it by at most log(n) / sharpness
+    for results in (alone, crowded):
+        excess = lattice.margin_objective(results) - lattice.objective(results)
+        assert 0 <= excess <= math.log(2 * len(results)) / lattice.MARGIN_SHARPNESS + 1e-12
+
+
+@pytest.mark.parametrize("argv", (["pair", "--evaluations", "10"],
+                                  ["pair", "--start", "recorded"],
+                                  ["pair", "--start", "recorded", "--evaluations", "0"]))
+def test_polish_needs_a_recorded_start_and_a_count(argv, tmp_path):
+    with pytest.raises(SystemExit):
+        lattice.main(argv + ["--sizes", str(tmp_path / "sizes.json")])
+    assert not (tmp_path / "sizes.json").exists()
+
+
+def test_polish_never_returns_worse_than_its_start(recorded):
+    data, sizes = recorded
+    cases = lattice.recorded_cases(data)
+    problem, polished = lattice.polish_pair(cases, sizes["lat90"], sizes["lat45"], 6,
+                                            log=lambda text: None)
+    start = lattice.margin_objective(lattice.evaluate_pair(sizes["lat90"], sizes["lat45"], cases))
+    assert lattice.margin_objective(lattice.evaluate_pair(*polished, cases)) <= start
+    assert problem.evaluations <= 6 + 2 * len(lattice.PairProblem(cases).bounds.lb) + 2
+
+
 def test_terminal_capacitance_moves_pair_error(recorded):
     # the switches' capacitance to ground weighs more than the model's 1 degree agreement
     data, sizes = recorded
