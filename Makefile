@@ -21,15 +21,18 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # CHAIN AT TYPICAL
-# each bench at tt, then the rows that signoff printed for it, in one table
+# each bench at tt, then the rows that signoff printed for it, in one table; a missed row
+# (exit 1) is a result, while a bench that can't run or a row left unmeasured fails
 chain: $(VENV)/installed
-	@set -e; for bench in $(CHAIN_BENCHES); do $(SIM) $$bench --corner tt; done
-	@mkdir -p build
-	@{ echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; \
-	   echo "|---|---|---|---|---|---|---|---|"; \
-	   for bench in $(CHAIN_BENCHES); do \
-	     tail -n +3 build/signoff/clupas.sim.$$bench/spec/table.md; done; } > build/results.md
-	@echo; cat build/results.md
+	@status=0; for bench in $(CHAIN_BENCHES); do \
+	  $(SIM) $$bench --corner tt || { code=$$?; [ $$code -eq 1 ] || status=$$code; }; done; \
+	{ echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; \
+	  echo "|---|---|---|---|---|---|---|---|"; \
+	  for bench in $(CHAIN_BENCHES); do \
+	    tail -n +3 build/signoff/clupas.sim.$$bench/spec/table.md || status=2; done; } > build/results.md; \
+	echo; cat build/results.md; \
+	if grep -q "not measured" build/results.md; then echo "chain: a row was not measured" >&2; status=2; fi; \
+	exit $$status
 
 # DESIGN BENCHES AND SYNTHESIS
 # lat180 is sized between the simulated amplifiers, then the pair into the simulated
