@@ -27,7 +27,50 @@ code k is ideally k x 45 degrees ahead of code 0.
 
 ## Results
 
-RESULTS_TABLE
+Figures are the worst over 2 to 4 GHz and the eight codes, from a 100 ohm differential
+source into a 100 ohm differential load, on the schematic (no core is drawn yet). They come from
+`signoff run signoff/clupas.toml` as `.ci/run` ran it on a clean clone of commit 155d383 (later commits change no circuit, bench or size); the tt
+column is the same run's typical corner, which `make chain` reproduces.
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| RMS phase error | at most 6 deg | 5.03 deg | 5.97 deg (ss_cold) | met |
+| RMS phase error, 20 mismatch samples at tt | at most 6 deg | 5.05 deg | | met |
+| RMS gain error | at most 1.2 dB | 0.89 dB | 1.17 dB (ss_hot) | met |
+| Noise figure | at most 6.5 dB | 10.8 dB | 11.8 dB (ss_hot) | pending |
+| S21 | at least 3 dB | -3.8 dB | -4.5 dB (ss_hot) | pending |
+| Input return loss | at least 10 dB | 11.0 dB | 7.95 dB (ss_hot) | pending |
+| Supply power at 1.8 V, 27 C | at most 28 mW | 25.6 mW | | met |
+| Worst code phase error, 3 GHz transient, tt | at most 11.25 deg | 7.69 deg | | met |
+| Worst code phase error, 3 GHz transient | at most 11.25 deg | 7.69 deg | 8.64 deg (ss_hot) | met |
+| Rollett K, 0.1 to 12 GHz, worse of both modes | at least 1 | 70.7 | 49.9 (ss_cold) | met |
+| mu of the chain, 0.1 to 12 GHz, worse of both modes | at least 1 | 1.011 | 1.009 (ff_cold) | met |
+| mu of the LNA alone | at least 1 | 1.016 | 1.014 (ss_hot) | met |
+| mu of the interstage amplifier alone | at least 1 | 1.033 | 1.018 (ff_cold) | met |
+| Bias and common-mode settling after the supply ramp | at most 2 us | 0.63 us | 0.92 us (ss_cold) | met |
+| Model against transistors | at most 1 deg | | | pending (no model yet) |
+| Noise figure, stretch | at most 5 dB | 10.8 dB | 11.8 dB (ss_hot) | missed, gates nothing |
+| RMS phase error, stretch | at most 3.5 deg | 5.03 deg | 5.97 deg (ss_cold) | missed, gates nothing |
+
+The project adds its own rows in `signoff/clupas.toml`. All are met in the same run except the
+gain into a biased load, which follows the S21 row.
+
+| Project row | Limit | Worst corner |
+|---|---|---|
+| Noise bench on a 6 dB pad, error against 1 + (L - 1) T / T0 | at most 0.01 dB | 0.0002 dB (ss_hot) |
+| RMS phase error into a load at 0.9 V common mode | at most 6 deg | 5.97 deg (ss_cold) |
+| S21 into a load at 0.9 V common mode | at least 3 dB | -4.5 dB (ss_hot), pending |
+| Interstage amplifier headroom, least Vds - Vdsat | at least 50 mV | 91 mV (ss_cold) |
+| LNA input pair gm/Id | at most 13.5 | 12.8 (ff_cold) |
+| Each core against the synthesis, phase | at most 1 deg | 0.55 deg (ss_hot) |
+| Each core against the synthesis, level | at most 0.2 dB | 0.13 dB (ss_hot) |
+| 180 degree step of the front end | at most 0.5 deg | below 1e-9 deg |
+
+The noise figure, S21 and input return loss rows miss because the LNA gives only 1 to 3 dB of
+gain and a 6.3 dB noise figure of its own at tt. Three LNA designs are recorded in
+`doc/notes/lna-first-cut.rst`, `doc/notes/lna-second-cut.rst` and
+`doc/notes/lna-third-attempt.rst`. Everything not met or not built yet stands in
+`signoff/pending`, which CI prints.
 
 ## Ports
 
