@@ -101,7 +101,9 @@ make test     # design benches at every corner, then the tests
 `signoff/pending`.
 
 Other targets: `make sizes` re-runs the design benches and the lattice synthesis and
-regenerates the cores, and `make signoff` runs the whole sign-off.
+regenerates the cores (about 18 minutes on one thread), and `make signoff` runs the whole
+sign-off. The pair's search is sensitive to its inputs and a re-run can end on a worse point,
+so check the chain before keeping new sizes (`doc/notes/pair-optimiser-restarts.rst`).
 
 ## Layout of the repository
 
