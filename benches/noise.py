@@ -13,13 +13,7 @@ PAD_LOSS_DB = 6.00
 
 
 def noise_figures(name):
-    path = bench.run_dir() / name
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        sys.exit(f"noise: can't read {path}: {error}")
-    if data.shape[1] != 2 or len(data) < 2:
-        sys.exit(f"noise: {path} is not a frequency and inoise table")
+    data = bench.read_table(name, columns=2)
     # ngspice gives the input-referred noise in V/sqrt(Hz)
     total = data[:, 1] ** 2
     source = np.full_like(total, 4 * BOLTZMANN * T0 * SOURCE_OHM)

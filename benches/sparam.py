@@ -8,7 +8,7 @@ differential = [dd for dd, _ in modes]
 s21 = bench.stack(differential, 1, 0)
 s11 = bench.stack(differential, 0, 0)
 
-# per-code Touchstone for the model and the datasheet
+# per-code Touchstone, kept in the run folder
 folder = bench.run_dir()
 for code, network in enumerate(differential):
     network.write_touchstone(str(folder / f"chain_code{code}"))

@@ -13,13 +13,8 @@ NODES = ("nb", "vcas", "lna_drain_p", "lna_drain_n", "isamp_drain_p", "isamp_dra
          "lat180_a", "lat180_b", "lat90_a", "lat45_a", "lat45_b")
 
 vdd = float(os.environ["SIGNOFF_VDD"])
-path = bench.run_dir() / "startup_nodes"
-try:
-    data = np.loadtxt(path, ndmin=2)
-except (OSError, ValueError) as error:
-    sys.exit(f"startup: can't read {path}: {error}")
-if data.shape[1] != 2 * (len(NODES) + 1):
-    sys.exit(f"startup: {path} has {data.shape[1]} columns, expected {2 * (len(NODES) + 1)}")
+# wrdata writes a time column with every vector: supply current, then the nodes
+data = bench.read_table("startup_nodes", columns=2 * (len(NODES) + 1))
 time = data[:, 0]
 final = time >= time[-1] - FINAL_WINDOW
 

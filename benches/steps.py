@@ -1,7 +1,5 @@
 import sys
 
-import numpy as np
-
 sys.path.insert(0, ".")
 from clupas import bench, measure
 
@@ -9,13 +7,7 @@ TONE_HZ = 3e9
 DWELL = 60e-9
 FIT_START = 50e-9  # after each code edge, once the gates have settled
 
-path = bench.run_dir() / "steps_out"
-try:
-    data = np.loadtxt(path, ndmin=2)
-except (OSError, ValueError) as error:
-    sys.exit(f"steps: can't read {path}: {error}")
-if data.shape[1] != 2:
-    sys.exit(f"steps: {path} is not a time and voltage table")
+data = bench.read_table("steps_out", columns=2)
 time, out = data[:, 0], data[:, 1]
 
 phases = [

@@ -16,6 +16,18 @@ def run_dir():
     return Path(folder)
 
 
+def read_table(name, columns=None):
+    """A wrdata table from the run folder; the run fails on a missing or short one."""
+    path = run_dir() / name
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        sys.exit(f"post script: can't read {path}: {error}")
+    if len(data) < 2 or (columns is not None and data.shape[1] != columns):
+        sys.exit(f"post script: {path} has shape {data.shape}, expected {columns} columns")
+    return data
+
+
 def emit(name, value):
     if not np.isfinite(value):
         sys.exit(f"post script: {name} is not a number")
