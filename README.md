@@ -29,7 +29,7 @@ code k is ideally k x 45 degrees ahead of code 0.
 
 Figures are the worst over 2 to 4 GHz and the eight codes, from a 100 ohm differential
 source into a 100 ohm differential load, on the schematic (no core is drawn yet). They come from
-`signoff run signoff/clupas.toml` as `.ci/run` ran it on a clean clone of commit 155d383 (later commits change no circuit, bench or size); the tt
+`signoff run signoff/clupas.toml` as `.ci/run` ran it on a clean clone of commit 244d543 (later commits change only documents); the tt
 column is the same run's typical corner, which `make chain` reproduces.
 
 | Row | Limit | tt | Worst corner | Status |
