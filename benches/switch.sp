@@ -83,10 +83,10 @@ xsource9 source9_d source9_s gate_drive switch_dut w=520 nf=104 ad=76.12 pd=35.4
 vsource9_d source9_d 0 dc 0
 vsource9_s source9_s 0 dc 0 ac 1
 
-xdrain10 drain10_d drain10_s gate_drive switch_dut w=600 nf=120 ad=87.72 pd=40.09 lg=7.6
+xdrain10 drain10_d drain10_s gate_drive switch_dut w=600 nf=120 ad=87.72 pd=40.09 lg=7.7
 vdrain10_d drain10_d 0 dc 0 ac 1
 vdrain10_s drain10_s 0 dc 0
-xsource10 source10_d source10_s gate_drive switch_dut w=600 nf=120 ad=87.72 pd=40.09 lg=7.6
+xsource10 source10_d source10_s gate_drive switch_dut w=600 nf=120 ad=87.72 pd=40.09 lg=7.7
 vsource10_d source10_d 0 dc 0
 vsource10_s source10_s 0 dc 0 ac 1
 

@@ -19,8 +19,10 @@ SETTLE_TIME = 50e-9  # to 1 %
 RES_HIGH_MARGIN = 1.2  # res_high_po at the high corner, with the inverter in series
 
 # POLY RESISTORS
-SHEET_RES = 325.0  # ohm per square, res_high_po
-CONTACT_RES = 346.0  # ohm um
+# res_high_po as the kit's model computes it at typical: one head of 345.83 ohm um on the
+# body's width plus 0.156 um, and a body of 325 ohm per square on l + 0.247 um
+SHEET_RES = 325.0  # ohm per square
+HEAD_RES = 345.8312  # ohm um
 GATE_RES_WIDTH = 0.35
 GATE_RES_LENGTH = 9.0  # about 10 kOhm
 GROUND_RES_WIDTH = 0.35
@@ -50,12 +52,18 @@ def junctions(width, count):
     return area, perimeter
 
 
+def poly_width(width):
+    return width - 0.001 - 0.0672 * max(0.69 - width, 0.0)
+
+
 def poly_resistance(width, length):
-    return SHEET_RES * (length + 0.247) / width + 2 * CONTACT_RES / (width + 0.156)
+    body = poly_width(width)
+    return HEAD_RES / (body + 0.1558) + SHEET_RES * (length + 0.247) / body
 
 
 def poly_length(resistance, width):
-    return (resistance - 2 * CONTACT_RES / (width + 0.156)) * width / SHEET_RES - 0.247
+    body = poly_width(width)
+    return (resistance - HEAD_RES / (body + 0.1558)) * body / SHEET_RES - 0.247
 
 
 def number(value, digits=3):
