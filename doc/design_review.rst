@@ -146,3 +146,79 @@ Second review
        carries them.
      - ``sparam_cmload`` bench with a 0.9 V load common mode (rows
        ``biased_load_phase_rms`` and ``biased_load_gain``).
+
+Review after the first chain
+----------------------------
+
+The first chain was reviewed against its measured two-ports, and the plan was revised for its
+front end, budgets and layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The LNA, lat180 and the interstage input were sized one after another, each against
+       the others' earlier versions. The LNA gave 0.5 to 1.8 dB into about 35 ohm a side,
+       and the chain read S21 -4.5 dB, NF 11.8 dB and 7.95 dB return loss at ss_hot.
+     - serious
+     - The three are sized together against one objective at every corner and at the
+       worst crossings.
+     - FE_R12
+   * - R13
+     - The front end was budgeted at 2 GHz only. It falls 5.7 dB from 2 to 4 GHz into the
+       interstage's 215 ohm termination, so chain S21 at 4 GHz would be near -1.4 dB.
+     - serious
+     - lat180 stays resistively terminated, the interstage input capacitance is cut, and
+       the front end is judged at every frequency of the band.
+     - FE_R13
+   * - R14
+     - The LNA's input resistance rose from 43 to 74 ohm over the band, so an input coil
+       could hold 11 dB of return loss only up to about 0.5 pF a side.
+     - serious
+     - The LNA's load is kept nearly resistive, the input capacitance stays near 0.5 pF a
+       side, and every coupling MIM is sized with its bottom plate.
+     - FE_R14
+   * - R15
+     - The pair's budget (4.5 degrees, 0.9 dB) was better than any figure the synthesis
+       had reached (6.15 degrees and 1.21 dB at the MIM-high crossings).
+     - serious
+     - The pair is budgeted at 5.0 degrees and 1.05 dB at every corner and crossing, and
+       the interstage output stage is frozen so its source holds.
+     - PAIR_R15
+   * - R16
+     - Capacitance-only extraction misses strap resistance and inductance. 0.05 nH per
+       MIM branch moves the pair's RMS phase by up to 0.65 degrees.
+     - serious
+     - Short, wide straps, and the synthesis carries each arm's strap resistance and
+       inductance estimated from the drawn geometry.
+     - PAIR_R16
+   * - R17
+     - Larger couplers slow the lattice nodes' return to 0 V. With 16 pF couplers a
+       20 kOhm return resistor needs 2 to 2.4 us against the 2 us start-up row.
+     - serious
+     - Each core's return resistor is sized for about 200 ns with all the coupling
+       capacitance on its node.
+     - FE_R17
+   * - R18
+     - Only lat180's cross arms cross over, and 10 to 20 fF more on each cross arm moves
+       the 180 degree step by 0.3 to 0.6 degrees.
+     - minor
+     - The series arms get a matching dummy crossover.
+     - LAYOUT_R18
+   * - R19
+     - The trial LNA's power took the chain to 26.4 mW, over the 26 mW then planned.
+     - minor
+     - The front end has 25 mW and the bias 1 mW, 27 mW in all.
+     - FE_R19
+   * - R20
+     - The plan let the bias raise current when hot, which a mirror of a fixed reference
+       can't do. gm falls about 15 % at ss_hot.
+     - minor
+     - No such claim. The front end's objective carries the spread.
+     - FE_R20
