@@ -8,6 +8,13 @@ from clupas import bench, lattice, measure  # noqa: E402
 
 CELLS = {"lat180": lattice.R0_180, "lat90": lattice.R0_PAIR, "lat45": lattice.R0_PAIR}
 
+# one cell's own deck names it, core.sp runs all three
+if sys.argv[1:]:
+    unknown = set(sys.argv[1:]) - set(CELLS)
+    if unknown:
+        sys.exit(f"core: unknown cells {sorted(unknown)}")
+    CELLS = {cell: CELLS[cell] for cell in sys.argv[1:]}
+
 folder = bench.run_dir()
 corner = os.environ.get("SIGNOFF_CORNER")
 if corner not in lattice.CORNER_DENSITY:
@@ -47,8 +54,9 @@ for cell, r0 in CELLS.items():
         reflection_worst = max(reflection_worst, reflection.max())
 
 # lat180 is exact by symmetry, so its step shows any asymmetry
-step = measure.wrap_deg(np.angle(through["lat180", 1] / through["lat180", 0], deg=True) - 180)
-bench.emit("lat180_step_err_deg", np.abs(step).max())
+if "lat180" in CELLS:
+    step = measure.wrap_deg(np.angle(through["lat180", 1] / through["lat180", 0], deg=True) - 180)
+    bench.emit("lat180_step_err_deg", np.abs(step).max())
 bench.emit("core_s21_err_max_db", gain_worst)
 bench.emit("core_phase_err_max_deg", phase_worst)
 bench.emit("core_s11_err_max", reflection_worst)

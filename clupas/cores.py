@@ -32,6 +32,9 @@ INVERTER_N = 4.0  # um
 INVERTER_P = 8.0
 GATE_WIRE_LOAD = 5e-15
 
+# drawn in layout/lattice_core.tcl, so their extraction gives the wire loads
+DRAWN = ("lat180", "lat90", "lat45")
+
 REASONS = {
     "lat180": "optimiser, front-end gain min-max over corners",
     "lat90": "optimiser, min-max over corners",
@@ -173,6 +176,9 @@ def core_text(cell, record):
         f"l={number(ground_length, 1)}",
         "",
     ]
+
+    if cell in DRAWN:
+        return "\n".join(lines + [f".ends {cell}_core", ""])
 
     # wire loads
     lines.append("* WIRE LOADS")
