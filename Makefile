@@ -11,7 +11,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLBACKEND := Agg
 
-.PHONY: all chain design sizes cores test signoff clean
+.PHONY: all chain design sizes cores layout images test signoff clean
 
 all: chain
 
@@ -53,6 +53,26 @@ sizes: design
 cores: $(VENV)/installed
 	$(PYTHON) -m clupas.cores
 
+# LAYOUT
+# each core drawn by Magic in batch from the sizes file, then the strap estimates
+LAYOUT_CELLS := lat180 lat90 lat45
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+RENDER_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: $(VENV)/installed
+	$(PYTHON) -m clupas.layout script $(LAYOUT_CELLS)
+	@set -e; for cell in $(LAYOUT_CELLS); do \
+	  log=build/layout/$${cell}_core.log; \
+	  $(MAGIC) build/layout/$${cell}_core.tcl < /dev/null > $$log 2>&1 || true; \
+	  if ! grep -q "^DRAWN $${cell}_core" $$log || [ ! -s build/layout/$${cell}_core/$${cell}_core.gds ]; then \
+	    tail -n 20 $$log; echo "layout: $$cell was not drawn" >&2; exit 1; fi; done
+	$(PYTHON) -m clupas.layout straps $(LAYOUT_CELLS)
+
+# small pictures for the notes, from the built layout
+images: layout
+	@set -e; for cell in $(LAYOUT_CELLS); do \
+	  $(RENDER_PYTHON) layout/render.py build/layout/$${cell}_core/$${cell}_core.gds doc/layout_$${cell}_core.png; done
+
 # TESTS
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q
@@ -61,4 +81,4 @@ signoff: $(VENV)/installed
 	signoff run $(CONFIG)
 
 clean:
-	rm -rf build/signoff build/design build/results.md
+	rm -rf build/signoff build/design build/layout build/results.md

@@ -27,6 +27,7 @@ switch = lattice.switch_from_record(data["switches"][corner])
 density = lattice.CORNER_DENSITY[corner]
 
 gain_worst = phase_worst = reflection_worst = 0.0
+conversion_worst = None
 through = {}
 for cell, r0 in CELLS.items():
     fingerprint = lattice.cell_fingerprint(data["cells"][cell])
@@ -49,6 +50,13 @@ for cell, r0 in CELLS.items():
         bench.emit(f"{cell}_b{state}_s11_err", reflection.max())
         bench.emit(f"{cell}_b{state}_s21_min_db",
                    20 * np.log10(np.abs(simulated[:, 1, 0])).min())
+        # P and N halves mirror each other, so the output's common mode shows any asymmetry
+        if (folder / f"core_{cell}_cm_b{state}").is_file():
+            table = bench.read_table(f"core_{cell}_cm_b{state}", columns=6)
+            common = np.hypot(table[:, 1], table[:, 2])
+            output = np.hypot(table[:, 4], table[:, 5])
+            bench.emit(f"{cell}_b{state}_mode_conversion", (common / output).max())
+            conversion_worst = max(conversion_worst or 0.0, (common / output).max())
         gain_worst = max(gain_worst, gain.max())
         phase_worst = max(phase_worst, phase.max())
         reflection_worst = max(reflection_worst, reflection.max())
@@ -57,6 +65,8 @@ for cell, r0 in CELLS.items():
 if "lat180" in CELLS:
     step = measure.wrap_deg(np.angle(through["lat180", 1] / through["lat180", 0], deg=True) - 180)
     bench.emit("lat180_step_err_deg", np.abs(step).max())
+if conversion_worst is not None:
+    bench.emit("core_mode_conversion_max", conversion_worst)
 bench.emit("core_s21_err_max_db", gain_worst)
 bench.emit("core_phase_err_max_deg", phase_worst)
 bench.emit("core_s11_err_max", reflection_worst)

@@ -38,6 +38,9 @@ foreach s 0 1
   let s22 = v(n180r_bp) - v(n180r_bn) - 1
   let s12 = v(n180r_ap) - v(n180r_an)
   wrdata core_lat180_b$s s11 s12 s21 s22
+  * common mode at the output, against the differential output
+  let cm = (v(n180f_bp) + v(n180f_bn)) / 2
+  wrdata core_lat180_cm_b$s cm s21
   destroy all
 end
 .endc

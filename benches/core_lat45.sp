@@ -38,6 +38,9 @@ foreach s 0 1
   let s22 = v(n45r_bp) - v(n45r_bn) - 1
   let s12 = v(n45r_ap) - v(n45r_an)
   wrdata core_lat45_b$s s11 s12 s21 s22
+  * common mode at the output, against the differential output
+  let cm = (v(n45f_bp) + v(n45f_bn)) / 2
+  wrdata core_lat45_cm_b$s cm s21
   destroy all
 end
 .endc

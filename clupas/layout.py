@@ -9,7 +9,7 @@ from clupas import cores, lattice
 
 BUILD = Path("build/layout")
 SCRIPT = Path("layout/lattice_core.tcl")
-CROSS_WIRE = 3.0  # um, both cross-arm wires
+CROSS_WIRE = 5.0  # um, both cross-arm wires
 
 
 def grid(value, step=0.01):
@@ -54,8 +54,8 @@ def script_text(values):
 
 # STRAP ESTIMATES
 # sheet resistance of the kit's metals at typical, ohm per square
-SHEET = {"m1": 0.125, "m2": 0.125, "m3": 0.047, "m4": 0.047, "m5": 0.029}
-THICKNESS = {"m1": 0.36, "m2": 0.36, "m3": 0.845, "m4": 0.845, "m5": 1.26}  # um
+SHEET = {"m1": 0.125, "m2": 0.125, "m1m2": 0.0625, "m3": 0.047, "m4": 0.047, "m5": 0.029}
+THICKNESS = {"m1": 0.36, "m2": 0.36, "m1m2": 1.1, "m3": 0.845, "m4": 0.845, "m5": 1.26}  # um
 
 
 def strip_inductance(length, width, thickness):
@@ -67,22 +67,21 @@ def strip_inductance(length, width, thickness):
                               + (width + thickness) / (3 * length))
 
 
-def strap_estimates(cell, rows):
-    """Series R and L of each arm's straps, from the lengths and widths that the script drew."""
-    arms = {"series": [], "cross": []}
-    for arm, piece, length, width, layer in rows:
-        if arm != "p":
-            continue
-        kind = "cross" if piece.startswith("cross") else "series"
-        targets = ("series", "cross") if piece.startswith(("a_", "b_")) else (kind,)
-        for target in targets:
-            arms[target].append((float(length), float(width), layer))
+def strap_estimates(rows):
+    """Series R and L of each arm's straps and of the A port lead, from the drawn pieces.
+
+    Each piece counts its sheet resistance times its squares and its partial self-inductance
+    as a lone strip. Mutual terms and the return path are left out, so L is an upper estimate
+    for pieces that run over their own return.
+    """
     result = {}
-    for kind, pieces in arms.items():
+    for kind in sorted({row[0] for row in rows}):
+        pieces = [(float(length), float(width), layer)
+                  for group, _, length, width, layer in rows if group == kind]
         resistance = sum(SHEET[layer] * length / width for length, width, layer in pieces)
         inductance = sum(strip_inductance(length, width, THICKNESS[layer])
                          for length, width, layer in pieces)
-        result[kind] = {"r_ohm": round(resistance, 4), "l_nh": round(inductance, 4)}
+        result[kind] = {"r_ohm": round(resistance, 3), "l_nh": round(inductance, 4)}
     return result
 
 
@@ -115,7 +114,7 @@ def main(argv=None):
             print(f"wrote {path.as_posix()}")
         return
 
-    straps = {cell: strap_estimates(cell, read_straps(cell)) for cell in arguments.cells}
+    straps = {cell: strap_estimates(read_straps(cell)) for cell in arguments.cells}
     path = BUILD / "straps.json"
     path.write_text(json.dumps(straps, indent=1) + "\n")
     print(f"wrote {path.as_posix()}")

@@ -75,7 +75,9 @@ proc label_at {name layer x1 y1 x2 y2} {
 }
 
 set straps {}
+# straps as drawn in the P half, read back by python3 -m clupas.layout straps
 proc strap {arm piece length width layer} {
+    if {$::s < 0} { return }
     lappend ::straps [list $arm $piece $length $width $layer]
 }
 
@@ -225,8 +227,23 @@ set y_top [expr {$y_bus + 6.0}]
 set x_c [expr {-($A + $W + 2.5 + [ring_x $nf_cross])}]
 set x_s [expr {min($x_c - [ring_x $nf_cross] - 3.5, $cx_inner - 0.5) - [ring_x $nf_series]}]
 set x_edge [expr {min($dummy_outer, $x_s - [ring_x $nf_series]) - 2.0}]
-set x_apad [expr {($x_s + $x_c) / 2.0}]
-set x_bpad [expr {($cy_outer + $cx_inner) / 2.0}]
+# pads at the centroids of what they feed: switch width on the A side, capacitance on the B side
+set x_apad [expr {($nf_series * $fw_series * $x_s + $nf_cross * $fw_cross * $x_c) /
+                  ($nf_series * $fw_series + $nf_cross * $fw_cross)}]
+set moment 0.0
+set weight 0.0
+foreach units [list $cx_units $cy_units] side [list $cx_side $cy_side] {
+    foreach x $units {
+        set moment [expr {$moment + $side * $side * $x}]
+        set weight [expr {$weight + $side * $side}]
+    }
+}
+set x_bpad [expr {$moment / $weight}]
+proc mean_distance {units x} {
+    set total 0.0
+    foreach unit $units { set total [expr {$total + abs($unit - $x)}] }
+    return [expr {$total / [llength $units]}]
+}
 
 # DRAWING
 # a top cell left from an earlier run would be loaded and drawn over
@@ -298,27 +315,36 @@ foreach s {1 -1} arm {p n} {
     via via3 $s [expr {$x_apad - 2.3}] [expr {$y_sw - $fw_max / 2.0 + 0.35}] \
         [expr {$x_apad + 2.3}] [expr {$y_sw - 0.5}]
     via via4 $s [expr {$x_apad - 2.2}] 0.6 [expr {$x_apad + 2.2}] 4.8
-    strap $arm a_bus [expr {abs($x_c - $x_s)}] [expr {$fw_series / 2.0 - 0.45}] m3
-    strap $arm a_lead [expr {$y_sw}] 5.0 m4
+    set band [expr {$fw_series / 2.0 - 0.45}]
+    strap series a_bus [expr {abs($x_s - $x_apad)}] $band m3
+    strap cross a_bus [expr {abs($x_c - $x_apad)}] $band m3
+    strap series switch_bus [expr {([lindex $series 1] - [lindex $series 0]) / 3.0}] $band m3
+    strap cross switch_bus [expr {([lindex $cross 1] - [lindex $cross 0]) / 3.0}] $band m3
+    strap port a_lead [expr {$y_sw}] 5.0 m4
 
     # series arm: riser from the source bus into the Cx slab
     set riser_left [lindex $series 0]
     set riser_right [expr {min([lindex $series 1], $cx_inner)}]
     mrect m3 $s $riser_left [expr {$y_sw + 0.3}] $riser_right [expr {$y_mim + 0.5}]
-    strap $arm series_riser [expr {$y_mim - $y_sw}] [expr {$riser_right - $riser_left}] m3
+    strap series riser [expr {$y_mim - $y_sw}] [expr {$riser_right - $riser_left}] m3
+    strap series plate [expr {abs($cx_units_mean - ($riser_left + $riser_right) / 2.0)}] \
+        [expr {$cx_side + 0.4}] m3
 }
 
-# cross arms: each climbs a neck at its switch's inner end, runs across on m2 at its own
-# height and climbs into the Cy squares of the other half, so each has the same length,
-# two via2 fields and one crossing
+# cross arms: each climbs a neck at its switch's inner end, runs across on m1 and m2 at its
+# own height and climbs into the Cy squares of the other half, so each has the same length,
+# the same vias and one crossing
 foreach s {1 -1} arm {p n} yh [list $y1 $y2] {
     set right [expr {$x_c + [strip_x $nf_cross $nf_cross] + 0.3}]
     mrect m3 $s [expr {$right - $W}] [expr {$y_sw + 0.3}] $right [expr {$yh + $W}]
     via via2 $s [expr {$right - $W + 0.2}] [expr {$yh + 0.2}] [expr {$right - 0.2}] [expr {$yh + $W - 0.2}]
     mrect m2 $s [expr {$right - $W}] $yh [expr {$A + 0.5 + $W}] [expr {$yh + $W}]
+    via via1 $s [expr {$right - $W + 0.2}] [expr {$yh + 0.2}] [expr {$A + 0.3 + $W}] [expr {$yh + $W - 0.2}]
     via via2 $s [expr {$A + 0.7}] [expr {$yh + 0.2}] [expr {$A + 0.3 + $W}] [expr {$yh + $W - 0.2}]
     mrect m3 $s [expr {$A + 0.5}] $yh [expr {$A + 0.5 + $W}] [expr {$y_mim + 0.5}]
-    strap $arm cross_wire [expr {$y_mim - $y_sw + 2 * $A + $W - $right}] $W m3
+    strap cross neck_$arm [expr {$yh - $y_sw}] $W m3
+    strap cross run_$arm [expr {$A + 0.5 + $W - $right}] $W m1m2
+    strap cross rise_$arm [expr {$y_mim - $yh}] $W m3
 }
 
 # MIM rows
@@ -351,7 +377,9 @@ foreach s {1 -1} arm {p n} {
     # top plates to the B pad
     mrect m4 $s $cx_outer $y_bus [expr {-$A - 0.3}] [expr {$y_bus + 6.0}]
     via via4 $s [expr {$x_bpad - 2.2}] [expr {$y_bus + 0.8}] [expr {$x_bpad + 2.2}] [expr {$y_bus + 5.2}]
-    strap $arm b_bus [expr {abs($cx_units_mean - $x_bpad)}] 6.0 m4
+    strap series b_bus [mean_distance $cx_units $x_bpad] 6.0 m4
+    strap cross b_bus [mean_distance $cy_units $x_bpad] 6.0 m4
+    strap cross plate [expr {($cy_side + 0.4) / 2.0}] [expr {$cy_side + 0.4}] m3
 }
 
 # CONTROL
@@ -393,4 +421,5 @@ foreach item $straps { puts $file $item }
 close $file
 gds write ${cell}_core.gds
 writeall force
+puts "DRAWN ${cell}_core"
 quit -noprompt
