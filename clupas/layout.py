@@ -32,6 +32,9 @@ def numbers(cell, record):
         count = cores.fingers(width)
         values[f"nf_{kind}"] = count
         values[f"fw_{kind}"] = grid(width / count)
+        if values[f"fw_{kind}"] < 4.0:
+            sys.exit(f"layout: {cell} {kind} fingers of {values[f'fw_{kind}']} um leave no room "
+                     "for the drain and source buses, which need 4 um")
         values[f"rg_{kind}_l"] = grid(cores.gate_resistor(width)[0], 0.1)
     for tag in ("x", "y"):
         count, side = mim_square(sizes["c" + tag])

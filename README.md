@@ -9,7 +9,9 @@ from a 100 uA reference biases both amplifiers.
 
 Every analog block is hand-written SPICE on the PDK's devices (nfet_01v8, pfet_01v8,
 cap_mim_m3_1, res_high_po). The lattice coils are lumped models with a Q of 12 at 3 GHz,
-outside the drawn core. Nothing is drawn yet.
+outside the drawn core. The three lattice cores are drawn in Magic on the PDK's device
+generators and their extracted netlists (capacitance only) replace the schematics in every
+chain bench. The other blocks are still simulated as schematics.
 
 ## Block diagram
 
@@ -28,7 +30,10 @@ code k is ideally k x 45 degrees ahead of code 0.
 ## Results
 
 Figures are the worst over 2 to 4 GHz and the eight codes, from a 100 ohm differential
-source into a 100 ohm differential load, on the schematic (no core is drawn yet). They come from
+source into a 100 ohm differential load, on the schematic, before the cores were drawn. The
+figures with the extracted cores are in `doc/notes/core-layout.rst`; the RMS phase and gain
+error rows now miss at ss_hot and ss_cold, and the core bench's rows against the synthesis at
+every corner, until the pair is polished against them. They come from
 `signoff run signoff/clupas.toml` as `.ci/run` ran it on a clean clone of commit 244d543 (later commits change only documents); the tt
 column is the same run's typical corner, which `make chain` reproduces.
 
@@ -84,8 +89,8 @@ gain and a 6.3 dB noise figure of its own at tt. Three LNA designs are recorded 
 
 ## Getting started
 
-The project needs `ngspice` (45), the SKY130 PDK under `$PDK_ROOT` and `signoff`, the
-project's sign-off command. `signoff run` prints a verdict on its last line, and only
+The project needs `ngspice` (45), `magic`, `klayout` and `netgen`, the SKY130 PDK under
+`$PDK_ROOT` and `signoff`, the project's sign-off command. `signoff run` prints a verdict on its last line, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending` with its reason.
 
@@ -97,8 +102,10 @@ make chain    # the chain's benches at tt and the results table (build/results.m
 make test     # design benches at every corner, then the tests
 ```
 
-`.ci/run` runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints
-`signoff/pending`.
+`.ci/run` runs `make test` and `make layout`, then `signoff run` on each configuration in
+`signoff/`, and prints `signoff/pending`. `make layout` draws the three cores into
+`build/layout/` with their strap estimates (`build/layout/straps.json`), and `make images`
+renders `doc/layout_*.png` from them.
 
 Other targets: `make sizes` re-runs the design benches and the lattice synthesis and
 regenerates the cores (about 18 minutes on one thread), and `make signoff` runs the whole
@@ -111,7 +118,8 @@ so check the chain before keeping new sizes (`doc/notes/pair-optimiser-restarts.
 |---|---|
 | `spice/` | one block a file: `lna`, `lat180_core`, `lat90_core`, `lat45_core`, `isamp`, `bias`, the `coil` model, the lattice wrappers and the chain `clupas` |
 | `benches/` | ngspice decks and their post scripts |
-| `clupas/` | lattice synthesis (`lattice.py`), core generator (`cores.py`), measurements (`measure.py`) |
-| `signoff/` | the locked limits, the configuration and the pending list |
+| `clupas/` | lattice synthesis (`lattice.py`), core generator (`cores.py`), layout numbers and strap estimates (`layout.py`), measurements (`measure.py`) |
+| `layout/` | the Magic script that draws the lattice cores, and the picture renderer |
+| `signoff/` | the locked limits, the chain's configuration, one configuration for each drawn core, and the pending list |
 | `tests/` | tests of the synthesis and the measurements, with their inputs in `tests/cases/` |
 | `doc/` | the design review table and notes on design failures |
