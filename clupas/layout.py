@@ -26,7 +26,10 @@ def numbers(cell, record):
     sizes = lattice.from_units(record)
     if sizes["cd"] > 0:
         sys.exit(f"layout: {cell} has a CD MIM across its switches, which the script does not draw")
-    values = {"cell": cell, "wire": CROSS_WIRE}
+    # a cell whose arms are equal is exact only if its drawn arms are equal too
+    equal_arms = (record["lx_nh"] == record["ly_nh"] and record["cx_ff"] == record["cy_ff"]
+                  and record["w_series_um"] == record["w_cross_um"])
+    values = {"cell": cell, "wire": CROSS_WIRE, "equal_arms": int(equal_arms)}
     for kind in ("series", "cross"):
         width = sizes["w_" + kind]
         count = cores.fingers(width)

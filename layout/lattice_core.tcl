@@ -345,6 +345,20 @@ foreach s {1 -1} arm {p n} yh [list $y1 $y2] {
     strap cross neck_$arm [expr {$yh - $y_sw}] $W m3
     strap cross run_$arm [expr {$A + 0.5 + $W - $right}] $W m1m2
     strap cross rise_$arm [expr {$y_mim - $yh}] $W m3
+
+    # Where the arms must be equal, the series arm gets a dead-end run at the same height,
+    # outwards from its riser, with the same vias. Its length, 0.3 of the cross run, gave the
+    # least 180 degree step error over the corners (doc/notes/core-layout.rst).
+    if {$equal_arms} {
+        set run [expr {0.3 * ($A + 0.5 + 2 * $W - $right)}]
+        set start [expr {$x_s + [strip_x $nf_series 0] - 0.3 + $W}]
+        set end [expr {$start - $run}]
+        mrect m2 $s $end $yh $start [expr {$yh + $W}]
+        via via1 $s [expr {$end + 0.2}] [expr {$yh + 0.2}] [expr {$start - 0.2}] [expr {$yh + $W - 0.2}]
+        via via2 $s [expr {$start - $W + 0.2}] [expr {$yh + 0.2}] [expr {$start - 0.2}] [expr {$yh + $W - 0.2}]
+        via via2 $s [expr {$end + 0.2}] [expr {$yh + 0.2}] [expr {$end + $W - 0.2}] [expr {$yh + $W - 0.2}]
+        mrect m3 $s $end $yh [expr {$end + $W}] [expr {$yh + $W}]
+    }
 }
 
 # MIM rows

@@ -21,6 +21,8 @@ half flipped. From the bottom edge up:
 - the crossover channel, where each cross arm climbs a neck at its switch's inner end, runs
   across the axis on metal1 and metal2 at its own height and climbs into the Cy squares of the
   other half, so the two cross wires have the same length, the same vias and one crossing;
+- in lat180, whose arms must be equal, a dead-end run on each series arm at the height of the
+  cross run of its half;
 - one MIM row, from the axis out: Cy of the other half's cross arm, the Cx squares, and a
   dummy square at the row end with both plates on VSS;
 - the top-plate bus (metal4) with the B pad.
@@ -49,7 +51,7 @@ schematic in LVS, and meets its own row (``signoff run signoff/CELL_core.toml``)
    * - lat180
      - 27771 um2
      - 180 degree step error, at most 0.5 deg
-     - 0.167 deg (ss_hot)
+     - 0.166 deg (ss_hot)
    * - lat90
      - 23391 um2
      - output common mode over differential output, at most 0.01
@@ -102,23 +104,23 @@ The chain with the extracted cores, against the schematic with its wire-load est
      - 0.74
    * - S21 (dB)
      - -3.78
-     - -3.16
-     - -3.83
-     - -0.42
-     - -2.12
+     - -3.18
+     - -3.84
+     - -0.43
+     - -2.14
    * - Input return loss (dB)
      - 11.02
      - 11.04
-     - 7.91
-     - 10.11
-     - 9.98
+     - 7.90
+     - 10.10
+     - 9.99
 
 The pair was tuned on the schematic's estimates, so the phase and gain error rows now miss at
 the slow corners and stand in ``signoff/pending`` until the pair is polished against the
 extracted cores. The synthesis rows of the core bench miss by 3.6 to 4.6 degrees for the same
 reason. Stability (mu 1.008 at ff_cold), start-up (0.92 us at ss_cold), the 3 GHz steps bench
-(6.78 deg at tt) and the front end's 180 degree step (0.05 deg) still hold with the extracted
-cores (``signoff sim signoff/clupas.toml BENCH --corner CORNER``).
+(6.78 deg at tt) and the front end's 180 degree step (0.035 deg at most) still hold with the
+extracted cores (``signoff sim signoff/clupas.toml BENCH --corner CORNER``).
 
 Straps
 ------
@@ -164,9 +166,17 @@ Trials on the way
   makes each device once with ``magic::gencell_makecell``, places it with ``getcell``, and
   deletes the old top cell first.
 
-Not done yet: lat180's series arms have no dummy crossover, so each cross arm carries about
-7 fF more to ground than a series arm (36.8 and 35.7 fF against 28.9 fF on the inner nodes),
-and the cores leave empty space under the MIM rows beside the switches.
+- lat180's cross arms first carried about 7 fF more to ground than its series arms (36.8 and
+  35.7 fF against 28.9 fF on the inner nodes), besides 5.8 fF between the two cross arms at
+  their crossing. The front end's 180 degree step (``signoff sim signoff/clupas.toml frontend
+  --corner CORNER``) read 0.049 deg at worst. A dead-end run on each series arm, of a length
+  given as a fraction of the cross run, was scanned at 0, 0.3, 0.4, 0.5, 0.6, 0.7, 1 and 2.
+  The worst step over the four corners was least at 0.3 (0.035 deg) and grew to 0.109 deg at
+  tt with twice the cross run, so the run is 0.3 of the cross run. The core bench's own step
+  figure sits near its 0.18 degree floor and did not show these changes.
+
+The cores leave empty space under the MIM rows beside the switches, which a later revision can
+take back.
 
 Planted fault
 -------------
