@@ -170,9 +170,10 @@ Trials on the way
   35.7 fF against 28.9 fF on the inner nodes), besides 5.8 fF between the two cross arms at
   their crossing. The front end's 180 degree step (``signoff sim signoff/clupas.toml frontend
   --corner CORNER``) read 0.049 deg at worst. A dead-end run on each series arm, of a length
-  given as a fraction of the cross run, was scanned at 0, 0.3, 0.4, 0.5, 0.6, 0.7, 1 and 2.
-  The worst step over the four corners was least at 0.3 (0.035 deg) and grew to 0.109 deg at
-  tt with twice the cross run, so the run is 0.3 of the cross run. The core bench's own step
+  given as a fraction of the cross run, was scanned at 0, 0.3, 0.4, 0.6 and 0.7 over the four
+  corners and at 0.5, 1 and 2 at tt and ss_cold. The worst step over the corners was least at
+  0.3 (0.035 deg), and twice the cross run gave 0.109 deg at tt, so the run is 0.3 of the
+  cross run. The core bench's own step
   figure sits near its 0.18 degree floor and did not show these changes.
 
 The cores leave empty space under the MIM rows beside the switches, which a later revision can
