@@ -171,7 +171,7 @@ Trials on the way
   their crossing. The front end's 180 degree step (``signoff sim signoff/clupas.toml frontend
   --corner CORNER``) read 0.049 deg at worst. A dead-end run on each series arm, of a length
   given as a fraction of the cross run, was scanned at 0, 0.3, 0.4, 0.6 and 0.7 over the four
-  corners and at 0.5, 1 and 2 at tt and ss_cold. The worst step over the corners was least at
+  corners, at 0.5 and 1 at tt and ss_cold, and at 2 at tt. The worst step over the corners was least at
   0.3 (0.035 deg), and twice the cross run gave 0.109 deg at tt, so the run is 0.3 of the
   cross run. The core bench's own step
   figure sits near its 0.18 degree floor and did not show these changes.
