@@ -1,5 +1,4 @@
-# Sourced from build/layout/CELL.tcl, which sets the sizes below from the sizes file.
-# P half on the left of the axis x = 0, N half its mirror image. Units are um.
+# The P half lies left of the axis x = 0 and the N half is its mirror image, in um.
 
 # HELPERS
 proc um {x} { return [expr {int(round($x * 200.0))}] }
@@ -64,7 +63,6 @@ proc place {device name s x y args} {
         abs(([lindex $bbox 1] + [lindex $bbox 3]) / 2 - [um $y]) > 1} {
         error "$name landed at $bbox"
     }
-    if {[info exists ::debug]} { puts "PLACED $name $bbox" }
     select clear
 }
 
@@ -419,7 +417,6 @@ label_at VDD m3 [expr {-$x_inv + 0.5}] $y_vdd [expr {$x_inv + 1.0}] [expr {$y_vd
 label_at VSS m2 [expr {$x_edge + 0.1}] $y_rail [expr {-$x_edge - 0.1}] 1.1
 
 # OUTPUT
-if {[info exists debug]} { source $debug }
 select top cell
 puts "[string toupper $cell]_CORE [box values]"
 if {[info exists check]} {
