@@ -28,7 +28,10 @@ bench.emit("frontend_s21_max_db", 20 * np.log10(np.abs(np.concatenate(s21)).max(
 step = np.angle(s21[1] / s21[0], deg=True)
 bench.emit("frontend_b2_step_err_max_deg", np.abs(measure.wrap_deg(step - 180)).max())
 
-# the pair's synthesis reads the output reflection, 100 ohm differential
+# the pair's synthesis reads the output reflection, 100 ohm differential; a mismatch
+# sample writes none, so that the typical file the synthesis reads stays the nominal one
+if os.environ.get("SIGNOFF_SEED"):
+    sys.exit(0)
 out = Path("build/design")
 out.mkdir(parents=True, exist_ok=True)
 reflection = skrf.Network(frequency=states[0].frequency, s=states[0].s[:, 1:, 1:], z0=100.0,
