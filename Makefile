@@ -3,6 +3,12 @@ CORNERS := tt ss_hot ss_cold ff_cold
 CHAIN_BENCHES := sparam noise stability amp_stability steps startup
 SIM := signoff sim $(CONFIG)
 
+# corners the specification's ranges allow beside CI's, run outside CI
+CROSSING_CONFIG := design/crossings.toml
+CROSSINGS := ff_hot_lv ss_hot_plow ss_cold_plow ff_hot_phigh ff_cold_phigh
+CROSSING_BENCHES := amp_stability lna isamp frontend switch core startup sparam noise
+CROSSING_SIM := signoff sim $(CROSSING_CONFIG)
+
 # PYTHON ENVIRONMENT
 # post scripts run as python3 from PATH, so the environment goes first on it
 VENV := build/venv
@@ -11,7 +17,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLBACKEND := Agg
 
-.PHONY: all chain design sizes cores test signoff clean
+.PHONY: all chain design pair-inputs sizes sizes-check cores crossings test signoff clean
 
 all: chain
 
@@ -36,22 +42,61 @@ chain: $(VENV)/installed
 
 # DESIGN BENCHES AND SYNTHESIS
 # lat180 is sized between the simulated amplifiers, then the pair into the simulated
-# front end; the corners run one after another because signoff sim takes one at a time
+# front end at every corner and crossing; the corners run one after another because
+# signoff sim takes one at a time
 design: $(VENV)/installed
 	@set -e; for corner in $(CORNERS); do \
 	  $(SIM) switch --corner $$corner; \
 	  $(SIM) amp_stability --corner $$corner; done
+	@set -e; for corner in $(CROSSINGS); do $(CROSSING_SIM) switch --corner $$corner; done
+
+pair-inputs: $(VENV)/installed
+	@set -e; for corner in $(CORNERS); do \
+	  $(SIM) switch --corner $$corner; $(SIM) frontend --corner $$corner --samples 0; done
+	@set -e; for corner in $(CROSSINGS); do \
+	  $(CROSSING_SIM) switch --corner $$corner; $(CROSSING_SIM) frontend --corner $$corner --samples 0; done
 
 sizes: design
 	$(PYTHON) -m clupas.lattice size180
 	$(PYTHON) -m clupas.cores
-	@set -e; for corner in $(CORNERS); do $(SIM) frontend --corner $$corner; done
+	$(MAKE) --no-print-directory pair-inputs
 	$(PYTHON) -m clupas.lattice pair
 	$(PYTHON) -m clupas.cores
 	@set -e; for corner in $(CORNERS); do $(SIM) core --corner $$corner; done
 
+# the pair's synthesis from fresh bench output must give the committed sizes file again
+# (about 25 minutes on one thread)
+sizes-check: pair-inputs
+	$(PYTHON) -m clupas.lattice pair --check
+
 cores: $(VENV)/installed
 	$(PYTHON) -m clupas.cores
+
+# CROSSINGS
+# each block's shortest bench once at CI's corners and at the crossings; a missed row
+# (exit 1) is a result, and the table keeps signoff's own figures and verdicts
+crossings: $(VENV)/installed
+	@rm -rf build/crossings; mkdir -p build/crossings; status=0; \
+	for corner in $(CORNERS) $(CROSSINGS); do \
+	  case " $(CROSSINGS) " in *" $$corner "*) name=crossings; sim="$(CROSSING_SIM)";; \
+	    *) name=clupas; sim="$(SIM)";; esac; \
+	  for bench in $(CROSSING_BENCHES); do \
+	    $$sim $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.log 2>&1; \
+	    code=$$?; table=build/signoff/$$name.sim.$$bench/spec/table.md; \
+	    case $$code in 0) verdict="ran";; 1) verdict="ran, a row missed";; \
+	      *) verdict="did not run (exit $$code)"; status=2;; esac; \
+	    if [ -f $$table ] && grep -q "not measured" $$table; then \
+	      verdict="did not run, a row not measured"; status=2; fi; \
+	    echo "$$bench $$corner: $$verdict"; \
+	    echo "| $$bench | $$corner | $$verdict |" >> build/crossings/runs.md; \
+	    if [ $$code -le 1 ] && [ -f $$table ]; then \
+	      tail -n +3 $$table | sed "s/^/| $$bench | $$corner /" >> build/crossings/rows.md; fi; \
+	  done; done; \
+	{ echo "| Bench | Corner | Run |"; echo "|---|---|---|"; cat build/crossings/runs.md; echo; \
+	  echo "| Bench | Corner | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; \
+	  echo "|---|---|---|---|---|---|---|---|---|---|"; cat build/crossings/rows.md; \
+	} > build/crossings.md; \
+	echo "crossings: build/crossings.md"; exit $$status
 
 # TESTS
 test: $(VENV)/installed
@@ -61,4 +106,4 @@ signoff: $(VENV)/installed
 	signoff run $(CONFIG)
 
 clean:
-	rm -rf build/signoff build/design build/results.md
+	rm -rf build/signoff build/design build/results.md build/crossings build/crossings.md

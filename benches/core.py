@@ -30,7 +30,8 @@ for cell, r0 in CELLS.items():
         differential.comments = f"{cell} state {state} at {corner}, sizes {fingerprint}"
         differential.write_touchstone(str(folder / differential.name), skrf_comment=False)
 
-        # model of the same cell at the same corner
+        # model of the same cell at the same corner, without straps, which the
+        # schematic and the extracted cores do not carry
         model = lattice.lattice_network(sizes[cell], state, differential.f, switch, density, r0)
         simulated = differential.s
         through[cell, state] = simulated[:, 1, 0]

@@ -1,4 +1,5 @@
 import argparse
+import bisect
 import hashlib
 import json
 import math
@@ -58,8 +59,11 @@ TABLE_KEYS = ("g_on_s_per_um", "c_on_ff_per_um", "g_off_s_per_um", "c_off_ff_per
 IDEAL_SWITCH = dict.fromkeys(SWITCH_KEYS, 0.0)
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+CROSSINGS = ("ff_hot_lv", "ss_hot_plow", "ss_cold_plow", "ff_hot_phigh", "ff_cold_phigh")
 CORNER_DENSITY = {"tt": DENSITY_TYPICAL, "ss_hot": DENSITY_HIGH, "ss_cold": DENSITY_HIGH,
-                  "ff_cold": DENSITY_LOW}
+                  "ff_cold": DENSITY_LOW, "ff_hot_lv": DENSITY_LOW, "ss_hot_plow": DENSITY_LOW,
+                  "ss_cold_plow": DENSITY_LOW, "ff_hot_phigh": DENSITY_HIGH,
+                  "ff_cold_phigh": DENSITY_HIGH}
 DESIGN_DIR = Path("build/design")
 
 # name, switch corner, MIM density
@@ -69,7 +73,8 @@ CASES = (
     ("cap_low_fast", "ff_cold", DENSITY_LOW),
     ("cap_high_fast", "ff_cold", DENSITY_HIGH),
     ("cap_low_slow", "ss_hot", DENSITY_LOW),
-)
+    ("ss_cold", "ss_cold", DENSITY_HIGH),
+) + tuple((corner, corner, CORNER_DENSITY[corner]) for corner in CROSSINGS)
 
 STATE_A = 0  # bit 0, series switches off
 STATE_B = 1  # bit 1, series switches on
@@ -124,18 +129,78 @@ def _interpolate(axis_values, point, table):
     return table[lower] * (1 - t) + table[upper] * t
 
 
-def switch_table_at(switch, width, freq):
+def _bracket(axis_values, point):
+    """Indices and weight of linear interpolation at one point, held at the ends."""
+    point = min(max(point, axis_values[0]), axis_values[-1])
+    upper = min(max(bisect.bisect_right(axis_values, point), 1), len(axis_values) - 1)
+    lower = upper - 1
+    return lower, upper, (point - axis_values[lower]) / (axis_values[upper] - axis_values[lower])
+
+
+def switch_table_at(switch, width, freq, keys=TABLE_KEYS):
     """Per-um 2x2 conductance (S) and capacitance (F) of each state at one width."""
     widths = np.asarray(switch["widths_um"], dtype=float)
     table_freq = np.asarray(switch["freq_hz"], dtype=float)
     freq = np.asarray(freq, dtype=float)
+    on_grid = freq.shape == table_freq.shape and np.allclose(freq, table_freq, rtol=1e-12, atol=0)
+    lower, upper, t = _bracket(widths, float(width))
     out = {}
-    for key in TABLE_KEYS:
+    for key in keys:
         table = np.asarray(switch[key], dtype=float)  # width, frequency, row, column
-        at_width = _interpolate(widths, float(width), table)
-        values = _interpolate(table_freq, freq.ravel(), at_width).reshape(freq.shape + (2, 2))
+        at_width = table[lower] * (1 - t) + table[upper] * t
+        if on_grid:
+            values = at_width
+        else:
+            values = _interpolate(table_freq, freq.ravel(), at_width).reshape(
+                freq.shape + (2, 2))
         out[key[:key.index("_", 2)]] = values * (1e-15 if key.startswith("c") else 1.0)
     return out
+
+
+def switch_on_grid(switch, freq):
+    """The switch with its tables resampled to freq, so that a search interpolates in width only."""
+    if "widths_um" not in switch:
+        return switch
+    freq = np.asarray(freq, dtype=float)
+    table_freq = np.asarray(switch["freq_hz"], dtype=float)
+    out = dict(switch, freq_hz=freq)
+    for key in TABLE_KEYS:
+        by_freq = np.moveaxis(np.asarray(switch[key], dtype=float), 1, 0)
+        out[key] = np.moveaxis(_interpolate(table_freq, freq, by_freq), 0, 1)
+    return out
+
+
+# SEARCH INPUTS
+# The pair's search is chaotic: inputs that differ in their ninth digit end on other
+# points. Its inputs are therefore rounded, each table on one decade grid six digits
+# below its largest entry, and recorded exactly as rounded.
+INPUT_DIGITS = 6
+
+
+def quantised(values, digits=INPUT_DIGITS):
+    values = np.asarray(values, dtype=float)
+    largest = float(np.max(np.abs(values))) if values.size else 0.0
+    if largest == 0 or not math.isfinite(largest):
+        return values.copy()
+    step = 10.0 ** (math.floor(math.log10(largest)) - digits)
+    return np.round(values / step) * step
+
+
+def quantised_switch(switch):
+    out = {key: float(quantised(switch[key])) for key in SWITCH_KEYS}
+    for key in TABLE_KEYS:
+        if key in switch:
+            out[key] = quantised(switch[key])
+    for key in ("widths_um", "freq_hz"):
+        if key in switch:
+            out[key] = np.asarray(switch[key], dtype=float)
+    return out
+
+
+def quantised_gamma(gamma):
+    gamma = np.asarray(gamma, dtype=complex)
+    parts = quantised(np.concatenate([gamma.real, gamma.imag]))
+    return parts[:gamma.size] + 1j * parts[gamma.size:]
 
 
 def pi_figures(at):
@@ -160,7 +225,8 @@ def switch_admittance(switch, on, width, jw):
     label = "on" if on else "off"
     if "widths_um" in switch:
         freq = np.imag(jw) / (2 * math.pi)
-        at = switch_table_at(switch, width, freq)
+        at = switch_table_at(switch, width, freq,
+                             (f"g_{label}_s_per_um", f"c_{label}_ff_per_um"))
         y = width * (at["g_" + label] + jw[..., None, None] * at["c_" + label])
         return [[y[..., row, column] for column in (0, 1)] for row in (0, 1)]
     if on:
@@ -284,11 +350,13 @@ def differential_y(y4):
 
 
 # LATTICE WITH PARASITICS
-def lattice_admittance(sizes, state, freq, switch, density=DENSITY_TYPICAL, parasitics=True):
+def lattice_admittance(sizes, state, freq, switch, density=DENSITY_TYPICAL, parasitics=True,
+                       straps=None):
     """Nodal admittance of AP AN BP BN: coils, switches, MIMs and wire loads.
 
-    Each arm is the coil across (switch, inner node, MIM). The inner node is
-    eliminated arm by arm, and an ideal on switch merges it with the port.
+    Each arm is the coil across (switch, inner node, MIM, strap). The inner node is
+    eliminated arm by arm, and an ideal on switch merges it with the port. straps
+    gives each arm kind's strap resistance and inductance, in series with its MIM.
     """
     freq = np.asarray(freq, dtype=float)
     jw = 2j * math.pi * freq
@@ -323,6 +391,8 @@ def lattice_admittance(sizes, state, freq, switch, density=DENSITY_TYPICAL, para
 
         # inner node: switch source, CD, MIM bottom plate
         y_mim = jw * mim
+        if straps is not None:
+            y_mim = 1 / (1 / y_mim + strap_impedance(straps[kind], freq))
         y_ground = jw * BOTTOM_PLATE * (sizes["c" + tag] + sizes["cd"]) * loads
         if on and ideal:
             stamp(port_switch, port_mim, y_mim)
@@ -339,14 +409,19 @@ def lattice_admittance(sizes, state, freq, switch, density=DENSITY_TYPICAL, para
     return y
 
 
+def strap_impedance(strap, freq):
+    return strap["r_ohm"] + 2j * math.pi * np.asarray(freq, dtype=float) * strap["l_nh"] * 1e-9
+
+
 def lattice_network(sizes, state, freq, switch, density=DENSITY_TYPICAL, r0=R0_PAIR,
-                    parasitics=True):
-    y4 = lattice_admittance(sizes, state, freq, switch, density, parasitics)
+                    parasitics=True, straps=None):
+    y4 = lattice_admittance(sizes, state, freq, switch, density, parasitics, straps)
     return s_from_y(differential_y(y4), r0)
 
 
-def lattice_abcd(sizes, state, freq, switch, density=DENSITY_TYPICAL):
-    return abcd_from_y(differential_y(lattice_admittance(sizes, state, freq, switch, density)))
+def lattice_abcd(sizes, state, freq, switch, density=DENSITY_TYPICAL, straps=None):
+    return abcd_from_y(differential_y(lattice_admittance(sizes, state, freq, switch, density,
+                                                         straps=straps)))
 
 
 def coupling_abcd(freq, density=DENSITY_TYPICAL):
@@ -358,14 +433,20 @@ def coupling_abcd(freq, density=DENSITY_TYPICAL):
 
 
 # PAIR AND CHAIN
-def pair_response(sizes90, sizes45, freq, switch, density, source_gamma):
-    """S21 of the eight codes from the front end's output into 100 ohm."""
+def pair_response(sizes90, sizes45, freq, switch, density, source_gamma, straps=None):
+    """S21 of the eight codes from the front end's output into 100 ohm.
+
+    straps, if given, holds each cell's strap record by cell name (lat90, lat45).
+    """
     freq = np.asarray(freq, dtype=float)
     gamma = source_gamma(freq) if callable(source_gamma) else source_gamma
     gamma = np.broadcast_to(np.asarray(gamma, dtype=complex), freq.shape)
     coupling = coupling_abcd(freq, density)
-    cell90 = [lattice_abcd(sizes90, state, freq, switch, density) for state in (STATE_A, STATE_B)]
-    cell45 = [lattice_abcd(sizes45, state, freq, switch, density) for state in (STATE_A, STATE_B)]
+    straps = {} if straps is None else straps
+    cell90 = [lattice_abcd(sizes90, state, freq, switch, density, straps.get("lat90"))
+              for state in (STATE_A, STATE_B)]
+    cell45 = [lattice_abcd(sizes45, state, freq, switch, density, straps.get("lat45"))
+              for state in (STATE_A, STATE_B)]
 
     pair = np.empty((2, 2, freq.size), dtype=complex)
     for bit1 in (0, 1):
@@ -381,11 +462,14 @@ def pair_response(sizes90, sizes45, freq, switch, density, source_gamma):
 
 
 def figures(codes):
-    loss = -20 * np.log10(np.abs(codes))
+    # worst state's loss over the band and at its two ends
+    loss = np.max(-20 * np.log10(np.abs(codes)), axis=0)
     return {
         "phase_rms_deg": float(np.max(phase_rms_deg(codes))),
         "gain_rms_db": float(np.max(gain_rms_db(codes))),
         "loss_worst_db": float(np.max(loss)),
+        "loss_worst_low_db": float(loss[0]),
+        "loss_worst_high_db": float(loss[-1]),
     }
 
 
@@ -455,15 +539,23 @@ def load_source(corner, assumed_ohms=None, directory=None, freq=BAND):
     return gamma, path.as_posix()
 
 
-def load_cases(assumed_switch=False, assumed_source=None, switch_directory=None):
+def search_case(name, corner, density, switch, gamma, **extra):
+    """One case of the pair's search, its inputs rounded and its switch on the band's grid."""
+    switch = quantised_switch(switch)
+    return {"name": name, "corner": corner, "density": density, "switch": switch_on_grid(
+        switch, BAND), "recorded_switch": switch, "source_gamma": quantised_gamma(gamma),
+        **extra}
+
+
+def load_cases(assumed_switch=False, assumed_source=None, switch_directory=None,
+               source_directory=None):
     cases = []
     for name, corner, density in CASES:
         switch, switch_from = load_switch(corner, assumed_switch, switch_directory)
-        # the front end at a crossing is taken at its transistors' corner
-        gamma, source_from = load_source(corner, assumed_source)
-        cases.append({"name": name, "corner": corner, "density": density, "switch": switch,
-                      "switch_from": switch_from, "source_gamma": gamma,
-                      "source_from": source_from})
+        # the front end at a MIM crossing is taken at its transistors' corner
+        gamma, source_from = load_source(corner, assumed_source, source_directory)
+        cases.append(search_case(name, corner, density, switch, gamma,
+                                 switch_from=switch_from, source_from=source_from))
     return cases
 
 
@@ -591,13 +683,40 @@ def size_180(cases, iterations=600, log=print):
 
 
 # PAIR OPTIMISER
-PHASE_LIMIT = 6.0  # deg
+PHASE_LIMIT = 6.0  # deg, the specification's
 GAIN_LIMIT = 1.2  # dB
+PHASE_BUDGET = 5.0  # deg, the pair at every corner and crossing
+GAIN_BUDGET = 1.05  # dB
 LOSS_TARGET = 7.0  # dB, pair worst state at tt
 LOSS_WEIGHT = 0.02  # per dB of loss at tt
 LOSS_PENALTY = 0.5  # per dB beyond the target
 CD_OFFSET = 20.0  # fF, so that CD can reach zero in log space
 CD_STARTS = (0.0, 0.1, 0.3)  # normalised
+FIRST_EVALUATIONS = 2500  # each start
+POLISH_ROUNDS = 3
+POLISH_EVALUATIONS = 2500  # each round
+BARE = "_without_straps"
+
+# the simplex works on the MIM and switch crossings without straps, where it finds the
+# basin; the refinement then holds every case, with and without straps
+FIRST_CASES = ("tt", "cap_high_slow", "cap_low_fast", "cap_high_fast", "cap_low_slow")
+PRIMARY_CASES = ("tt", "cap_high_slow", "cap_low_fast", "ss_cold")  # CI's corners
+# CI's corners are held against the specification's 6 deg and 1.2 dB less what the chain
+# has read above the synthesis, because the budget can't be reached there
+PRIMARY_PHASE = 5.6  # deg
+PRIMARY_GAIN = 1.12  # dB
+EVERY_WEIGHT = 0.5  # on the worst case of all, beside the worst of CI's corners
+REFINE_ITERATIONS = 60
+# the pair of the five-case synthesis, kept as a second fixed start for the refinement,
+# because from the equations the simplex ends in a basin that the refinement can't leave
+SEED_PAIR = (
+    {"lx_nh": 2.193, "ly_nh": 6.213, "cx_ff": 3394.7, "cy_ff": 640.9, "cd_ff": 0.0,
+     "w_series_um": 238.3, "w_cross_um": 32.9},
+    {"lx_nh": 1.123, "ly_nh": 13.094, "cx_ff": 7910.9, "cy_ff": 209.1, "cd_ff": 0.0,
+     "w_series_um": 355.3, "w_cross_um": 291.3},
+)
+REFINE_STEP = 1e-4  # log units, for the finite differences
+LOSS_HIGH_TARGET = 4.05  # dB, pair worst state at tt and 4 GHz
 ELEMENTS = ("lx", "ly", "cx", "cy")
 MARGIN_SHARPNESS = 100.0  # per unit of error over its limit
 POLISH_STEP = 0.03  # log units, about 3 % on each size
@@ -636,9 +755,16 @@ def rounded(sizes):
 
 
 class PairProblem:
-    def __init__(self, cases, freq=BAND, cost_of=None):
+    """The pair's sizes in log space, judged at every case.
+
+    With straps, each case is judged with them and, under the suffix BARE, without
+    them, because the schematic and the extracted cores carry none.
+    """
+
+    def __init__(self, cases, freq=BAND, cost_of=None, straps=None):
         self.cases = cases
         self.freq = freq
+        self.straps = straps
         self.cost_of = objective if cost_of is None else cost_of
         nominal = [denormalise(design_equations(theta), R0_PAIR) for theta in (90, 45)]
         lower, upper = [], []
@@ -674,16 +800,20 @@ class PairProblem:
         return cells
 
     def evaluate(self, sizes90, sizes45):
-        return evaluate_pair(sizes90, sizes45, self.cases, self.freq)
+        results = evaluate_pair(sizes90, sizes45, self.cases, self.freq, self.straps)
+        if self.straps is not None:
+            bare = evaluate_pair(sizes90, sizes45, self.cases, self.freq)
+            results.update({name + BARE: figures for name, figures in bare.items()})
+        return results
 
     def cost(self, x):
         self.evaluations += 1
         return self.cost_of(self.evaluate(*self.unpack(x)))
 
 
-def evaluate_pair(sizes90, sizes45, cases, freq=BAND):
+def evaluate_pair(sizes90, sizes45, cases, freq=BAND, straps=None):
     return {case["name"]: figures(pair_response(
-        sizes90, sizes45, freq, case["switch"], case["density"], case["source_gamma"]))
+        sizes90, sizes45, freq, case["switch"], case["density"], case["source_gamma"], straps))
         for case in cases}
 
 
@@ -692,8 +822,8 @@ def loss_cost(results):
     return LOSS_WEIGHT * loss + LOSS_PENALTY * max(loss - LOSS_TARGET, 0.0)
 
 
-def error_ratios(results):
-    return np.array([[r["phase_rms_deg"] / PHASE_LIMIT, r["gain_rms_db"] / GAIN_LIMIT]
+def error_ratios(results, phase=PHASE_BUDGET, gain=GAIN_BUDGET):
+    return np.array([[r["phase_rms_deg"] / phase, r["gain_rms_db"] / gain]
                      for r in results.values()]).ravel()
 
 
@@ -722,19 +852,20 @@ def starting_sizes(cd_norm, width_series=300.0, width_cross=60.0):
     return cells
 
 
-def optimise_pair(cases, starts=CD_STARTS, first_evaluations=2500, polish_rounds=3,
-                  polish_evaluations=2500, log=print):
-    problem = PairProblem(cases)
+def optimise_pair(cases, straps=None, starts=CD_STARTS, first_evaluations=FIRST_EVALUATIONS,
+                  polish_rounds=POLISH_ROUNDS, polish_evaluations=POLISH_EVALUATIONS,
+                  refine_iterations=REFINE_ITERATIONS, log=print):
+    first = PairProblem([case for case in cases if case["name"] in FIRST_CASES])
 
     def run(x, evaluations):
-        return optimize.minimize(problem.cost, x, method="Nelder-Mead", bounds=problem.bounds,
+        return optimize.minimize(first.cost, x, method="Nelder-Mead", bounds=first.bounds,
                                  options={"maxfev": evaluations, "maxiter": evaluations,
                                           "xatol": 1e-4, "fatol": 1e-6, "adaptive": True})
 
     best = None
     for cd_norm in starts:
-        x = problem.pack(*starting_sizes(cd_norm))
-        log(f"start cd {cd_norm:g}: cost {problem.cost(x):.4f}")
+        x = first.pack(*starting_sizes(cd_norm))
+        log(f"start cd {cd_norm:g}: cost {first.cost(x):.4f}")
         result = run(x, first_evaluations)
         log(f"  after {result.nfev} evaluations: cost {result.fun:.4f}")
         if best is None or result.fun < best.fun:
@@ -746,16 +877,80 @@ def optimise_pair(cases, starts=CD_STARTS, first_evaluations=2500, polish_rounds
         log(f"polish {round_index + 1}: cost {result.fun:.4f} after {result.nfev} evaluations")
         if result.fun < best.fun:
             best = result
-    return problem, problem.unpack(best.x)
+
+    problem = PairProblem(cases, straps=straps)
+    problem.evaluations = first.evaluations
+    refined = [refine_pair(problem, x, refine_iterations, log)
+               for x in (best.x, problem.pack(*(from_units(record) for record in SEED_PAIR)))]
+    x, score = min(refined, key=lambda pair: pair[1])
+    log(f"refined score {score:.4f}")
+    return problem, problem.unpack(x)
 
 
-def polish_pair(cases, sizes90, sizes45, evaluations, log=print):
+def refine_pair(problem, x, iterations, log=print):
+    """Least worst case by SLSQP on its epigraph.
+
+    The worst error ratio of CI's corners without straps (t1) and that of every case
+    (t2) are bounded by the ratios, and t1 + EVERY_WEIGHT t2 is minimised with the
+    loss at tt held to its targets. The end is kept only if it scores better than the
+    start, so that an unfinished run never returns worse. Returns the point and its score.
+    """
+    cache = {}
+
+    def ratios(x):
+        key = x.tobytes()
+        if key not in cache:
+            problem.evaluations += 1
+            results = problem.evaluate(*problem.unpack(x))
+            primary = error_ratios({name: results[name + (BARE if problem.straps else "")]
+                                    for name in PRIMARY_CASES if name in results},
+                                   PRIMARY_PHASE, PRIMARY_GAIN)
+            typical = [results[name] for name in ("tt", "tt" + BARE) if name in results]
+            loss = {key: max(r[key] for r in typical)
+                    for key in ("loss_worst_low_db", "loss_worst_high_db")}
+            cache.clear()
+            cache[key] = primary, error_ratios(results), loss
+        return cache[key]
+
+    def cost(z):
+        return z[-2] + EVERY_WEIGHT * z[-1]
+
+    def constraints(z):
+        primary, every, typical = ratios(z[:-2])
+        return np.concatenate([z[-2] - primary, z[-1] - every,
+                               [LOSS_TARGET - typical["loss_worst_low_db"],
+                                LOSS_HIGH_TARGET - typical["loss_worst_high_db"]]])
+
+    def score(x):
+        primary, every, typical = ratios(x)
+        loss = max(typical["loss_worst_low_db"] - LOSS_TARGET,
+                   typical["loss_worst_high_db"] - LOSS_HIGH_TARGET, 0.0)
+        return primary.max() + EVERY_WEIGHT * every.max() + LOSS_PENALTY * loss
+
+    start = np.clip(x, problem.bounds.lb, problem.bounds.ub)
+    primary, every, _ = ratios(start)
+    z = np.concatenate([start, [primary.max(), every.max()]])
+    bounds = optimize.Bounds(np.concatenate([problem.bounds.lb, [0, 0]]),
+                             np.concatenate([problem.bounds.ub, [10, 10]]))
+    log(f"refine start: score {score(start):.4f}")
+    if iterations < 1:
+        return start, score(start)
+    result = optimize.minimize(cost, z, method="SLSQP", bounds=bounds,
+                               constraints=[{"type": "ineq", "fun": constraints}],
+                               options={"maxiter": iterations, "eps": REFINE_STEP,
+                                        "ftol": 1e-7})
+    end = np.clip(result.x[:-2], problem.bounds.lb, problem.bounds.ub)
+    log(f"refine after {result.nit} iterations: score {score(end):.4f} ({result.message})")
+    return (end, score(end)) if score(end) < score(start) else (start, score(start))
+
+
+def polish_pair(cases, sizes90, sizes45, evaluations, straps=None, log=print):
     """Restart the simplex from given sizes, charging the margin at the worst case.
 
     Rounds of POLISH_ROUND evaluations start from a small simplex round the best
     point so far. The rounded start is kept unless the rounded result beats it.
     """
-    problem = PairProblem(cases, cost_of=margin_objective)
+    problem = PairProblem(cases, cost_of=margin_objective, straps=straps)
     start = problem.pack(rounded(sizes90), rounded(sizes45))
     best_x, best_cost = start, problem.cost(start)
     log(f"polish start: cost {best_cost:.4f}")
@@ -823,11 +1018,33 @@ def read_sizes(path=SIZES):
 def recorded_cases(data):
     """The pair optimiser's cases as recorded in a sizes file."""
     switches = {corner: switch_from_record(record) for corner, record in data["switches"].items()}
-    return [{"name": name, "corner": case["switch_corner"],
-             "density": case["density_ff_per_um2"], "switch": switches[case["switch_corner"]],
-             "source_gamma": np.array(case["source_gamma_re"]) + 1j * np.array(
-                 case["source_gamma_im"])}
+    return [search_case(name, case["switch_corner"], case["density_ff_per_um2"],
+                        switches[case["switch_corner"]],
+                        np.array(case["source_gamma_re"]) + 1j * np.array(
+                            case["source_gamma_im"]))
             for name, case in data["cases"].items()]
+
+
+# STRAPS
+# Each arm's strap between its switch, MIM and port, in series with the MIM branch.
+# The values are estimates kept in the sizes file, where layout figures replace them.
+STRAP_KINDS = ("series", "cross")
+
+
+def read_straps(data, where="sizes file"):
+    """Strap records of lat90 and lat45; a missing or unphysical one fails."""
+    try:
+        straps = {cell: {kind: {"r_ohm": float(data["straps"][cell][kind]["r_ohm"]),
+                                "l_nh": float(data["straps"][cell][kind]["l_nh"])}
+                         for kind in STRAP_KINDS}
+                  for cell in ("lat90", "lat45")}
+    except (KeyError, TypeError, ValueError) as error:
+        raise SystemExit(f"lattice: the {where} holds no usable straps ({error!r})") from None
+    for cell, kinds in straps.items():
+        for kind, strap in kinds.items():
+            if not all(math.isfinite(value) and value >= 0 for value in strap.values()):
+                raise SystemExit(f"lattice: {where}: {cell} {kind} strap {strap} is unphysical")
+    return straps
 
 
 def switch_from_record(record):
@@ -843,10 +1060,6 @@ def switch_record(switch, source):
               for key, value in switch.items()}
     record["from"] = source
     return record
-
-
-def round_list(values, digits=6):
-    return [float(f"{value:.{digits}g}") for value in values]
 
 
 def start_record(path):
@@ -897,36 +1110,65 @@ def size_180_record(arguments, command):
 def pair_record(arguments, command):
     cases = load_cases(arguments.assumed_switch, arguments.assumed_source, arguments.switch_dir)
     data = common_record(start_record(arguments.sizes))
+    straps = read_straps(data, arguments.sizes)
     if arguments.start == "recorded":
         if "lat90" not in data["cells"] or "lat45" not in data["cells"]:
             raise SystemExit(f"lattice: {arguments.sizes} holds no pair to start from")
         previous = data["made_by"]["lat90, lat45"]
         problem, (sizes90, sizes45) = polish_pair(
             cases, from_units(data["cells"]["lat90"]), from_units(data["cells"]["lat45"]),
-            arguments.evaluations)
+            arguments.evaluations, straps)
         # the polish is only reproducible after the command that made its start
         command = f"{previous}, then {command}"
     else:
-        problem, (sizes90, sizes45) = optimise_pair(cases)
+        problem, (sizes90, sizes45) = optimise_pair(cases, straps)
     sizes90, sizes45 = rounded(sizes90), rounded(sizes45)
     results = problem.evaluate(sizes90, sizes45)
     data["made_by"]["lat90, lat45"] = command
     data["cells"]["lat90"] = cell_record(sizes90)
     data["cells"]["lat45"] = cell_record(sizes45)
     data["pair"] = {"objective": objective(results), "evaluations": problem.evaluations,
+                    "phase_budget_deg": PHASE_BUDGET, "gain_budget_db": GAIN_BUDGET,
                     "coupling": f"{COUPLING_SQUARES} squares of {COUPLING_SIDE} um a side"}
     if arguments.start == "recorded":
         data["pair"]["margin_objective"] = margin_objective(results)
-    data["switches"] = switches_record(arguments)
+
+    # every corner the core bench runs at, with the pair's own rounded switch tables
+    switches = {}
+    for corner in CORNERS + CROSSINGS:
+        case = next((case for case in cases if case["corner"] == corner), None)
+        if case is None:
+            switch, source = load_switch(corner, arguments.assumed_switch, arguments.switch_dir)
+            switches[corner] = switch_record(quantised_switch(switch), source)
+        else:
+            switches[corner] = switch_record(case["recorded_switch"], case["switch_from"])
+    data["switches"] = switches
     data["cases"] = {case["name"]: {
         "switch_corner": case["corner"],
         "density_ff_per_um2": case["density"],
         "source_from": case["source_from"],
-        "source_gamma_re": round_list(case["source_gamma"].real),
-        "source_gamma_im": round_list(case["source_gamma"].imag),
+        "source_gamma_re": case["source_gamma"].real.tolist(),
+        "source_gamma_im": case["source_gamma"].imag.tolist(),
         **results[case["name"]],
+        "without_straps": results[case["name"] + BARE],
     } for case in cases}
     return data
+
+
+def check_pair(data, committed, where):
+    """Fail unless a fresh synthesis record gives the committed pair, inputs and figures."""
+    parts = [("cells", "lat90"), ("cells", "lat45"), ("straps",), ("cases",), ("switches",)]
+    differing = []
+    for part in parts:
+        fresh, kept = data, committed
+        for key in part:
+            fresh, kept = fresh.get(key), (kept or {}).get(key)
+        if dump_json(fresh) != dump_json(kept):
+            differing.append(" ".join(part))
+    if differing:
+        raise SystemExit(f"lattice: the synthesis differs from {where} in: "
+                         + ", ".join(differing))
+    print(f"lattice: the synthesis gives {where}'s pair again")
 
 
 def report(path):
@@ -956,6 +1198,13 @@ def report(path):
             print(f"{name:15}{case['switch_corner']:>9}{case['density_ff_per_um2']:9.3f}"
                   f"{case['phase_rms_deg']:11.3f}{case['gain_rms_db']:10.3f}"
                   f"{case['loss_worst_db']:11.3f}")
+        if all("without_straps" in case for case in data["cases"].values()):
+            print("without straps, as the schematic and the extracted cores")
+            for name, case in data["cases"].items():
+                bare = case["without_straps"]
+                print(f"{name:15}{case['switch_corner']:>9}{case['density_ff_per_um2']:9.3f}"
+                      f"{bare['phase_rms_deg']:11.3f}{bare['gain_rms_db']:10.3f}"
+                      f"{bare['loss_worst_db']:11.3f}")
         for name, case in data["cases"].items():
             print(f"{name}: source {case['source_from']}")
         for corner, switch in data["switches"].items():
@@ -984,6 +1233,9 @@ def main(argv=None):
                            "file's pair against the margin at the worst case")
     pair.add_argument("--evaluations", type=int, metavar="N",
                       help="polish budget in model evaluations, with --start recorded")
+    pair.add_argument("--check", action="store_true",
+                      help="write nothing, and fail unless the synthesis gives the sizes "
+                           "file's pair again")
     show = commands.add_parser("report", help="print the recorded sizes and figures")
     show.add_argument("--sizes", default=SIZES.as_posix())
     arguments = parser.parse_args(argv)
@@ -999,6 +1251,9 @@ def main(argv=None):
         data = size_180_record(arguments, command)
     elif arguments.command == "pair":
         data = pair_record(arguments, command)
+        if arguments.check:
+            check_pair(data, json.loads(Path(arguments.sizes).read_text()), arguments.sizes)
+            return
     else:
         report(arguments.sizes)
         return

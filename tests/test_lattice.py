@@ -303,25 +303,29 @@ def test_missing_amplifier_file_fails(tmp_path):
 
 # CHOSEN SIZES
 
-@pytest.mark.xfail(reason="listed miss in signoff/pending: the pair reaches 6.15 deg at "
-                          "cap_high_fast and 1.21 dB at cap_high_slow", strict=False)
+@pytest.mark.xfail(reason="listed miss in signoff/pending: the pair misses its budget at some "
+                          "cases", strict=False)
 def test_chosen_sizes_hold_at_mim_corners(recorded, capsys):
+    # every case, with the estimated straps and without them
     data, sizes = recorded
     cases = lattice.recorded_cases(data)
     assert {case["density"] for case in cases} >= {lattice.DENSITY_LOW, lattice.DENSITY_HIGH}
-    results = lattice.evaluate_pair(sizes["lat90"], sizes["lat45"], cases)
+    assert {case["corner"] for case in cases} >= set(lattice.CORNERS + lattice.CROSSINGS)
+    problem = lattice.PairProblem(cases, straps=lattice.read_straps(data))
+    results = problem.evaluate(sizes["lat90"], sizes["lat45"])
     with capsys.disabled():
         print()
         for name, figures in results.items():
-            print(f"{name:14} {figures['phase_rms_deg']:.2f} deg {figures['gain_rms_db']:.3f} dB "
+            print(f"{name:30} {figures['phase_rms_deg']:.2f} deg {figures['gain_rms_db']:.3f} dB "
                   f"RMS, worst state {figures['loss_worst_db']:.2f} dB down")
-    for name, figures in results.items():
-        assert figures["phase_rms_deg"] == pytest.approx(data["cases"][name]["phase_rms_deg"],
-                                                         abs=1e-6)
-        assert figures["gain_rms_db"] == pytest.approx(data["cases"][name]["gain_rms_db"],
-                                                       abs=1e-6)
-        assert figures["phase_rms_deg"] <= lattice.PHASE_LIMIT
-        assert figures["gain_rms_db"] <= lattice.GAIN_LIMIT
+    for name, case in data["cases"].items():
+        for recorded_figures, figures in ((case, results[name]),
+                                          (case["without_straps"], results[name + lattice.BARE])):
+            for key in ("phase_rms_deg", "gain_rms_db"):
+                assert figures[key] == pytest.approx(recorded_figures[key], abs=1e-6)
+    for figures in results.values():
+        assert figures["phase_rms_deg"] <= lattice.PHASE_BUDGET
+        assert figures["gain_rms_db"] <= lattice.GAIN_BUDGET
 
 
 def pair_results(phase, gain, loss=6.0):
@@ -353,11 +357,116 @@ def test_polish_needs_a_recorded_start_and_a_count(argv, tmp_path):
 def test_polish_never_returns_worse_than_its_start(recorded):
     data, sizes = recorded
     cases = lattice.recorded_cases(data)
-    problem, polished = lattice.polish_pair(cases, sizes["lat90"], sizes["lat45"], 6,
+    straps = lattice.read_straps(data)
+    problem, polished = lattice.polish_pair(cases, sizes["lat90"], sizes["lat45"], 6, straps,
                                             log=lambda text: None)
-    start = lattice.margin_objective(lattice.evaluate_pair(sizes["lat90"], sizes["lat45"], cases))
-    assert lattice.margin_objective(lattice.evaluate_pair(*polished, cases)) <= start
-    assert problem.evaluations <= 6 + 2 * len(lattice.PairProblem(cases).bounds.lb) + 2
+    start = lattice.margin_objective(problem.evaluate(sizes["lat90"], sizes["lat45"]))
+    assert lattice.margin_objective(problem.evaluate(*polished)) <= start
+    assert problem.evaluations <= 6 + 2 * len(problem.bounds.lb) + 4
+
+
+# SEARCH INPUTS
+
+def perturbed(case, scale):
+    """A case's recorded inputs with every number moved by scale, relative."""
+    switch = {key: (np.asarray(value) * (1 + scale) if key in lattice.TABLE_KEYS else value)
+              for key, value in case["recorded_switch"].items()}
+    return lattice.search_case(case["name"], case["corner"], case["density"], switch,
+                               case["source_gamma"] * (1 + scale))
+
+
+def test_recorded_inputs_are_the_search_inputs(recorded):
+    # the record holds the rounded inputs exactly, so a search from it sees what made it
+    data, _ = recorded
+    for case in lattice.recorded_cases(data):
+        entry = data["cases"][case["name"]]
+        assert np.array_equal(case["source_gamma"].real, entry["source_gamma_re"])
+        assert np.array_equal(case["source_gamma"].imag, entry["source_gamma_im"])
+        table = data["switches"][case["corner"]]
+        for key in lattice.TABLE_KEYS:
+            assert np.array_equal(case["recorded_switch"][key], table[key])
+
+
+def test_search_lands_on_the_same_point_from_perturbed_inputs(recorded):
+    data, _ = recorded
+    cases = lattice.recorded_cases(data)
+    straps = lattice.read_straps(data)
+    ends = []
+    for scale in (1e-9, -1e-9):
+        assert not np.array_equal(cases[0]["source_gamma"] * (1 + scale),
+                                  cases[0]["source_gamma"])
+        moved = [perturbed(case, scale) for case in cases]
+        _, cells = lattice.optimise_pair(moved, straps, starts=(0.0,), first_evaluations=40,
+                                         polish_rounds=1, polish_evaluations=30,
+                                         refine_iterations=2,
+                                         log=lambda text: None)
+        ends.append([lattice.cell_record(lattice.rounded(sizes)) for sizes in cells])
+    assert ends[0] == ends[1]
+
+
+def test_quantised_rounds_on_one_decade_grid():
+    values = lattice.quantised([1.23456789e-3, -2.5e-7, 0.0])
+    assert values[0] == pytest.approx(1.234568e-3, abs=1e-15)
+    assert values[1] == pytest.approx(-2.5e-7, abs=1e-15)
+    assert values[2] == 0.0
+    assert np.array_equal(lattice.quantised(values), values)
+    # a change far below the grid's step leaves the rounded value as it was
+    assert np.array_equal(lattice.quantised(values * (1 + 1e-9)), values)
+
+
+# STRAPS
+
+def test_strap_inductance_raises_mim_branch_capacitance():
+    # with w^2 L C = 1/2 the MIM branch reads twice its capacitance
+    freq = np.array([3e9])
+    w = 2 * math.pi * freq[0]
+    sizes = lattice.denormalise(lattice.design_equations(45), lattice.R0_PAIR)
+    sizes.update(w_series=100.0, w_cross=100.0)
+    strap = {"series": {"r_ohm": 0.0, "l_nh": 0.5 / (w * w * sizes["cx"]) * 1e9},
+             "cross": {"r_ohm": 0.0, "l_nh": 0.0}}
+    doubled = dict(sizes, cx=2 * sizes["cx"])
+    with_strap = lattice.lattice_network(sizes, lattice.STATE_B, freq, lattice.IDEAL_SWITCH,
+                                         parasitics=False, straps=strap)
+    reference = lattice.lattice_network(doubled, lattice.STATE_B, freq, lattice.IDEAL_SWITCH,
+                                        parasitics=False)
+    assert np.max(np.abs(with_strap - reference)) < 1e-9
+
+
+def test_strap_resistance_adds_loss():
+    freq = np.array([lattice.F0])
+    sizes = lattice.denormalise(lattice.design_equations(45), lattice.R0_PAIR)
+    sizes.update(w_series=100.0, w_cross=100.0)
+    lossy = {kind: {"r_ohm": 1.0, "l_nh": 0.0} for kind in lattice.STRAP_KINDS}
+    through = [abs(lattice.lattice_network(sizes, lattice.STATE_B, freq, lattice.IDEAL_SWITCH,
+                                           parasitics=False, straps=straps)[0, 1, 0])
+               for straps in (None, lossy)]
+    assert through[0] == pytest.approx(1.0, abs=1e-9)
+    assert through[1] < 0.999
+
+
+def test_estimated_straps_move_pair_error(recorded, capsys):
+    # strap inductance in a large MIM branch weighs like the 1 degree model row (R16)
+    data, sizes = recorded
+    straps = lattice.read_straps(data)
+    shifts = {}
+    for case in lattice.recorded_cases(data):
+        bare, strapped = (lattice.figures(lattice.pair_response(
+            sizes["lat90"], sizes["lat45"], lattice.BAND, case["switch"], case["density"],
+            case["source_gamma"], chosen))["phase_rms_deg"] for chosen in (None, straps))
+        shifts[case["name"]] = strapped - bare
+    with capsys.disabled():
+        print("\nstraps move the RMS phase error by " + ", ".join(
+            f"{name} {shift:+.2f}" for name, shift in shifts.items()) + " deg")
+    assert max(abs(shift) for shift in shifts.values()) > 0.2
+
+
+def test_missing_straps_fail():
+    with pytest.raises(SystemExit, match="straps"):
+        lattice.read_straps({"cells": {}})
+    with pytest.raises(SystemExit, match="unphysical"):
+        lattice.read_straps({"straps": {cell: {kind: {"r_ohm": -0.1, "l_nh": 0.05}
+                                               for kind in lattice.STRAP_KINDS}
+                                        for cell in ("lat90", "lat45")}})
 
 
 def test_terminal_capacitance_moves_pair_error(recorded):
