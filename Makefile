@@ -65,7 +65,7 @@ sizes: design
 	@set -e; for corner in $(CORNERS); do $(SIM) core --corner $$corner; done
 
 # the pair's synthesis from fresh bench output must give the committed sizes file again
-# (about 25 minutes on one thread)
+# (about 8 minutes on one thread)
 sizes-check: pair-inputs
 	$(PYTHON) -m clupas.lattice pair --check
 

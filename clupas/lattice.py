@@ -683,8 +683,6 @@ def size_180(cases, iterations=600, log=print):
 
 
 # PAIR OPTIMISER
-PHASE_LIMIT = 6.0  # deg, the specification's
-GAIN_LIMIT = 1.2  # dB
 PHASE_BUDGET = 5.0  # deg, the pair at every corner and crossing
 GAIN_BUDGET = 1.05  # dB
 LOSS_TARGET = 7.0  # dB, pair worst state at tt

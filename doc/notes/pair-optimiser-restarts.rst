@@ -25,13 +25,15 @@ full precision and recorded to six digits, and the switch tables came straight f
 Now every input is rounded before the search, each switch table and each source reflection on
 one decade grid six digits below its largest entry (``quantised`` in ``clupas/lattice.py``),
 and the record holds exactly the rounded values. The evaluation counts are fixed constants
-(three Nelder-Mead starts of 2500 evaluations, three polish rounds of 2500, then 120 SLSQP
-iterations), and nothing depends on time or on a random draw.
+(three Nelder-Mead starts of 2500 evaluations, three polish rounds of 2500, then 60 SLSQP
+iterations from each of two starts), and nothing depends on time or on a random draw.
 
-Bench output that moves by 1e-9 relative stays on the same grid point unless it sits within
-1e-9 of a rounding boundary, which is rare but not impossible. The search itself stays
-chaotic, so a change to the benches or the front end that moves an input past its sixth digit
-still gives another point, and the pair is then re-polished on purpose.
+The rounding does not make the search immune to noise in the bench output. Of the roughly
+20 000 rounded numbers, an estimate gives some tens that would cross a rounding boundary if
+every output moved by 1e-9 relative, and the search stays chaotic. What it removes is the
+difference between the record and the search, and ngspice on one machine gives the same
+output from run to run, which ``make sizes-check`` shows. A change to the benches or the front
+end still gives another point, and the pair is then re-polished on purpose.
 
 The following hold it:
 
@@ -39,7 +41,11 @@ The following hold it:
   equal the recorded numbers exactly.
 - ``test_search_lands_on_the_same_point_from_perturbed_inputs``: a short search (one start of
   40 evaluations, one polish round of 30 and two SLSQP iterations) from the recorded inputs
-  moved by +1e-9 and by -1e-9 ends on the same rounded sizes.
-- ``make sizes-check`` (outside CI, about 25 minutes on one thread) re-runs the switch and
+  moved by +1e-9 and by -1e-9 ends on the same rounded sizes. A search that short also ends
+  on the same point without the rounding (tried once), so the test holds the determinism of
+  the flow and the rounding's grid, and the whole-length reproduction is left to the target
+  below.
+- ``make sizes-check`` (outside CI, on one thread) re-runs the switch and
   front-end benches at every corner and crossing and the whole pair synthesis, writes nothing,
   and fails unless the cells, straps, cases and switch tables equal the committed sizes file.
+  On commit 496b466 it passed in about 8 minutes.
