@@ -174,10 +174,23 @@ The chain on the regenerated cores (``signoff sim signoff/clupas.toml sparam --c
      - 4.40, 1.164
      - +0.07
 
-The chain and the synthesis now agree within 0.12 degrees at every CI corner. Before, the chain
-read 6.34 degrees at ss_hot against 5.99 from the synthesis, and it missed the phase row there.
+The chain and the synthesis now agree within 0.12 degrees at every CI corner, and within
+0.27 degrees at the crossings (``make crossings``, ``doc/crossings.rst``): 5.41 against 5.39
+degrees at ff_hot_lv, 5.24 against 5.32 at ss_hot_plow, 4.38 against 4.40 at ss_cold_plow,
+5.26 against 5.53 at ff_hot_phigh and 6.18 against 6.04 at ff_cold_phigh. Before, the chain
+read 6.34 degrees at ss_hot against 5.99 from the synthesis, and it missed the phase row
+there, because the cores had been regenerated since the pair was chosen.
+
 20 mismatch samples at tt read 4.45 to 4.88 degrees
-(``signoff sim signoff/clupas.toml sparam --corner tt --samples 20``).
+(``signoff sim signoff/clupas.toml sparam --corner tt --samples 20``). Run the same way at the
+other corners, which the row does not ask for, they read at most 5.98 degrees at ss_hot and
+6.04 degrees at ss_cold (one sample of 20 over 6 degrees).
+
+Other rows on the new cores (``signoff sim signoff/clupas.toml BENCH --corner C``): the steps
+bench's worst code error is 8.50 degrees at tt, 10.24 at ss_hot, 6.96 at ss_cold and 6.87 at
+ff_cold (11.25 degrees), the chain's mu is at least 1.0089 (ff_cold), the core bench holds the
+synthesis to 0.88 degrees and 0.12 dB (ss_hot), and the phase row into a load biased at 0.9 V
+reads as the phase row.
 
 Out of reach
 ------------
