@@ -16,3 +16,36 @@ switch tables, which the core bench reads at that corner. Two causes stay open: 
 sensitivity to its inputs, which needs more starts or a global stage, and the 0.4 degree gap
 between the chain and the synthesis at ss_hot, which points at the interstage output as it
 is loaded by the lattices rather than by 100 ohm.
+
+Fix
+---
+
+The search's inputs were never what the record held. The source reflection was searched at
+full precision and recorded to six digits, and the switch tables came straight from the bench.
+Now every input is rounded before the search, each switch table and each source reflection on
+one decade grid six digits below its largest entry (``quantised`` in ``clupas/lattice.py``),
+and the record holds exactly the rounded values. The evaluation counts are fixed constants
+(three Nelder-Mead starts of 2500 evaluations, three polish rounds of 2500, then 60 SLSQP
+iterations from each of two starts), and nothing depends on time or on a random draw.
+
+The rounding does not make the search immune to noise in the bench output. Of the roughly
+20 000 rounded numbers, an estimate gives some tens that would cross a rounding boundary if
+every output moved by 1e-9 relative, and the search stays chaotic. What it removes is the
+difference between the record and the search, and ngspice on one machine gives the same
+output from run to run, which ``make sizes-check`` shows. A change to the benches or the front
+end still gives another point, and the pair is then re-polished on purpose.
+
+The following hold it:
+
+- ``test_recorded_inputs_are_the_search_inputs``: the rounded inputs rebuilt from the record
+  equal the recorded numbers exactly.
+- ``test_search_lands_on_the_same_point_from_perturbed_inputs``: a short search (one start of
+  40 evaluations, one polish round of 30 and two SLSQP iterations) from the recorded inputs
+  moved by +1e-9 and by -1e-9 ends on the same rounded sizes. A search that short also ends
+  on the same point without the rounding (tried once), so the test holds the determinism of
+  the flow and the rounding's grid, and the whole-length reproduction is left to the target
+  below.
+- ``make sizes-check`` (outside CI, on one thread) re-runs the switch and
+  front-end benches at every corner and crossing and the whole pair synthesis, writes nothing,
+  and fails unless the cells, straps, cases and switch tables equal the committed sizes file.
+  On commit 496b466 it passed in about 8 minutes.
