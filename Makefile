@@ -1,5 +1,6 @@
 CONFIG := signoff/clupas.toml
 CORNERS := tt ss_hot ss_cold ff_cold
+CROSSINGS := ff_hot_lv ss_hot_plow
 CHAIN_BENCHES := sparam noise stability amp_stability steps startup
 SIM := signoff sim $(CONFIG)
 
@@ -35,12 +36,16 @@ chain: $(VENV)/installed
 	exit $$status
 
 # DESIGN BENCHES AND SYNTHESIS
-# lat180 is sized between the simulated amplifiers, then the pair into the simulated
-# front end; the corners run one after another because signoff sim takes one at a time
+# lat180 is sized between the simulated amplifiers, at the corners and at the two crossings
+# where the front end's gain is lowest, then the pair into the simulated front end; the
+# corners run one after another because signoff sim takes one at a time
 design: $(VENV)/installed
 	@set -e; for corner in $(CORNERS); do \
 	  $(SIM) switch --corner $$corner; \
-	  $(SIM) amp_stability --corner $$corner; done
+	  $(SIM) amp_stability --corner $$corner; done; \
+	for corner in $(CROSSINGS); do \
+	  signoff sim design/crossings.toml switch --corner $$corner; \
+	  signoff sim design/crossings.toml amp_stability --corner $$corner; done
 
 sizes: design
 	$(PYTHON) -m clupas.lattice size180

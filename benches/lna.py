@@ -41,7 +41,8 @@ if abs(sum(terms.values()).sum() / total.sum() - 1) > 0.01:
     sys.exit("post script: the noise terms do not add up to the total")
 
 source = terms["_rsp"] + terms["_rsn"]
-own = sum(value for name, value in terms.items() if ".xlna." in name)
+# the input coil's loss counts with the LNA, since the chain holds it in front of the LNA
+own = sum(value for name, value in terms.items() if ".xlna." in name or name == "_r.xcoil.rcoil")
 frequency = vectors["frequency"]
 
 nf_db = 10 * np.log10((source + own) / source)

@@ -22,6 +22,8 @@ vsn src_n 0 dc 0 ac 0.5 180
 rsp src_p inp 50 temp=-10.15
 rsn src_n inn 50 temp=-10.15
 
+* the chain's input coil, outside the LNA cell
+xcoil inp inn coil l=8.76n
 xlna inp inn outp outn vdd 0 nb vcas lna
 
 * LOAD
@@ -36,34 +38,31 @@ rnext_n next_n 0 50 noisy=0
 .control
 * OPERATING POINT
 op
-let gm = @m.xlna.xm1p.msky130_fd_pr__nfet_01v8[gm]
-let id = @m.xlna.xm1p.msky130_fd_pr__nfet_01v8[id]
+let gm = @m.xlna.xmn_p.msky130_fd_pr__nfet_01v8[gm]
+let id = @m.xlna.xmn_p.msky130_fd_pr__nfet_01v8[id]
 let lna_gm_id = gm/id
+let lna_gm_id_p = @m.xlna.xmp_p.msky130_fd_pr__pfet_01v8[gm]/id
 let lna_id_ma = 1000*id
 let lna_pdc_mw = -1000*i(vdd)*v(vdd)
 let bias_pdc_mw = -1000*i(vdd_bias)*v(vdd_bias)
-let vout_cm = 0.5*(v(xlna.drain_p)+v(xlna.drain_n))
-let vcas = v(vcas)
-let vtail = v(xlna.tail)
-let margin_tail = vtail - @m.xlna.xtail.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_1p = @m.xlna.xm1p.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xm1p.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_1n = @m.xlna.xm1n.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xm1n.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_2p = @m.xlna.xm2p.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xm2p.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_2n = @m.xlna.xm2n.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xm2n.msky130_fd_pr__nfet_01v8[vdsat]
-let margins = vector(5)
-let margins[0] = margin_tail
-let margins[1] = margin_1p
-let margins[2] = margin_1n
-let margins[3] = margin_2p
-let margins[4] = margin_2n
+let vout_cm = v(xlna.ocm)
+* Vds - Vdsat of the stack, both given as positive numbers for a PMOS in saturation
+let margins = vector(8)
+let margins[0] = @m.xlna.xmn_p.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xmn_p.msky130_fd_pr__nfet_01v8[vdsat]
+let margins[1] = @m.xlna.xmn_n.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xmn_n.msky130_fd_pr__nfet_01v8[vdsat]
+let margins[2] = @m.xlna.xmnc_p.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xmnc_p.msky130_fd_pr__nfet_01v8[vdsat]
+let margins[3] = @m.xlna.xmnc_n.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xmnc_n.msky130_fd_pr__nfet_01v8[vdsat]
+let margins[4] = @m.xlna.xmpc_p.msky130_fd_pr__pfet_01v8[vds] - @m.xlna.xmpc_p.msky130_fd_pr__pfet_01v8[vdsat]
+let margins[5] = @m.xlna.xmpc_n.msky130_fd_pr__pfet_01v8[vds] - @m.xlna.xmpc_n.msky130_fd_pr__pfet_01v8[vdsat]
+let margins[6] = @m.xlna.xmp_p.msky130_fd_pr__pfet_01v8[vds] - @m.xlna.xmp_p.msky130_fd_pr__pfet_01v8[vdsat]
+let margins[7] = @m.xlna.xmp_n.msky130_fd_pr__pfet_01v8[vds] - @m.xlna.xmp_n.msky130_fd_pr__pfet_01v8[vdsat]
 let lna_headroom_mv = 1000*vecmin(margins)
 echo "lna_gm_id = $&lna_gm_id"
+echo "lna_gm_id_p = $&lna_gm_id_p"
 echo "lna_id_ma = $&lna_id_ma"
 echo "lna_pdc_mw = $&lna_pdc_mw"
 echo "bias_pdc_mw = $&bias_pdc_mw"
 echo "vout_cm = $&vout_cm"
-echo "vcas = $&vcas"
-echo "vtail = $&vtail"
 echo "lna_headroom_mv = $&lna_headroom_mv"
 
 * GAIN AND MATCH

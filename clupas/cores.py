@@ -32,6 +32,9 @@ INVERTER_N = 4.0  # um
 INVERTER_P = 8.0
 GATE_WIRE_LOAD = 5e-15
 
+GROUND_REASON = "200 ns with the 10 pF couplers"
+GROUND_REASONS = {"lat180": "near 200 ns with the couplers on its node"}
+
 REASONS = {
     "lat180": "optimiser, front-end gain min-max over corners",
     "lat90": "optimiser, min-max over corners",
@@ -141,6 +144,9 @@ def core_text(cell, record):
             ("cross", "y", "* CROSS ARMS AP-BN AND AN-BP", (("cp", "AP", "BN"), ("cn", "AN", "BP")))):
         width = sizes["w_" + kind]
         count = fingers(width)
+        if cell == "lat180" and count % 2:
+            # an odd count left the 180 degree step 0.41 deg from exact at ss_hot
+            count += 1 if width / FINGER_WIDTH > count else -1
         length, gate_reason = gate_resistor(width)
         bit = "bit_s" if kind == "series" else "bit_n"
         lines.append(title)
@@ -163,12 +169,13 @@ def core_text(cell, record):
         lines.append("")
 
     # dc return
-    ground_length = poly_length(lattice.GROUND_RES, GROUND_RES_WIDTH)
+    ground_res = sizes.get("ground_res", lattice.GROUND_RES)
+    ground_length = poly_length(ground_res, GROUND_RES_WIDTH)
     lines += [
         "* DC RETURN",
         f"xrdc_p AP VSS VSS sky130_fd_pr__res_high_po w={number(GROUND_RES_WIDTH)} "
-        f"l={number(ground_length, 1)} ; {lattice.GROUND_RES / 1e3:.0f} kOhm holds the lattice "
-        "at 0 V, 200 ns with the 10 pF couplers",
+        f"l={number(ground_length, 1)} ; {ground_res / 1e3:.3g} kOhm holds the lattice "
+        f"at 0 V, {GROUND_REASONS.get(cell, GROUND_REASON)}",
         f"xrdc_n AN VSS VSS sky130_fd_pr__res_high_po w={number(GROUND_RES_WIDTH)} "
         f"l={number(ground_length, 1)}",
         "",

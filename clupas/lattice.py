@@ -34,7 +34,7 @@ CD_MIN = 10e-15  # smaller explicit CD is dropped
 BOTTOM_PLATE = 0.03  # estimate, fraction of the MIM's typical value
 
 # WIRES AND DC RETURN
-GROUND_RES = 20e3  # AP and AN to VSS
+GROUND_RES = 20e3  # AP and AN to VSS, where a cell records none of its own
 CORE_WIRE_LOAD = 10e-15  # each port, inside the core
 COIL_WIRE_LOAD = 15e-15  # each port, between the core and its coils
 COUPLING_CAP = 10e-12  # output MIMs, each side
@@ -308,7 +308,7 @@ def lattice_admittance(sizes, state, freq, switch, density=DENSITY_TYPICAL, para
     for node in (AP, AN, BP, BN):
         stamp(node, None, jw * (CORE_WIRE_LOAD + COIL_WIRE_LOAD) * loads)
     for node in (AP, AN):
-        stamp(node, None, loads / GROUND_RES + 0 * jw)
+        stamp(node, None, loads / sizes.get("ground_res", GROUND_RES) + 0 * jw)
 
     # arms
     for port_switch, port_mim, kind in ARMS:
@@ -474,9 +474,18 @@ def load_cases(assumed_switch=False, assumed_source=None, switch_directory=None)
 RETURN_LOSS_MIN = 11.0  # dB, chain input
 COIL_MAX = 20e-9
 RETURN_LOSS_WEIGHT = 2.0  # per dB short of the minimum
-FLATNESS_WEIGHT = 0.05  # per dB of gain spread at tt
-CASES_180 = tuple((corner, density) for corner in CORNERS
+# front-end gain wanted at the band edges, linear in dB between them, so that the chain
+# keeps 5 dB after the pair's worst state and the output coupling
+GAIN_TARGET_DB = (13.0, 9.0)
+# Every corner's amplifiers meet every MIM corner in the cell. The crossings' bench
+# output comes from signoff sim design/crossings.toml, as make design runs it.
+CROSSINGS = ("ff_hot_lv", "ss_hot_plow")
+CASES_180 = tuple((corner, density) for corner in CORNERS + CROSSINGS
                   for density in (DENSITY_LOW, DENSITY_TYPICAL, DENSITY_HIGH))
+EVALUATIONS_180 = 600  # per start
+# DC return: LNA output MIMs and interstage input MIMs, each side, all on the cell's node
+NODE_CAP_180 = 7.2e-12
+SETTLE_TAU = 200e-9
 
 
 def abcd_from_s(s, r0):
@@ -522,10 +531,17 @@ def front_end_s(sizes, case, freq=BAND):
     return s_from_abcd(cascade(case["lna"], cell, case["isamp"]), R0_PAIR)
 
 
+def gain_target_db(freq=BAND):
+    freq = np.asarray(freq, dtype=float)
+    return np.interp(freq, (BAND[0], BAND[-1]), GAIN_TARGET_DB)
+
+
 def front_end_figures(sizes, case, freq=BAND):
     s = front_end_s(sizes, case, freq)
     gain = 20 * np.log10(np.abs(s[:, 1, 0]))
     return {"s21_min_db": float(gain.min()), "s21_max_db": float(gain.max()),
+            "s21_2g_db": float(gain[0]), "s21_4g_db": float(gain[-1]),
+            "margin_db": float((gain - gain_target_db(freq)).min()),
             "s11_max_db": float(20 * np.log10(np.abs(s[:, 0, 0])).max())}
 
 
@@ -537,12 +553,12 @@ def cell180_loss_db(sizes, freq, switch, density=DENSITY_TYPICAL):
     return np.max(loss, axis=0)
 
 
-def load_front_end_cases(switch_directory=None, assumed_switch=False):
+def load_front_end_cases(switch_directory=None, assumed_switch=False, directory=None):
     cases = []
     for corner, density in CASES_180:
         switch, switch_from = load_switch(corner, assumed_switch, switch_directory)
-        lna, lna_from = load_amplifier("lna", corner)
-        isamp, isamp_from = load_amplifier("isamp", corner)
+        lna, lna_from = load_amplifier("lna", corner, directory)
+        isamp, isamp_from = load_amplifier("isamp", corner, directory)
         cases.append({"name": f"{corner}_{density:.3f}", "corner": corner, "density": density,
                       "switch": switch, "switch_from": switch_from, "lna": lna,
                       "lna_from": lna_from, "isamp": isamp, "isamp_from": isamp_from})
@@ -550,20 +566,15 @@ def load_front_end_cases(switch_directory=None, assumed_switch=False):
 
 
 def front_end_objective(sizes, cases):
-    """Worst-case S21 to maximise, less penalties for input match and gain spread."""
+    """Worst gain margin over the target, at every frequency and case, to maximise, less a
+    penalty for the input match at every case."""
     results = [front_end_figures(sizes, case) for case in cases]
-    worst = min(r["s21_min_db"] for r in results)
-    # the LNA alone misses the match at ss_hot into any load that keeps its gain, so the
-    # constraint holds at tt and the other corners are reported
-    shortfall = max(max(r["s11_max_db"] for r, case in zip(results, cases)
-                        if case["corner"] == "tt") + RETURN_LOSS_MIN, 0.0)
-    typical = next(r for r, case in zip(results, cases)
-                   if case["corner"] == "tt" and case["density"] == DENSITY_TYPICAL)
-    spread = typical["s21_max_db"] - typical["s21_min_db"]
-    return -worst + RETURN_LOSS_WEIGHT * shortfall + FLATNESS_WEIGHT * spread
+    margin = min(r["margin_db"] for r in results)
+    shortfall = max(max(r["s11_max_db"] for r in results) + RETURN_LOSS_MIN, 0.0)
+    return -margin + RETURN_LOSS_WEIGHT * shortfall
 
 
-def size_180(cases, iterations=600, log=print):
+def size_180(cases, evaluations=EVALUATIONS_180, log=print):
     def unpack(x):
         return cell180_sizes(math.exp(x[0]) * 1e-9, math.exp(x[1]) * 1e-15, math.exp(x[2]),
                              max(math.exp(x[3]) - CD_OFFSET, 0.0) * 1e-15)
@@ -574,20 +585,28 @@ def size_180(cases, iterations=600, log=print):
             return 1e3
         return front_end_objective(sizes, cases)
 
+    # fixed starts and a fixed count, so that a re-run lands on the same sizes
     best = None
     for scale in (0.6, 1.0, 1.4):
-        for width in (100.0, 300.0):
+        for width in (50.0, 100.0, 300.0):
             start = denormalise(design_equations(180), R0_180)
             x = np.array([math.log(min(start["lx"] * scale, 0.95 * COIL_MAX) * 1e9),
                           math.log(start["cx"] * scale * 1e15), math.log(width),
                           math.log(CD_OFFSET)])
             result = optimize.minimize(cost, x, method="Nelder-Mead",
-                                       options={"maxiter": iterations, "maxfev": iterations,
-                                                "xatol": 1e-4, "fatol": 1e-5})
-            log(f"lat180 start scale {scale:g} width {width:g}: cost {result.fun:.4f}")
+                                       options={"maxfev": evaluations, "xatol": 0, "fatol": 0})
+            log(f"lat180 start scale {scale:g} width {width:g}: cost {result.fun:.4f} "
+                f"after {result.nfev} evaluations")
             if best is None or result.fun < best.fun:
                 best = result
-    return unpack(best.x)
+    sizes = unpack(best.x)
+    sizes["ground_res"] = ground_res_180()
+    return sizes
+
+
+def ground_res_180():
+    # a whole number of kOhm, near 200 ns with the couplers on the node
+    return float(max(round(SETTLE_TAU / NODE_CAP_180 / 1e3), 1) * 1e3)
 
 
 # PAIR OPTIMISER
@@ -607,7 +626,9 @@ POLISH_ROUND = 1000  # evaluations before a fresh simplex
 def to_units(sizes):
     out = {}
     for name, value in sizes.items():
-        if name.startswith("l"):
+        if name == "ground_res":
+            out["ground_res_kohm"] = value / 1e3
+        elif name.startswith("l"):
             out[name + "_nh"] = value * 1e9
         elif name.startswith("c"):
             out[name + "_ff"] = value * 1e15
@@ -623,6 +644,8 @@ def from_units(record):
             1e-9 if name.startswith("l") else 1e-15)
     sizes["w_series"] = record["w_series_um"]
     sizes["w_cross"] = record["w_cross_um"]
+    if "ground_res_kohm" in record:
+        sizes["ground_res"] = record["ground_res_kohm"] * 1e3
     return sizes
 
 
@@ -882,7 +905,9 @@ def size_180_record(arguments, command):
     data["cells"]["lat180"] = record
     data["front_end"] = {
         "return_loss_min_db": RETURN_LOSS_MIN,
+        "gain_target_db": list(GAIN_TARGET_DB),
         "coil_max_nh": COIL_MAX * 1e9,
+        "evaluations_per_start": EVALUATIONS_180,
         "objective": front_end_objective(sizes, cases),
         "cases": {case["name"]: {
             "corner": case["corner"], "density_ff_per_um2": case["density"],

@@ -1,83 +1,105 @@
+* VCAS stays in the port list for the benches and the chain. The cascodes here take their
+* gates from local references, so VCAS is not used inside.
 .subckt lna INP INN OUTP OUTN VDD VSS NB VCAS
 
 * INPUT COUPLING
-xcin_p INP gate_p sky130_fd_pr__cap_mim_m3_1 w=46 l=46 ; 4.3 pF, larger adds more bottom plate than it saves at 2 GHz
-xcin_n INN gate_n sky130_fd_pr__cap_mim_m3_1 w=46 l=46
-cw_cin_p INP VSS 128f ; bottom plate, on the source side
-cw_cin_n INN VSS 128f
+* Each gate has its own MIM, because the NMOS and PMOS gates sit at separate DC levels.
+* Both bottom plates face the pin, where the input coil tunes them out with the gates.
+xcn_p INP ngate_p sky130_fd_pr__cap_mim_m3_1 w=42.16 l=42.16 ; 3.6 pF, front-end search, larger adds bottom plate at the pin
+xcn_n INN ngate_n sky130_fd_pr__cap_mim_m3_1 w=42.16 l=42.16
+xcp_p INP pgate_p sky130_fd_pr__cap_mim_m3_1 w=42.16 l=42.16 ; 3.6 pF, against 0.5 pF of PMOS gate
+xcp_n INN pgate_n sky130_fd_pr__cap_mim_m3_1 w=42.16 l=42.16
+cw_cin_p INP VSS 215f ; bottom plates, 3 % of both MIMs
+cw_cin_n INN VSS 215f
 
-* GATE BIAS
-* A one-finger replica of the input device, at about its current density, sits on a
-* resistor, so the gates rest one Vgs above that drop and the tail gets about 0.19 V.
+* NMOS GATE REPLICA
+* One finger of the input device under its cascode's current density, so the gates rest
+* at the Vgs that gives the input pair its current with the cascode's Vds below it.
 xrsink pref NB VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 20 uA
 xrdiode pref pref VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xrsource vgate pref VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=45 nf=9 ad=7.25 as=7.25 pd=52.9 ps=52.9 ; 90 uA
-xreplica vgate vgate vrep VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; one input finger
-xrrep vrep VSS VSS sky130_fd_pr__res_high_po w=0.69 l=4.5 ; 2.6 kOhm
-xcgate vgate VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xrb_p vgate gate_p VSS sky130_fd_pr__res_high_po w=0.35 l=9 ; 10 kOhm, far above the 50 ohm source
-xrb_n vgate gate_n VSS sky130_fd_pr__res_high_po w=0.35 l=9
+xrsource nbias pref VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=44 nf=2 ad=6.38 as=12.76 pd=44.58 ps=89.16 ; 88 uA, one finger's share of 5.5 mA
+xreplica replica_mid nbias VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; one finger of xmn
+xreplicac nbias ncas_bias replica_mid VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3.4 nf=1 ad=0.99 as=0.99 pd=7.38 ps=7.38 ; xmnc's density
+xcnbias nbias VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xrbn_p nbias ngate_p VSS sky130_fd_pr__res_high_po w=0.35 l=9 ; 10 kOhm, far above the 50 ohm source
+xrbn_n nbias ngate_n VSS sky130_fd_pr__res_high_po w=0.35 l=9
 
-* INPUT PAIR AND CASCODES
-xm1p mid_p gate_p tail VSS sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 ; gm/Id 10.5 at 4.8 mA, wider spoils Sdd11 at 4 GHz
-xm1n mid_n gate_n tail VSS sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
-xm2p drain_p VCAS mid_p VSS sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
-xm2n drain_n VCAS mid_n VSS sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+* PMOS GATES FROM THE COMMON MODE
+* The PMOS gates take the output common mode through 10 kOhm, so each PMOS conducts
+* what its NMOS sinks and the output rests one PMOS Vsg below VDD.
+xrbp_p ocm pgate_p VSS sky130_fd_pr__res_high_po w=0.35 l=9.07
+xrbp_n ocm pgate_n VSS sky130_fd_pr__res_high_po w=0.35 l=9.07
 
-* TAIL
-xtail tail NB VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=2700 nf=540 ad=391.5 as=392.9 pd=2857 ps=2867 ; 9.6 mA, 11 % under 4 uA/um at 0.19 V
+* CURRENT-REUSE STACK
+xmn_p ncas_p ngate_p VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=310 nf=62 ad=44.95 as=46.4 pd=328 ps=338.6 ; gm/Id 12 at 4.8 mA
+xmn_n ncas_n ngate_n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=310 nf=62 ad=44.95 as=46.4 pd=328 ps=338.6
+xmnc_p drain_p ncas_bias ncas_p VSS sky130_fd_pr__nfet_01v8 l=0.15 w=210 nf=42 ad=30.45 as=31.9 pd=222.2 ps=232.8
+xmnc_n drain_n ncas_bias ncas_n VSS sky130_fd_pr__nfet_01v8 l=0.15 w=210 nf=42 ad=30.45 as=31.9 pd=222.2 ps=232.8
+xmpc_p drain_p pcas_bias pcas_p VDD sky130_fd_pr__pfet_01v8 l=0.15 w=190 nf=38 ad=27.55 as=29 pd=201 ps=211.6
+xmpc_n drain_n pcas_bias pcas_n VDD sky130_fd_pr__pfet_01v8 l=0.15 w=190 nf=38 ad=27.55 as=29 pd=201 ps=211.6
+xmp_p pcas_p pgate_p VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=380 nf=76 ad=55.1 as=56.55 pd=402 ps=412.6 ; front-end search, wider costs match at 4 GHz
+xmp_n pcas_n pgate_n VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=380 nf=76 ad=55.1 as=56.55 pd=402 ps=412.6
 
-* LOADS
-* Four units of 628 ohm, the unit that makes VCAS in the bias block. The 0.75 V drop
-* leaves the stack its saturation margin at ss_hot, where the resistors are 17 % high.
-xrl_p1 VDD drain_p VSS sky130_fd_pr__res_high_po w=5.73 l=9.8
-xrl_p2 VDD drain_p VSS sky130_fd_pr__res_high_po w=5.73 l=9.8
-xrl_p3 VDD drain_p VSS sky130_fd_pr__res_high_po w=5.73 l=9.8
-xrl_p4 VDD drain_p VSS sky130_fd_pr__res_high_po w=5.73 l=9.8
-xrl_n1 VDD drain_n VSS sky130_fd_pr__res_high_po w=5.73 l=9.8
-xrl_n2 VDD drain_n VSS sky130_fd_pr__res_high_po w=5.73 l=9.8
-xrl_n3 VDD drain_n VSS sky130_fd_pr__res_high_po w=5.73 l=9.8
-xrl_n4 VDD drain_n VSS sky130_fd_pr__res_high_po w=5.73 l=9.8
+* CASCODE GATES
+* Each reference is a diode at its cascode's current density on a resistor, which sets
+* the Vds of the input device under it.
+xpncas ncas_bias pref VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; 40 uA
+xncasd ncas_bias ncas_bias ncas_ref VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.52 nf=1 ad=0.44 as=0.44 pd=3.62 ps=3.62
+xrncas ncas_ref VSS VSS sky130_fd_pr__res_high_po w=0.69 l=14.79 ; 7.5 kOhm, 0.3 V across xmn
+xpsink pcas_bias NB VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; 40 uA
+xpcasd pcas_bias pcas_bias pcas_ref VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.4 nf=1 ad=0.41 as=0.41 pd=3.38 ps=3.38
+xrpcas VDD pcas_ref VSS sky130_fd_pr__res_high_po w=0.69 l=25.39 ; 12.5 kOhm, 0.5 V across xmp, which holds xmp at 85 C and 1.71 V
+xcncas ncas_bias VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcpcas pcas_bias VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcpref pref VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* LOAD
+* The stack's current never flows in the load, which only sets the gain with the lattice
+* in parallel. Its centre ocm is a virtual ground for the differential signal.
+xrl_p drain_p ocm VSS sky130_fd_pr__res_high_po w=5.73 l=5.8 ; 402 ohm, front-end search
+xrl_n drain_n ocm VSS sky130_fd_pr__res_high_po w=5.73 l=5.8
+* 15 pF at the centre lowers the common-mode load at a few hundred MHz, where the
+* coupled ports are nearly lossless and a 5 pF centre left mu of the common mode at 0.995
+xcocm1 ocm VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcocm2 ocm VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcocm3 ocm VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * SHUNT FEEDBACK
-* The MIM blocks DC so the output can sit below the gate. It sits in the middle of the
-* 160 ohm feedback resistor, where its bottom plate loads neither the gate nor the drain.
-xrf1_p1 drain_p fb_p VSS sky130_fd_pr__res_high_po w=5.73 l=1.54 ; 160 ohm, 80 ohm a half, the largest that holds Sdd11 at ss_hot and ff_cold
-xrf1_p2 drain_p fb_p VSS sky130_fd_pr__res_high_po w=5.73 l=1.54
-xcf_p fb_p fbg_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF
-xrf2_p1 fbg_p gate_p VSS sky130_fd_pr__res_high_po w=5.73 l=1.54
-xrf2_p2 fbg_p gate_p VSS sky130_fd_pr__res_high_po w=5.73 l=1.54
-xrf1_n1 drain_n fb_n VSS sky130_fd_pr__res_high_po w=5.73 l=1.54
-xrf1_n2 drain_n fb_n VSS sky130_fd_pr__res_high_po w=5.73 l=1.54
-xcf_n fb_n fbg_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrf2_n1 fbg_n gate_n VSS sky130_fd_pr__res_high_po w=5.73 l=1.54
-xrf2_n2 fbg_n gate_n VSS sky130_fd_pr__res_high_po w=5.73 l=1.54
-cw_cf_p fb_p VSS 55f ; bottom plate
-cw_cf_n fb_n VSS 55f
+* 248 ohm from each drain to its own pin, in two halves with a MIM between them for DC.
+* The bottom plate sits in the middle, where it loads neither the pin nor the drain.
+xrf1_p1 drain_p fb_p VSS sky130_fd_pr__res_high_po w=5.73 l=3.09 ; two 248 ohm in parallel, front-end search
+xrf1_p2 drain_p fb_p VSS sky130_fd_pr__res_high_po w=5.73 l=3.09
+xcf_p fb_p fbg_p sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 ; 2 pF
+xrf2_p1 fbg_p INP VSS sky130_fd_pr__res_high_po w=5.73 l=3.09
+xrf2_p2 fbg_p INP VSS sky130_fd_pr__res_high_po w=5.73 l=3.09
+xrf1_n1 drain_n fb_n VSS sky130_fd_pr__res_high_po w=5.73 l=3.09
+xrf1_n2 drain_n fb_n VSS sky130_fd_pr__res_high_po w=5.73 l=3.09
+xcf_n fb_n fbg_n sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xrf2_n1 fbg_n INN VSS sky130_fd_pr__res_high_po w=5.73 l=3.09
+xrf2_n2 fbg_n INN VSS sky130_fd_pr__res_high_po w=5.73 l=3.09
+cw_cf_p fb_p VSS 60f ; bottom plate
+cw_cf_n fb_n VSS 60f
 
 * OUTPUT COUPLING
-* Only 1 pF, because its reactance lifts the load at the top of the band and holds the
-* input match there. A larger MIM gives 1 dB more gain but fails Sdd11 at ss_hot.
-xcout_p drain_p OUTP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcout_n drain_n OUTN sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-cw_cout_p OUTP VSS 30f ; bottom plate, on the lattice side
-cw_cout_n OUTN VSS 30f
+xcout_p drain_p OUTP sky130_fd_pr__cap_mim_m3_1 w=36.86 l=36.86 ; 2.7 pF, front-end search
+xcout_n drain_n OUTN sky130_fd_pr__cap_mim_m3_1 w=36.86 l=36.86
+cw_cout_p OUTP VSS 82f ; bottom plate, on the lattice side
+cw_cout_n OUTN VSS 82f
 
 * PORT DC RETURNS
-* With both ports AC-coupled the LNA alone is almost lossless below 0.3 GHz, where the
-* opened feedback MIM left mu at 0.995. A few kOhm to VSS at each port restores mu > 1.
-xrin_p INP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=9 ; 10 kOhm, 0.02 dB of noise figure
+* With both ports AC-coupled the LNA alone is almost lossless well below the band, and
+* a few kOhm to VSS at each port keeps mu above 1 there.
+xrin_p INP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=9 ; 10 kOhm
 xrin_n INN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=9
-xrout_p OUTP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4 ; 5 kOhm
-xrout_n OUTN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4
+xrout_p OUTP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1.04 ; 2 kOhm, 5 kOhm left mu of the common mode at 0.995 near 0.1 GHz
+xrout_n OUTN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1.04
 
 * WIRE LOADS
-cw_gate_p gate_p VSS 20f
-cw_gate_n gate_n VSS 20f
-cw_mid_p mid_p VSS 10f
-cw_mid_n mid_n VSS 10f
-cw_drain_p drain_p VSS 30f
-cw_drain_n drain_n VSS 30f
-cw_tail tail VSS 30f
-cw_vgate vgate VSS 10f
+cw_ngate_p ngate_p VSS 20f
+cw_ngate_n ngate_n VSS 20f
+cw_pgate_p pgate_p VSS 20f
+cw_pgate_n pgate_n VSS 20f
+cw_drain_p drain_p VSS 40f
+cw_drain_n drain_n VSS 40f
+cw_nbias nbias VSS 10f
 .ends lna

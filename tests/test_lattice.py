@@ -407,6 +407,45 @@ def test_lat180_front_end_at_tt(recorded, capsys):
     assert sizes["lat180"]["cx"] == sizes["lat180"]["cy"]
 
 
+def test_lat180_objective_takes_every_corner_and_the_crossings(recorded):
+    data, sizes = recorded
+    corners = {case["corner"] for case in data["front_end"]["cases"].values()}
+    assert corners == set(lattice.CORNERS) | set(lattice.CROSSINGS)
+    # the objective is the worst margin over the target, so a case short of it sets it
+    worst = min(case["margin_db"] for case in data["front_end"]["cases"].values())
+    assert data["front_end"]["objective"] >= -worst - 1e-3
+    target = lattice.gain_target_db(np.array([2e9, 3e9, 4e9]))
+    assert target == pytest.approx([13.0, 11.0, 9.0])
+
+
+def test_ground_resistor_is_per_cell(recorded):
+    data, sizes = recorded
+    for cell in ("lat90", "lat45"):
+        assert "ground_res" not in sizes[cell]
+        assert f"{lattice.GROUND_RES / 1e3:.3g} kOhm" in cores.core_text(cell, data["cells"][cell])
+    record = data["cells"]["lat180"]
+    assert sizes["lat180"]["ground_res"] == pytest.approx(record["ground_res_kohm"] * 1e3)
+    tau = sizes["lat180"]["ground_res"] * lattice.NODE_CAP_180
+    assert 150e-9 <= tau <= 250e-9
+    # the resistor loads the lattice, so the model must carry it
+    light = dict(sizes["lat180"], ground_res=1e9)
+    freq = np.array([2e9])
+    heavy = dict(sizes["lat180"], ground_res=100.0)
+    a, b = (lattice.lattice_network(s, lattice.STATE_A, freq, lattice.IDEAL_SWITCH, r0=200.0)
+            for s in (light, heavy))
+    assert abs(a[0, 0, 0] - b[0, 0, 0]) > 0.1
+
+
+def test_input_coil_is_the_same_everywhere():
+    values = set()
+    for path in ("spice/clupas.sp", "benches/amp_stability.sp", "benches/lna.sp",
+                 "benches/frontend.sp"):
+        found = re.findall(r"^x\w*coil \S+ \S+ coil l=(\S+)", (ROOT / path).read_text(), re.M)
+        assert found, f"{path} has no input coil"
+        values.update(found)
+    assert len(values) == 1
+
+
 def test_generated_cells_match_sizes():
     for path, text in cores.generated(SIZES).items():
         committed = (ROOT / path).read_text()
