@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 .include $ROOT/spice/coil.sp
 iref_lna 0 iref_lna 100u
 xbias_lna iref_lna vdd 0 nb_lna vcas_lna bias
-xcoil lna_inp lna_inn coil l=8.76n
+xcoil lna_inp lna_inn coil l=8.82n
 xlna lna_inp lna_inn lna_outp lna_outn vdd 0 nb_lna vcas_lna lna
 v1 lna_inp 0 dc 0 ac 1 portnum=1 z0=50
 v2 lna_inn 0 dc 0 ac 1 portnum=2 z0=50

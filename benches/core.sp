@@ -12,17 +12,23 @@ vdd vdd 0 {vdd}
 
 * STATE BIT
 vbit bit_drive 0 {vdd*state}
-rbit bit_drive bit 1k
+* each cell has its own resistor, so no RF reaches one cell from another's gates
+rbit_180f bit_drive bit_180f 1k
+rbit_180r bit_drive bit_180r 1k
+rbit_90f bit_drive bit_90f 1k
+rbit_90r bit_drive bit_90r 1k
+rbit_45f bit_drive bit_45f 1k
+rbit_45r bit_drive bit_45r 1k
 
 * LAT180, 200 OHM DIFFERENTIAL PORTS
-x180f n180f_ap n180f_an n180f_bp n180f_bn bit vdd 0 lat180
+x180f n180f_ap n180f_an n180f_bp n180f_bn bit_180f vdd 0 lat180
 v180f_ap n180f_ap_s 0 dc 0 ac 1
 r180f_ap n180f_ap_s n180f_ap 100
 v180f_an n180f_an_s 0 dc 0 ac 1 180
 r180f_an n180f_an_s n180f_an 100
 r180f_bp n180f_bp 0 100
 r180f_bn n180f_bn 0 100
-x180r n180r_ap n180r_an n180r_bp n180r_bn bit vdd 0 lat180
+x180r n180r_ap n180r_an n180r_bp n180r_bn bit_180r vdd 0 lat180
 r180r_ap n180r_ap 0 100
 r180r_an n180r_an 0 100
 v180r_bp n180r_bp_s 0 dc 0 ac 1
@@ -31,14 +37,14 @@ v180r_bn n180r_bn_s 0 dc 0 ac 1 180
 r180r_bn n180r_bn_s n180r_bn 100
 
 * LAT90, 100 OHM DIFFERENTIAL PORTS
-x90f n90f_ap n90f_an n90f_bp n90f_bn bit vdd 0 lat90
+x90f n90f_ap n90f_an n90f_bp n90f_bn bit_90f vdd 0 lat90
 v90f_ap n90f_ap_s 0 dc 0 ac 1
 r90f_ap n90f_ap_s n90f_ap 50
 v90f_an n90f_an_s 0 dc 0 ac 1 180
 r90f_an n90f_an_s n90f_an 50
 r90f_bp n90f_bp 0 50
 r90f_bn n90f_bn 0 50
-x90r n90r_ap n90r_an n90r_bp n90r_bn bit vdd 0 lat90
+x90r n90r_ap n90r_an n90r_bp n90r_bn bit_90r vdd 0 lat90
 r90r_ap n90r_ap 0 50
 r90r_an n90r_an 0 50
 v90r_bp n90r_bp_s 0 dc 0 ac 1
@@ -47,14 +53,14 @@ v90r_bn n90r_bn_s 0 dc 0 ac 1 180
 r90r_bn n90r_bn_s n90r_bn 50
 
 * LAT45, 100 OHM DIFFERENTIAL PORTS
-x45f n45f_ap n45f_an n45f_bp n45f_bn bit vdd 0 lat45
+x45f n45f_ap n45f_an n45f_bp n45f_bn bit_45f vdd 0 lat45
 v45f_ap n45f_ap_s 0 dc 0 ac 1
 r45f_ap n45f_ap_s n45f_ap 50
 v45f_an n45f_an_s 0 dc 0 ac 1 180
 r45f_an n45f_an_s n45f_an 50
 r45f_bp n45f_bp 0 50
 r45f_bn n45f_bn 0 50
-x45r n45r_ap n45r_an n45r_bp n45r_bn bit vdd 0 lat45
+x45r n45r_ap n45r_an n45r_bp n45r_bn bit_45r vdd 0 lat45
 r45r_ap n45r_ap 0 50
 r45r_an n45r_an 0 50
 v45r_bp n45r_bp_s 0 dc 0 ac 1

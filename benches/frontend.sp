@@ -12,7 +12,7 @@ xbias iref vdd 0 nb vcas bias
 
 * INPUT COIL
 * The chain's input coil, which sits outside the LNA cell because it is a lumped model
-xcoil inp inn coil l=8.76n
+xcoil inp inn coil l=8.82n
 
 xlna inp inn lna_p lna_n vdd 0 nb vcas lna
 xlat180 lna_p lna_n mid_p mid_n b2 vdd 0 lat180
@@ -39,9 +39,10 @@ enoise_p nsource_p 0 nsource 0 0.5
 enoise_n nsource_n 0 nsource 0 -0.5
 rnoise_p nsource_p ninp 50 temp=-10.15
 rnoise_n nsource_n ninn 50 temp=-10.15
-xncoil ninp ninn coil l=8.76n
+xncoil ninp ninn coil l=8.82n
 xnlna ninp ninn nlna_p nlna_n vdd 0 nnb nvcas lna
-xnlat180 nlna_p nlna_n nmid_p nmid_n b2 vdd 0 lat180
+rnb2 b2_drive nb2 1k
+xnlat180 nlna_p nlna_n nmid_p nmid_n nb2 vdd 0 lat180
 xnisamp nmid_p nmid_n nout_p nout_n vdd 0 nnb isamp
 rnload_p nout_p 0 50 noisy=0
 rnload_n nout_n 0 50 noisy=0

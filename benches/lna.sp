@@ -23,7 +23,7 @@ rsp src_p inp 50 temp=-10.15
 rsn src_n inn 50 temp=-10.15
 
 * the chain's input coil, outside the LNA cell
-xcoil inp inn coil l=8.76n
+xcoil inp inn coil l=8.82n
 xlna inp inn outp outn vdd 0 nb vcas lna
 
 * LOAD

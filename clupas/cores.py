@@ -144,9 +144,6 @@ def core_text(cell, record):
             ("cross", "y", "* CROSS ARMS AP-BN AND AN-BP", (("cp", "AP", "BN"), ("cn", "AN", "BP")))):
         width = sizes["w_" + kind]
         count = fingers(width)
-        if cell == "lat180" and count % 2:
-            # an odd count left the 180 degree step 0.41 deg from exact at ss_hot
-            count += 1 if width / FINGER_WIDTH > count else -1
         length, gate_reason = gate_resistor(width)
         bit = "bit_s" if kind == "series" else "bit_n"
         lines.append(title)

@@ -483,8 +483,11 @@ CROSSINGS = ("ff_hot_lv", "ss_hot_plow")
 CASES_180 = tuple((corner, density) for corner in CORNERS + CROSSINGS
                   for density in (DENSITY_LOW, DENSITY_TYPICAL, DENSITY_HIGH))
 EVALUATIONS_180 = 600  # per start
+# Narrower switches let the cell run at a higher impedance, where the core bench left the
+# simulated cell 0.205 dB from the synthesis at ff_cold with 23 um
+WIDTH_MIN_180 = 40.0  # um
 # DC return: LNA output MIMs and interstage input MIMs, each side, all on the cell's node
-NODE_CAP_180 = 7.2e-12
+NODE_CAP_180 = 6.5e-12
 SETTLE_TAU = 200e-9
 
 
@@ -581,14 +584,14 @@ def size_180(cases, evaluations=EVALUATIONS_180, log=print):
 
     def cost(x):
         sizes = unpack(x)
-        if sizes["lx"] > COIL_MAX or not WIDTH_MIN <= sizes["w_series"] <= WIDTH_MAX:
+        if sizes["lx"] > COIL_MAX or not WIDTH_MIN_180 <= sizes["w_series"] <= WIDTH_MAX:
             return 1e3
         return front_end_objective(sizes, cases)
 
     # fixed starts and a fixed count, so that a re-run lands on the same sizes
     best = None
     for scale in (0.6, 1.0, 1.4):
-        for width in (50.0, 100.0, 300.0):
+        for width in (60.0, 100.0, 300.0):
             start = denormalise(design_equations(180), R0_180)
             x = np.array([math.log(min(start["lx"] * scale, 0.95 * COIL_MAX) * 1e9),
                           math.log(start["cx"] * scale * 1e15), math.log(width),
