@@ -39,10 +39,12 @@ Two changes came from the benches:
 - With 5 kOhm at the LNA's output pins, as in the second cut, the common mode of the LNA alone
   reached mu = 0.995 near 0.1 GHz (``signoff sim signoff/clupas.toml amp_stability --corner
   tt``). 2 kOhm gives 1.025. A larger common-mode MIM (15 pF) alone did not help and stays.
-- With nine fingers, lat180's switches left the 180 degree step 0.41 deg from exact at ss_hot
-  and nowhere else (``frontend_b2_exact``). The core generator now gives lat180 an even finger
-  count (eight), and the step is exact to 1e-9 deg. The chain figures below were run before
-  that change, and the ss_hot S21 moved from 6.25 to 6.27 dB with it.
+- At ss_hot the 180 degree step of the front end read 0.41 deg from exact, against 1e-9 deg
+  at the other corners (``frontend_b2_exact``). The cause was the bench. The noise copy's
+  lat180 shared the bit net, behind one 1 kOhm resistor, with the copy under test, so RF from
+  one cell's switch gates reached the other's through the control inverters. Each cell in the
+  front-end and core benches now has its own bit resistor. The figures below were run before
+  that change, which moves only the step and the cores' agreement with the synthesis.
 
 Results
 -------
