@@ -29,10 +29,13 @@ Design
   on each side of its node.
 
 The LNA, the couplers, the coil, the isamp termination and a first lat180 came from a
-Nelder-Mead search over a parametrised copy of the front end, simulated at tt, ss_hot, ff_cold
-and ff_hot_lv (220 evaluations). Its cost charged the gain short of 12 dB at 2 GHz and 8 dB
-at 4 GHz, the noise figure over 5.5 dB, Sdd11 over -11.5 dB, the headroom under 55 mV and the
-power over 26 mW. lat180 was then re-sized by ``size180`` from the new amplifiers' two-ports.
+Nelder-Mead search over a parametrised copy of the front end (an earlier state of
+``design/frontend_search/search.py``), simulated at tt, ss_hot, ff_cold and ff_hot_lv for 220
+evaluations. It allowed NMOS widths up to 400 um and charged gm/Id only over 13.0, with the
+weights and targets that the script holds now (gain short of 12 dB at 2 GHz and 8 dB at
+4 GHz, noise figure over 5.5 dB, Sdd11 over -11.5 dB, headroom, 26 mW). lat180 was then
+re-sized by ``size180`` from the new amplifiers' two-ports, and the rounded sizes were
+written into ``spice/``.
 
 Two changes came from the benches:
 

@@ -8,9 +8,11 @@ corners.
 Design
 ------
 
-The search of the first design was repeated from its result at tt, ss_hot, ss_cold, ff_cold
-and ff_hot_lv (150 evaluations), with the NMOS width held at or under 262 um and a heavier
-charge on gm/Id over 13.2. It ended on:
+The search was repeated from the first design's result, with the NMOS narrowed to 250 um,
+at tt, ss_hot, ss_cold, ff_cold and
+ff_hot_lv, with the NMOS width held at or under 262 um and a heavier charge on gm/Id over
+13.2: ``python3 design/frontend_search/search.py`` with its defaults (150 evaluations, about
+15 minutes on two threads). It ended on these sizes, rounded into ``spice/``:
 
 - LNA: NMOS 260 um with a 170 um cascode, PMOS 400 um with a 200 um cascode, couplers of
   3.7 pF per gate, a 495 ohm load a side, 257 ohm of feedback, a 2.7 pF output MIM and

@@ -28,49 +28,52 @@ code k is ideally k x 45 degrees ahead of code 0.
 ## Results
 
 Figures are the worst over 2 to 4 GHz and the eight codes, from a 100 ohm differential
-source into a 100 ohm differential load, on the schematic (no core is drawn yet). They come from
-`signoff run signoff/clupas.toml` as `.ci/run` ran it on a clean clone of commit 244d543 (later commits change only documents); the tt
-column is the same run's typical corner, which `make chain` reproduces.
+source into a 100 ohm differential load, on the schematic (no core is drawn yet). They come
+from `signoff sim signoff/clupas.toml BENCH --corner C`, each bench at each of the four corners,
+with the front end of `doc/notes/frontend-third-design.rst`. A whole `signoff run` was not
+made on these sizes, so the verdict line is not quoted here.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| RMS phase error | at most 6 deg | 5.03 deg | 5.97 deg (ss_cold) | met |
-| RMS phase error, 20 mismatch samples at tt | at most 6 deg | 5.05 deg | | met |
+| RMS phase error | at most 6 deg | 5.04 deg | 5.96 deg (ss_hot) | met |
+| RMS phase error, 20 mismatch samples at tt | at most 6 deg | 5.06 deg | | met |
 | RMS gain error | at most 1.2 dB | 0.89 dB | 1.17 dB (ss_hot) | met |
-| Noise figure | at most 6.5 dB | 10.8 dB | 11.8 dB (ss_hot) | pending |
-| S21 | at least 3 dB | -3.8 dB | -4.5 dB (ss_hot) | pending |
-| Input return loss | at least 10 dB | 11.0 dB | 7.95 dB (ss_hot) | pending |
+| Noise figure | at most 6.5 dB | 5.28 dB | 5.78 dB (ss_hot) | met |
+| S21 | at least 3 dB | 6.76 dB | 6.08 dB (ff_cold) | met |
+| Input return loss | at least 10 dB | 13.8 dB | 10.98 dB (ss_hot) | met |
 | Supply power at 1.8 V, 27 C | at most 28 mW | 25.6 mW | | met |
-| Worst code phase error, 3 GHz transient, tt | at most 11.25 deg | 7.69 deg | | met |
-| Worst code phase error, 3 GHz transient | at most 11.25 deg | 7.69 deg | 8.64 deg (ss_hot) | met |
-| Rollett K, 0.1 to 12 GHz, worse of both modes | at least 1 | 70.7 | 49.9 (ss_cold) | met |
+| Worst code phase error, 3 GHz transient, tt | at most 11.25 deg | 7.71 deg | | met |
+| Worst code phase error, 3 GHz transient | at most 11.25 deg | 7.71 deg | 8.61 deg (ss_hot) | met |
+| Rollett K, 0.1 to 12 GHz, worse of both modes | at least 1 | 10.4 | 6.7 (ss_cold) | met |
 | mu of the chain, 0.1 to 12 GHz, worse of both modes | at least 1 | 1.011 | 1.009 (ff_cold) | met |
-| mu of the LNA alone | at least 1 | 1.016 | 1.014 (ss_hot) | met |
-| mu of the interstage amplifier alone | at least 1 | 1.033 | 1.018 (ff_cold) | met |
-| Bias and common-mode settling after the supply ramp | at most 2 us | 0.63 us | 0.92 us (ss_cold) | met |
+| mu of the LNA alone | at least 1 | 1.024 | 1.020 (ss_hot) | met |
+| mu of the interstage amplifier alone | at least 1 | 1.041 | 1.022 (ff_cold) | met |
+| Bias and common-mode settling after the supply ramp | at most 2 us | 0.32 us | 0.44 us (ss_hot) | met |
 | Model against transistors | at most 1 deg | | | pending (no model yet) |
-| Noise figure, stretch | at most 5 dB | 10.8 dB | 11.8 dB (ss_hot) | missed, gates nothing |
-| RMS phase error, stretch | at most 3.5 deg | 5.03 deg | 5.97 deg (ss_cold) | missed, gates nothing |
+| Noise figure, stretch | at most 5 dB | 5.28 dB | 5.78 dB (ss_hot) | missed, gates nothing |
+| RMS phase error, stretch | at most 3.5 deg | 5.04 deg | 5.96 deg (ss_hot) | missed, gates nothing |
 
-The project adds its own rows in `signoff/clupas.toml`. All are met in the same run except the
-gain into a biased load, which follows the S21 row.
+The project adds its own rows in `signoff/clupas.toml`, all met:
 
 | Project row | Limit | Worst corner |
 |---|---|---|
 | Noise bench on a 6 dB pad, error against 1 + (L - 1) T / T0 | at most 0.01 dB | 0.0002 dB (ss_hot) |
-| RMS phase error into a load at 0.9 V common mode | at most 6 deg | 5.97 deg (ss_cold) |
-| S21 into a load at 0.9 V common mode | at least 3 dB | -4.5 dB (ss_hot), pending |
+| RMS phase error into a load at 0.9 V common mode | at most 6 deg | 5.96 deg (ss_hot) |
+| S21 into a load at 0.9 V common mode | at least 3 dB | 6.08 dB (ff_cold) |
 | Interstage amplifier headroom, least Vds - Vdsat | at least 50 mV | 91 mV (ss_cold) |
-| LNA input pair gm/Id | at most 13.5 | 12.8 (ff_cold) |
+| LNA input pair gm/Id | at most 13.5 | 12.9 (ss_cold) |
 | Each core against the synthesis, phase | at most 1 deg | 0.55 deg (ss_hot) |
 | Each core against the synthesis, level | at most 0.2 dB | 0.13 dB (ss_hot) |
-| 180 degree step of the front end | at most 0.5 deg | below 1e-9 deg |
+| 180 degree step of the front end | at most 0.5 deg | 0.067 deg (ss_hot) |
 
-The noise figure, S21 and input return loss rows miss because the LNA gives only 1 to 3 dB of
-gain and a 6.3 dB noise figure of its own at tt. Three LNA designs are recorded in
-`doc/notes/lna-first-cut.rst`, `doc/notes/lna-second-cut.rst` and
-`doc/notes/lna-third-attempt.rst`. Everything not met or not built yet stands in
-`signoff/pending`, which CI prints.
+The front end is a current-reuse shunt-feedback LNA behind an 8.82 nH input coil, lat180 and
+the interstage amplifier's input, sized together at every corner and at the crossings
+`ff_hot_lv` and `ss_hot_plow` (`design/frontend_search/search.py`, then
+`python3 -m clupas.lattice size180`). At the hot, low-supply crossings the chain still misses
+the S21 and noise figure rows (-0.66 dB and 8.2 dB at `ff_hot_lv`). The three front-end designs
+are recorded in `doc/notes/frontend-first-design.rst`, `frontend-second-design.rst` and
+`frontend-third-design.rst`, and the earlier LNA designs in `doc/notes/lna-*.rst`. Everything
+not met or not built yet stands in `signoff/pending`, which CI prints.
 
 ## Ports
 
@@ -104,6 +107,8 @@ Other targets: `make sizes` re-runs the design benches and the lattice synthesis
 regenerates the cores (about 18 minutes on one thread), and `make signoff` runs the whole
 sign-off. The pair's search is sensitive to its inputs and a re-run can end on a worse point,
 so check the chain before keeping new sizes (`doc/notes/pair-optimiser-restarts.rst`).
+`python3 design/frontend_search/search.py` searches the front end's sizes over the corners
+and `ff_hot_lv` (about 15 minutes on two threads), and prints the point to round into `spice/`.
 
 ## Layout of the repository
 
@@ -113,5 +118,6 @@ so check the chain before keeping new sizes (`doc/notes/pair-optimiser-restarts.
 | `benches/` | ngspice decks and their post scripts |
 | `clupas/` | lattice synthesis (`lattice.py`), core generator (`cores.py`), measurements (`measure.py`) |
 | `signoff/` | the locked limits, the configuration and the pending list |
+| `design/` | the crossing corners outside CI (`crossings.toml`) and the front-end search, a parametrised copy of the LNA, lat180 and the interstage input with its own decks |
 | `tests/` | tests of the synthesis and the measurements, with their inputs in `tests/cases/` |
 | `doc/` | the design review table and notes on design failures |
