@@ -57,6 +57,17 @@ ff_hot_lv       -0.66     8.17      13.74     1.009     5.40         1.074
 ss_hot_plow     1.24      7.34      14.95     1.009     5.38         1.047
 ==============  ========  ========  ========  ========  ===========  ==========
 
+The other three crossings, from the same benches through ``design/crossings.toml``:
+
+==============  ========  ========  ========  ========  ===========  ==========
+Crossing        S21 min   NF max    RL min    mu min    Phase RMS    Gain RMS
+                (dB)      (dB)      (dB)                (deg)        (dB)
+==============  ========  ========  ========  ========  ===========  ==========
+ss_cold_plow    4.81      4.91      13.37     1.009     4.54         0.941
+ff_hot_phigh    5.61      6.22      9.81      1.014     6.13         1.101
+ff_cold_phigh   10.63     3.74      12.16     1.014     6.19         0.883
+==============  ========  ========  ========  ========  ===========  ==========
+
 Other figures from the same commands:
 
 - ``sparam_cmload``: the same S21 at all four corners (6.08 dB at worst, ff_cold).
@@ -81,7 +92,9 @@ Against the targets
   and 7.41 dB, so the chain reads -0.66 and 1.24 dB there.
 - The front end's noise figure reaches 5.64 dB at ss_hot against the 5.3 dB target, and 7.7
   and 7.0 dB at the two hot crossings.
-- Sdd11 is -10.88 dB at ss_hot against the -11 dB target and -9.81 dB at ff_hot_phigh.
+- Sdd11 is -10.88 dB at ss_hot against the -11 dB target, and the chain's input return loss
+  is 9.81 dB at ff_hot_phigh, where high resistors and low gm raise the LNA's input
+  resistance as they do at ss_hot.
 - mu of the chain stays at 1.009 at ff_cold and the crossings, as on the previous commit.
   Its minimum is set outside the front end, which moved it by less than 0.001.
 
