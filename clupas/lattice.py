@@ -971,7 +971,7 @@ def report(path):
         front_end = data["front_end"]
         loss = data["cells"]["lat180"]["loss_200_ohm_tt_db"]
         print(f"lat180 loss between 200 ohm ports at tt: {loss[0]} to {loss[1]} dB")
-        print(f"front end, lna + lat180 + isamp at 100 ohm (input match held at tt to "
+        print(f"front end, lna + lat180 + isamp at 100 ohm (input match held in every case to "
               f"{front_end['return_loss_min_db']} dB)")
         print(f"{'case':15}{'S21 min':>9}{'S21 max':>9}{'S11 max':>9}")
         for name, case in front_end["cases"].items():
