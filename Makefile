@@ -1,5 +1,6 @@
 CONFIG := signoff/clupas.toml
 CORNERS := tt ss_hot ss_cold ff_cold
+CROSSINGS := ff_hot_lv ss_hot_plow
 CHAIN_BENCHES := sparam noise stability amp_stability steps startup
 SIM := signoff sim $(CONFIG)
 
@@ -41,14 +42,16 @@ chain: $(VENV)/installed
 	exit $$status
 
 # DESIGN BENCHES AND SYNTHESIS
-# lat180 is sized between the simulated amplifiers, then the pair into the simulated
-# front end at every corner and crossing; the corners run one after another because
-# signoff sim takes one at a time
+# lat180 is sized between the simulated amplifiers at every corner and at the two crossings
+# where the front end's gain is lowest, then the pair into the simulated front end at every
+# corner and crossing; the corners run one after another because signoff sim takes one at a time
 design: $(VENV)/installed
 	@set -e; for corner in $(CORNERS); do \
 	  $(SIM) switch --corner $$corner; \
-	  $(SIM) amp_stability --corner $$corner; done
-	@set -e; for corner in $(CROSSINGS); do $(CROSSING_SIM) switch --corner $$corner; done
+	  $(SIM) amp_stability --corner $$corner; done; \
+	for corner in $(CROSSINGS); do \
+	  $(CROSSING_SIM) switch --corner $$corner; \
+	  $(CROSSING_SIM) amp_stability --corner $$corner; done
 
 pair-inputs: $(VENV)/installed
 	@set -e; for corner in $(CORNERS); do \
