@@ -65,18 +65,18 @@ xcocm2 ocm VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcocm3 ocm VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * SHUNT FEEDBACK
-* 257 ohm from each drain to its own pin, in two halves with a MIM between them for DC.
+* 232 ohm from each drain to its own pin, in two halves with a MIM between them for DC.
 * The bottom plate sits in the middle, where it loads neither the pin nor the drain.
-xrf1_p1 drain_p fb_p VSS sky130_fd_pr__res_high_po w=5.73 l=3.25 ; two 257 ohm in parallel, front-end search
-xrf1_p2 drain_p fb_p VSS sky130_fd_pr__res_high_po w=5.73 l=3.25
+xrf1_p1 drain_p fb_p VSS sky130_fd_pr__res_high_po w=5.73 l=2.8 ; two 232 ohm in parallel, front-end search, lowered from 257 ohm for the match with the extracted lat180 at ss_hot
+xrf1_p2 drain_p fb_p VSS sky130_fd_pr__res_high_po w=5.73 l=2.8
 xcf_p fb_p fbg_p sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 ; 2 pF
-xrf2_p1 fbg_p INP VSS sky130_fd_pr__res_high_po w=5.73 l=3.25
-xrf2_p2 fbg_p INP VSS sky130_fd_pr__res_high_po w=5.73 l=3.25
-xrf1_n1 drain_n fb_n VSS sky130_fd_pr__res_high_po w=5.73 l=3.25
-xrf1_n2 drain_n fb_n VSS sky130_fd_pr__res_high_po w=5.73 l=3.25
+xrf2_p1 fbg_p INP VSS sky130_fd_pr__res_high_po w=5.73 l=2.8
+xrf2_p2 fbg_p INP VSS sky130_fd_pr__res_high_po w=5.73 l=2.8
+xrf1_n1 drain_n fb_n VSS sky130_fd_pr__res_high_po w=5.73 l=2.8
+xrf1_n2 drain_n fb_n VSS sky130_fd_pr__res_high_po w=5.73 l=2.8
 xcf_n fb_n fbg_n sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xrf2_n1 fbg_n INN VSS sky130_fd_pr__res_high_po w=5.73 l=3.25
-xrf2_n2 fbg_n INN VSS sky130_fd_pr__res_high_po w=5.73 l=3.25
+xrf2_n1 fbg_n INN VSS sky130_fd_pr__res_high_po w=5.73 l=2.8
+xrf2_n2 fbg_n INN VSS sky130_fd_pr__res_high_po w=5.73 l=2.8
 cw_cf_p fb_p VSS 60f ; bottom plate
 cw_cf_n fb_n VSS 60f
 
