@@ -43,7 +43,8 @@ def numbers(cell, record):
         count, side = mim_square(sizes["c" + tag])
         values[f"c{tag}_count"] = count
         values[f"c{tag}_side"] = side
-    values["rdc_l"] = grid(cores.poly_length(lattice.GROUND_RES, cores.GROUND_RES_WIDTH), 0.1)
+    values["rdc_l"] = grid(cores.poly_length(sizes.get("ground_res", lattice.GROUND_RES),
+                                              cores.GROUND_RES_WIDTH), 0.1)
     for name, width, finger in (("n", cores.INVERTER_N, 2.0), ("p", cores.INVERTER_P, 4.0)):
         if cores.fingers(width, finger) != 2:
             sys.exit("layout: the script draws two-finger inverters")
