@@ -101,7 +101,7 @@ Two commands do all the set-up on a fresh machine (a Python 3.11 environment in
 
 ```
 make chain    # the chain's benches at tt and the results table (build/results.md)
-make test     # design benches at every corner, then the tests
+make test     # the tests of the synthesis, generators, layout numbers and measurements (pytest)
 ```
 
 `.ci/run` runs `make test` and `make layout`, then `signoff run` on each configuration in
