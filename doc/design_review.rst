@@ -169,56 +169,71 @@ front end, budgets and layout.
      - serious
      - The three are sized together against one objective at every corner and at the
        worst crossings.
-     - FE_R12
+     - Rows ``gain``, ``noise_figure`` and ``input_return_loss`` at every corner with the
+       extracted cores; ``frontend`` bench figures (S21 at 2 and 4 GHz, noise figure,
+       Sdd11) at every corner and crossing; ``test_lat180_objective_takes_every_corner_and_the_crossings``;
+       three designs in ``notes/frontend-*-design.rst``.
    * - R13
      - The front end was budgeted at 2 GHz only. It falls 5.7 dB from 2 to 4 GHz into the
        interstage's 215 ohm termination, so chain S21 at 4 GHz would be near -1.4 dB.
      - serious
      - lat180 stays resistively terminated, the interstage input capacitance is cut, and
        the front end is judged at every frequency of the band.
-     - FE_R13
+     - Row ``gain``, the worst over the band; ``frontend`` figures
+       ``frontend_s21_2g_db`` and ``frontend_s21_4g_db``, which the ``size180`` objective
+       holds to a target falling from 13 to 9 dB.
    * - R14
      - The LNA's input resistance rose from 43 to 74 ohm over the band, so an input coil
        could hold 11 dB of return loss only up to about 0.5 pF a side.
      - serious
      - The LNA's load is kept nearly resistive, the input capacitance stays near 0.5 pF a
        side, and every coupling MIM is sized with its bottom plate.
-     - FE_R14
+     - Row ``input_return_loss`` at every corner; ``frontend`` figure
+       ``frontend_sdd11_max_db``; ``test_input_coil_is_the_same_everywhere``;
+       ``notes/frontend-match-with-extracted-lat180.rst``.
    * - R15
      - The pair's budget (4.5 degrees, 0.9 dB) was better than any figure the synthesis
        had reached (6.15 degrees and 1.21 dB at the MIM-high crossings).
      - serious
      - The pair is budgeted at 5.0 degrees and 1.05 dB at every corner and crossing, and
        the interstage output stage is frozen so its source holds.
-     - PAIR_R15
+     - ``test_chosen_sizes_hold_at_mim_corners`` at eleven corners and crossings (a
+       listed miss, with its figures in ``signoff/pending``); ``make crossings``
+       (``crossings.rst``); rows ``phase_rms`` and ``gain_rms``.
    * - R16
      - Capacitance-only extraction misses strap resistance and inductance. 0.05 nH per
        MIM branch moves the pair's RMS phase by up to 0.65 degrees.
      - serious
      - Short, wide straps, and the synthesis carries each arm's strap resistance and
        inductance estimated from the drawn geometry.
-     - PAIR_R16
+     - ``test_estimated_straps_move_pair_error``, ``test_strap_inductance_raises_mim_branch_capacitance``,
+       ``test_strap_resistance_adds_loss``; ``test_strip_inductance_known_answer`` and
+       ``test_strap_estimates_add_pieces_by_arm`` on the layout's estimates; row
+       ``phase_rms`` with the extracted cores.
    * - R17
      - Larger couplers slow the lattice nodes' return to 0 V. With 16 pF couplers a
        20 kOhm return resistor needs 2 to 2.4 us against the 2 us start-up row.
      - serious
      - Each core's return resistor is sized for about 200 ns with all the coupling
        capacitance on its node.
-     - FE_R17
+     - ``test_ground_resistor_is_per_cell``; row ``startup`` at every corner (the lattice
+       ports are among the watched nodes).
    * - R18
      - Only lat180's cross arms cross over, and 10 to 20 fF more on each cross arm moves
        the 180 degree step by 0.3 to 0.6 degrees.
      - minor
      - The series arms get a matching dummy crossover.
-     - LAYOUT_R18
+     - Rows ``frontend_b2_exact`` and ``frontend_b2_exact_mismatch`` (20 samples) on
+       the extracted lat180, and lat180's own row in ``signoff/lat180_core.toml``.
    * - R19
      - The trial LNA's power took the chain to 26.4 mW, over the 26 mW then planned.
      - minor
      - The front end has 25 mW and the bias 1 mW, 27 mW in all.
-     - FE_R19
+     - Row ``supply_power`` at tt.
    * - R20
      - The plan let the bias raise current when hot, which a mirror of a fixed reference
        can't do. gm falls about 15 % at ss_hot.
      - minor
      - No such claim. The front end's objective carries the spread.
-     - FE_R20
+     - The front-end rows at ss_hot and the crossings ``ff_hot_lv`` and ``ss_hot_plow``
+       (``crossings.rst``).
