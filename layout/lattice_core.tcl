@@ -196,7 +196,13 @@ set y_dc [expr {1.9 + [res_half $rdc_l]}]
 set y_sw [expr {max($y_gs + 1.0 + [ring_y $fw_max], $y_dc + $rdc_l / 2.0 + 2.05 + $fw_max / 2.0)}]
 set y1 [expr {$y_sw + [ring_y $fw_max] + 1.0}]
 set y2 [expr {$y1 + $W + 1.0}]
-set y_mim [expr {$y2 + $W + 1.8}]   ;# capm.11 keeps other nets 1.34 away from a MIM
+set y_channel $y2
+if {$equal_arms} {
+    set y3 [expr {$y2 + $W + 1.0}]
+    set y4 [expr {$y3 + $W + 1.0}]
+    set y_channel $y4
+}
+set y_mim [expr {$y_channel + $W + 1.8}]   ;# capm.11 keeps other nets 1.34 away from a MIM
 
 # MIM row, P half from the axis out: Cy of the N arm, Cx of the P arm, dummy
 set x [expr {-$A - 0.3}]
@@ -343,19 +349,29 @@ foreach s {1 -1} arm {p n} yh [list $y1 $y2] {
     strap cross neck_$arm [expr {$yh - $y_sw}] $W m3
     strap cross run_$arm [expr {$A + 0.5 + $W - $right}] $W m1m2
     strap cross rise_$arm [expr {$y_mim - $yh}] $W m3
+}
 
-    # Where the arms must be equal, the series arm gets a dead-end run at the same height,
-    # outwards from its riser, with the same vias. Its length, 0.3 of the cross run, gave the
-    # least 180 degree step error over the corners (doc/notes/core-layout.rst).
-    if {$equal_arms} {
-        set run [expr {0.3 * ($A + 0.5 + 2 * $W - $right)}]
-        set start [expr {$x_s + [strip_x $nf_series 0] - 0.3 + $W}]
-        set end [expr {$start - $run}]
-        mrect m2 $s $end $yh $start [expr {$yh + $W}]
-        via via1 $s [expr {$end + 0.2}] [expr {$yh + 0.2}] [expr {$start - 0.2}] [expr {$yh + $W - 0.2}]
-        via via2 $s [expr {$start - $W + 0.2}] [expr {$yh + 0.2}] [expr {$start - 0.2}] [expr {$yh + $W - 0.2}]
-        via via2 $s [expr {$end + 0.2}] [expr {$yh + 0.2}] [expr {$end + $W - 0.2}] [expr {$yh + $W - 0.2}]
-        mrect m3 $s $end $yh [expr {$end + $W}] [expr {$yh + $W}]
+# SERIES DUMMY CROSSOVER
+# Where the arms must be equal, each series arm gets a dead-end run and riser in a second
+# channel above the cross arms', the N run below the P run, so the order of the four runs
+# (cp, cn, sn, sp) maps onto itself when series and cross swap. The dead risers stand between
+# the axis and the cross risers, and the N riser climbs across the P run.
+# The series runs are longer than the cross runs, so they are metal2 alone with metal1 only
+# under the dead riser end, and the P riser reaches 1.7 down over the N run to bring the
+# coupling between the series nodes up to the cross arms'. Both trims were set from the
+# extraction (lattice core layout note, "Equal arms in lat180").
+if {$equal_arms} {
+    set dead_end [expr {$A - 1.0}]
+    set dead_top [expr {$y4 + $W + 1.0}]
+    foreach s {1 -1} yh [list $y4 $y3] {
+        set start [expr {$x_s + [strip_x $nf_series 0] - 0.3}]
+        set riser_right [expr {min($x_s + [strip_x $nf_series $nf_series] + 0.3, $cx_inner)}]
+        mrect m2 $s $start $yh $dead_end [expr {$yh + $W}]
+        via via2 $s [expr {$start + 0.2}] [expr {$yh + 0.2}] [expr {$riser_right - 0.2}] [expr {$yh + $W - 0.2}]
+        via via2 $s [expr {$dead_end - $W + 0.2}] [expr {$yh + 0.2}] [expr {$dead_end - 0.2}] [expr {$yh + $W - 0.2}]
+        via via1 $s [expr {$dead_end - 2.3}] [expr {$yh + 0.2}] [expr {$dead_end - 0.2}] [expr {$yh + $W - 0.2}]
+        set bottom [expr {$s > 0 ? $y3 + $W - 1.7 : $yh}]
+        mrect m3 $s [expr {$dead_end - $W}] $bottom $dead_end $dead_top
     }
 }
 
