@@ -25,6 +25,7 @@ if corner not in data.get("switches", {}):
     sys.exit(f"core: the sizes record holds no switch figures for {corner}")
 switch = lattice.switch_from_record(data["switches"][corner])
 density = lattice.CORNER_DENSITY[corner]
+drawn = lattice.read_drawn(data)
 
 gain_worst = phase_worst = reflection_worst = 0.0
 conversion_worst = None
@@ -38,9 +39,10 @@ for cell, r0 in CELLS.items():
         differential.comments = f"{cell} state {state} at {corner}, sizes {fingerprint}"
         differential.write_touchstone(str(folder / differential.name), skrf_comment=False)
 
-        # model of the same cell at the same corner, without straps, which the
-        # schematic and the extracted cores do not carry
-        model = lattice.lattice_network(sizes[cell], state, differential.f, switch, density, r0)
+        # model of the same drawn cell at the same corner, without straps, which the
+        # extraction does not carry
+        model = lattice.lattice_network(sizes[cell], state, differential.f, switch, density, r0,
+                                        drawn=drawn)
         simulated = differential.s
         through[cell, state] = simulated[:, 1, 0]
         gain = np.abs(20 * np.log10(np.abs(simulated[:, 1, 0] / model[:, 1, 0])))

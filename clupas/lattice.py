@@ -351,13 +351,17 @@ def differential_y(y4):
 
 # LATTICE WITH PARASITICS
 def lattice_admittance(sizes, state, freq, switch, density=DENSITY_TYPICAL, parasitics=True,
-                       straps=None):
+                       straps=None, drawn=None):
     """Nodal admittance of AP AN BP BN: coils, switches, MIMs and wire loads.
 
     Each arm is the coil across (switch, inner node, MIM, strap). The inner node is
     eliminated arm by arm, and an ideal on switch merges it with the port. straps
     gives each arm kind's strap resistance and inductance, in series with its MIM.
+    drawn, a calibrated layout record, replaces the schematic's wire loads and bottom
+    plates with the drawn core's parasitics.
     """
+    if drawn is not None:
+        return drawn_admittance(sizes, state, freq, switch, density, drawn, straps)
     freq = np.asarray(freq, dtype=float)
     jw = 2j * math.pi * freq
     y = np.zeros((freq.size, 4, 4), dtype=complex)
@@ -414,14 +418,123 @@ def strap_impedance(strap, freq):
 
 
 def lattice_network(sizes, state, freq, switch, density=DENSITY_TYPICAL, r0=R0_PAIR,
-                    parasitics=True, straps=None):
-    y4 = lattice_admittance(sizes, state, freq, switch, density, parasitics, straps)
+                    parasitics=True, straps=None, drawn=None):
+    y4 = lattice_admittance(sizes, state, freq, switch, density, parasitics, straps, drawn)
     return s_from_y(differential_y(y4), r0)
 
 
-def lattice_abcd(sizes, state, freq, switch, density=DENSITY_TYPICAL, straps=None):
+def lattice_abcd(sizes, state, freq, switch, density=DENSITY_TYPICAL, straps=None, drawn=None):
     return abcd_from_y(differential_y(lattice_admittance(sizes, state, freq, switch, density,
-                                                         straps=straps)))
+                                                         straps=straps, drawn=drawn)))
+
+
+# DRAWN CORES
+# The extraction's capacitances, as linear terms in what the sizes set: MIM area and
+# perimeter, switch width and arm kind. Each term is fitted over the drawn cores'
+# extracted netlists and kept in the sizes file under "drawn".
+ARM_NAMES = ("sp", "sn", "cp", "cn")  # in the order of ARMS
+DRAWN_TERMS = {
+    "plate": ("area", "perimeter"),  # MIM port to inner node, beside the MIM
+    "bus": ("width", "one"),  # switch port to inner node, drain and source buses
+    "inner": ("area", "width", "series", "cross"),  # inner node to ground
+    "gate": ("width", "series", "cross"),  # switch gate to ground
+    "port_a": ("one",),  # switch port to ground
+    "port_b": ("area", "one"),  # MIM port to ground, area of the squares on it
+    "crossing": ("one",),  # between the two cross arms' inner nodes
+    "junction": ("width",),  # each switch terminal to ground, beyond the schematic's junctions
+}
+DRAWN_UNITS = {"area": "ff_per_um2", "perimeter": "ff_per_um", "width": "ff_per_um",
+               "one": "ff", "series": "ff", "cross": "ff"}
+
+
+def arm_features(area, perimeter, width, kind):
+    return {"area": area, "perimeter": perimeter, "width": width, "one": 1.0,
+            "series": float(kind == "series"), "cross": float(kind == "cross")}
+
+
+def drawn_capacitance(drawn, term, features):
+    """One term of the drawn model in F."""
+    return sum(drawn[term][f"{name}_{DRAWN_UNITS[name]}"] * features[name]
+               for name in DRAWN_TERMS[term]) * 1e-15
+
+
+def sized_arm_features(sizes, kind):
+    count, side = mim_squares(sizes["c" + ("x" if kind == "series" else "y")])
+    side = round(side / MIM_SIDE_STEP) * MIM_SIDE_STEP
+    return arm_features(count * side * side, 4 * count * side, sizes["w_" + kind], kind)
+
+
+def drawn_admittance(sizes, state, freq, switch, density, drawn, straps=None):
+    """Nodal admittance of AP AN BP BN for a drawn core and its coils.
+
+    Nodes beyond the four pads: the A lead's far end on each side (the switch row),
+    then the four inner nodes, all eliminated at the end. The lead (straps "port")
+    is common to the two arms of its side, so it is not folded into their straps.
+    Half of each gate's capacitance to ground is put on each switch terminal,
+    because the gate follows the channel through the device's own Cgs and Cgd.
+    """
+    if sizes["cd"] > 0:
+        raise ValueError("the drawn cores carry no CD MIM")
+    freq = np.asarray(freq, dtype=float)
+    jw = 2j * math.pi * freq
+    lead = straps.get("port") if straps is not None else None
+    row_a = {AP: 4, AN: 5} if lead is not None else {AP: AP, AN: AN}
+    inner = {arm: 4 + len(set(row_a.values()) - {AP, AN}) + index
+             for index, arm in enumerate(ARM_NAMES)}
+    size = max(inner.values()) + 1
+    y = np.zeros((freq.size, size, size), dtype=complex)
+
+    def stamp(a, b, admittance):
+        y[:, a, a] += admittance
+        if b is None:
+            return
+        y[:, b, b] += admittance
+        y[:, a, b] -= admittance
+        y[:, b, a] -= admittance
+
+    # pads and leads
+    for node in (AP, AN):
+        stamp(node, None, 1 / GROUND_RES + jw * (COIL_WIRE_LOAD + drawn_capacitance(
+            drawn, "port_a", arm_features(0, 0, 0, None))))
+        if lead is not None:
+            stamp(node, row_a[node], 1 / strap_impedance(lead, freq))
+    for node in (BP, BN):
+        area = sum(sized_arm_features(sizes, kind)["area"]
+                   for _, port_mim, kind in ARMS if port_mim == node)
+        stamp(node, None, jw * (COIL_WIRE_LOAD + drawn_capacitance(
+            drawn, "port_b", arm_features(area, 0, 0, None))))
+
+    # arms
+    for (port_switch, port_mim, kind), arm in zip(ARMS, ARM_NAMES):
+        tag = "x" if kind == "series" else "y"
+        features = sized_arm_features(sizes, kind)
+        on = (state == STATE_B) == (kind == "series")
+        stamp(port_switch, port_mim, 1 / coil_impedance(sizes["l" + tag], freq))
+        p, node = row_a[port_switch], inner[arm]
+
+        y_mim = jw * (mim_at(sizes["c" + tag], density)
+                      + drawn_capacitance(drawn, "plate", features))
+        if straps is not None:
+            y_mim = 1 / (1 / y_mim + strap_impedance(straps[kind], freq))
+        stamp(node, port_mim, y_mim)
+        stamp(p, node, jw * drawn_capacitance(drawn, "bus", features))
+        gate = jw * drawn_capacitance(drawn, "gate", features) / 2
+        junction = jw * drawn_capacitance(drawn, "junction", features)
+        stamp(p, None, gate + junction)
+        stamp(node, None, gate + junction + jw * drawn_capacitance(drawn, "inner", features))
+
+        (a11, a12), (a21, a22) = switch_admittance(switch, on, sizes["w_" + kind], jw)
+        y[:, p, p] += a11
+        y[:, p, node] += a12
+        y[:, node, p] += a21
+        y[:, node, node] += a22
+    stamp(inner["cp"], inner["cn"], jw * drawn_capacitance(
+        drawn, "crossing", arm_features(0, 0, 0, "cross")))
+
+    # inner nodes and lead ends out
+    kept, dropped = slice(0, 4), slice(4, size)
+    return y[:, kept, kept] - y[:, kept, dropped] @ np.linalg.solve(
+        y[:, dropped, dropped], y[:, dropped, kept])
 
 
 def coupling_abcd(freq, density=DENSITY_TYPICAL):
@@ -433,19 +546,21 @@ def coupling_abcd(freq, density=DENSITY_TYPICAL):
 
 
 # PAIR AND CHAIN
-def pair_response(sizes90, sizes45, freq, switch, density, source_gamma, straps=None):
+def pair_response(sizes90, sizes45, freq, switch, density, source_gamma, straps=None,
+                  drawn=None):
     """S21 of the eight codes from the front end's output into 100 ohm.
 
-    straps, if given, holds each cell's strap record by cell name (lat90, lat45).
+    straps, if given, holds each cell's strap record by cell name (lat90, lat45), and
+    drawn the drawn cores' parasitics in place of the schematic's estimates.
     """
     freq = np.asarray(freq, dtype=float)
     gamma = source_gamma(freq) if callable(source_gamma) else source_gamma
     gamma = np.broadcast_to(np.asarray(gamma, dtype=complex), freq.shape)
     coupling = coupling_abcd(freq, density)
     straps = {} if straps is None else straps
-    cell90 = [lattice_abcd(sizes90, state, freq, switch, density, straps.get("lat90"))
+    cell90 = [lattice_abcd(sizes90, state, freq, switch, density, straps.get("lat90"), drawn)
               for state in (STATE_A, STATE_B)]
-    cell45 = [lattice_abcd(sizes45, state, freq, switch, density, straps.get("lat45"))
+    cell45 = [lattice_abcd(sizes45, state, freq, switch, density, straps.get("lat45"), drawn)
               for state in (STATE_A, STATE_B)]
 
     pair = np.empty((2, 2, freq.size), dtype=complex)
@@ -759,10 +874,11 @@ class PairProblem:
     them, because the schematic and the extracted cores carry none.
     """
 
-    def __init__(self, cases, freq=BAND, cost_of=None, straps=None):
+    def __init__(self, cases, freq=BAND, cost_of=None, straps=None, drawn=None):
         self.cases = cases
         self.freq = freq
         self.straps = straps
+        self.drawn = drawn
         self.cost_of = objective if cost_of is None else cost_of
         nominal = [denormalise(design_equations(theta), R0_PAIR) for theta in (90, 45)]
         lower, upper = [], []
@@ -798,9 +914,9 @@ class PairProblem:
         return cells
 
     def evaluate(self, sizes90, sizes45):
-        results = evaluate_pair(sizes90, sizes45, self.cases, self.freq, self.straps)
+        results = evaluate_pair(sizes90, sizes45, self.cases, self.freq, self.straps, self.drawn)
         if self.straps is not None:
-            bare = evaluate_pair(sizes90, sizes45, self.cases, self.freq)
+            bare = evaluate_pair(sizes90, sizes45, self.cases, self.freq, drawn=self.drawn)
             results.update({name + BARE: figures for name, figures in bare.items()})
         return results
 
@@ -809,10 +925,10 @@ class PairProblem:
         return self.cost_of(self.evaluate(*self.unpack(x)))
 
 
-def evaluate_pair(sizes90, sizes45, cases, freq=BAND, straps=None):
+def evaluate_pair(sizes90, sizes45, cases, freq=BAND, straps=None, drawn=None):
     return {case["name"]: figures(pair_response(
-        sizes90, sizes45, freq, case["switch"], case["density"], case["source_gamma"], straps))
-        for case in cases}
+        sizes90, sizes45, freq, case["switch"], case["density"], case["source_gamma"], straps,
+        drawn)) for case in cases}
 
 
 def loss_cost(results):
@@ -852,8 +968,8 @@ def starting_sizes(cd_norm, width_series=300.0, width_cross=60.0):
 
 def optimise_pair(cases, straps=None, starts=CD_STARTS, first_evaluations=FIRST_EVALUATIONS,
                   polish_rounds=POLISH_ROUNDS, polish_evaluations=POLISH_EVALUATIONS,
-                  refine_iterations=REFINE_ITERATIONS, log=print):
-    first = PairProblem([case for case in cases if case["name"] in FIRST_CASES])
+                  refine_iterations=REFINE_ITERATIONS, log=print, drawn=None):
+    first = PairProblem([case for case in cases if case["name"] in FIRST_CASES], drawn=drawn)
 
     def run(x, evaluations):
         return optimize.minimize(first.cost, x, method="Nelder-Mead", bounds=first.bounds,
@@ -876,7 +992,7 @@ def optimise_pair(cases, straps=None, starts=CD_STARTS, first_evaluations=FIRST_
         if result.fun < best.fun:
             best = result
 
-    problem = PairProblem(cases, straps=straps)
+    problem = PairProblem(cases, straps=straps, drawn=drawn)
     problem.evaluations = first.evaluations
     refined = [refine_pair(problem, x, refine_iterations, log)
                for x in (best.x, problem.pack(*(from_units(record) for record in SEED_PAIR)))]
@@ -942,13 +1058,13 @@ def refine_pair(problem, x, iterations, log=print):
     return (end, score(end)) if score(end) < score(start) else (start, score(start))
 
 
-def polish_pair(cases, sizes90, sizes45, evaluations, straps=None, log=print):
+def polish_pair(cases, sizes90, sizes45, evaluations, straps=None, log=print, drawn=None):
     """Restart the simplex from given sizes, charging the margin at the worst case.
 
     Rounds of POLISH_ROUND evaluations start from a small simplex round the best
     point so far. The rounded start is kept unless the rounded result beats it.
     """
-    problem = PairProblem(cases, cost_of=margin_objective, straps=straps)
+    problem = PairProblem(cases, cost_of=margin_objective, straps=straps, drawn=drawn)
     start = problem.pack(rounded(sizes90), rounded(sizes45))
     best_x, best_cost = start, problem.cost(start)
     log(f"polish start: cost {best_cost:.4f}")
@@ -1026,7 +1142,7 @@ def recorded_cases(data):
 # STRAPS
 # Each arm's strap between its switch, MIM and port, in series with the MIM branch.
 # The values are estimates kept in the sizes file, where layout figures replace them.
-STRAP_KINDS = ("series", "cross")
+STRAP_KINDS = ("series", "cross", "port")  # port: the A lead, common to both arms
 
 
 def read_straps(data, where="sizes file"):
@@ -1043,6 +1159,171 @@ def read_straps(data, where="sizes file"):
             if not all(math.isfinite(value) and value >= 0 for value in strap.values()):
                 raise SystemExit(f"lattice: {where}: {cell} {kind} strap {strap} is unphysical")
     return straps
+
+
+def layout_straps(path):
+    """The layout's strap estimates (python3 -m clupas.layout straps) as a sizes record."""
+    try:
+        estimates = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"lattice: can't read strap estimates {path} ({error!r})") from None
+    record = {"basis": "estimated from the drawn geometry by python3 -m clupas.layout "
+                       "straps (make layout); port is the A lead, common to both arms"}
+    record.update({cell: estimates.get(cell) for cell in ("lat180", "lat90", "lat45")
+                   if cell in estimates})
+    read_straps({"straps": record}, path)
+    return record
+
+
+# DRAWN CORE CALIBRATION
+# nfet_01v8 junction capacitance at 0 V and tt, from a one-finger .ac run with AD and PD
+# moved apart. PD barely counts because the model takes the gate edge off it.
+JUNCTION_AREA_CAP = 1.35  # fF/um2
+JUNCTION_PERIMETER_CAP = 0.0024  # fF/um
+ARM_PORTS = {"sp": ("AP", "BP", "series"), "sn": ("AN", "BN", "series"),
+             "cp": ("AP", "BN", "cross"), "cn": ("AN", "BP", "cross")}
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+               "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def spice_number(text):
+    text = text.lower()
+    for suffix in ("meg",) + tuple(SPICE_SCALE):
+        if text.endswith(suffix):
+            return float(text[:-len(suffix)]) * SPICE_SCALE[suffix]
+    return float(text)
+
+
+def read_extracted(path):
+    """Arm geometry and capacitances (fF) of one drawn core's extracted netlist."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SystemExit(f"lattice: can't read {path} ({error!r})") from None
+    statements = []
+    for line in lines:
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            statements.append(line)
+    if not any(line.lower().startswith(".subckt") for line in statements):
+        raise SystemExit(f"lattice: {path} holds no subcircuit")
+
+    arms = {arm: {"area": 0.0, "perimeter": 0.0, "width": 0.0, "fingers": 0,
+                  "junction_port": 0.0, "junction_inner": 0.0} for arm in ARM_PORTS}
+    capacitance = {}
+    try:
+        for line in statements:
+            tokens = line.split()
+            values = dict(token.split("=", 1) for token in tokens if "=" in token)
+            nodes = [token for token in tokens[1:] if "=" not in token]
+            if tokens[0][0] in "Cc":
+                pair = frozenset(nodes[:2])
+                capacitance[pair] = capacitance.get(pair, 0.0) + spice_number(nodes[2]) * 1e15
+            elif tokens[0][0] in "Xx" and nodes[-1].endswith("cap_mim_m3_1"):
+                arm = next((arm for arm, (_, port, _) in ARM_PORTS.items()
+                            if set(nodes[:2]) == {port, f"inner_{arm}"}), None)
+                if arm is not None:
+                    w, l = spice_number(values["w"]), spice_number(values["l"])
+                    arms[arm]["area"] += w * l
+                    arms[arm]["perimeter"] += 2 * (w + l)
+            elif tokens[0][0] in "Xx" and "nfet" in nodes[-1] and nodes[1].startswith("gate_"):
+                arm = nodes[1][len("gate_"):]
+                if arm in arms:
+                    arms[arm]["width"] += spice_number(values["w"]) * int(values.get("nf", 1))
+                    arms[arm]["fingers"] += int(values.get("nf", 1))
+                    for node, area, perimeter in ((nodes[0], "ad", "pd"), (nodes[2], "as", "ps")):
+                        side = "inner" if node == f"inner_{arm}" else "port"
+                        arms[arm]["junction_" + side] += (
+                            JUNCTION_AREA_CAP * spice_number(values[area])
+                            + JUNCTION_PERIMETER_CAP * spice_number(values[perimeter]))
+    except (KeyError, IndexError, ValueError) as error:
+        raise SystemExit(f"lattice: {path} is garbled ({error!r})") from None
+    for arm, geometry in arms.items():
+        if geometry["area"] <= 0 or geometry["width"] <= 0:
+            raise SystemExit(f"lattice: {path} holds no MIM or no switch on arm {arm}")
+    if not capacitance:
+        raise SystemExit(f"lattice: {path} holds no extracted capacitance")
+    return arms, capacitance
+
+
+def drawn_rows(arms, capacitance, where):
+    """(term, features, capacitance in fF) for every capacitance the drawn model carries."""
+    from clupas import cores  # cores imports this module
+
+    rows, used = [], set()
+
+    def take(term, a, b, features):
+        pair = frozenset((a, b))
+        if pair not in capacitance:
+            raise SystemExit(f"lattice: {where} has no capacitance between {a} and {b}")
+        rows.append((term, features, capacitance[pair]))
+        used.add(pair)
+
+    for arm, (port_switch, port_mim, kind) in ARM_PORTS.items():
+        features = arm_features(arms[arm]["area"], arms[arm]["perimeter"], arms[arm]["width"],
+                                kind)
+        take("plate", port_mim, f"inner_{arm}", features)
+        take("bus", port_switch, f"inner_{arm}", features)
+        take("inner", f"inner_{arm}", "VSS", features)
+        take("gate", f"gate_{arm}", "VSS", features)
+
+        # junctions beyond those that the schematic gives the switch (clupas.cores)
+        area, perimeter = cores.junctions(arms[arm]["width"], arms[arm]["fingers"])
+        schematic = JUNCTION_AREA_CAP * area + JUNCTION_PERIMETER_CAP * perimeter
+        for side in ("port", "inner"):
+            rows.append(("junction", features, arms[arm]["junction_" + side] - schematic))
+    for port in ("AP", "AN"):
+        take("port_a", port, "VSS", arm_features(0, 0, 0, None))
+    for port in ("BP", "BN"):
+        area = sum(arms[arm]["area"] for arm, (_, port_mim, _) in ARM_PORTS.items()
+                   if port_mim == port)
+        take("port_b", port, "VSS", arm_features(area, 0, 0, None))
+    take("crossing", "inner_cp", "inner_cn", arm_features(0, 0, 0, "cross"))
+    left_out = max((value for pair, value in capacitance.items() if pair not in used),
+                   default=0.0)
+    return rows, left_out
+
+
+def calibrate_drawn(paths):
+    """Least-squares fit of every term of the drawn model over the extracted cores."""
+    rows, left_out = [], 0.0
+    for path in paths:
+        arms, capacitance = read_extracted(path)
+        found, missed = drawn_rows(arms, capacitance, path)
+        rows += found
+        left_out = max(left_out, missed)
+    record = {"from": [Path(path).as_posix() for path in paths], "residual_max_ff": {},
+              "left_out_max_ff": round(left_out, 3)}
+    for term, names in DRAWN_TERMS.items():
+        chosen = [(features, value) for name, features, value in rows if name == term]
+        matrix = np.array([[features[name] for name in names] for features, _ in chosen])
+        values = np.array([value for _, value in chosen])
+        if np.linalg.matrix_rank(matrix) < len(names):
+            raise SystemExit(f"lattice: the extracted cores can't separate the {term} term's "
+                             f"{', '.join(names)}; give cores of other sizes")
+        solution = np.linalg.lstsq(matrix, values, rcond=None)[0]
+        record[term] = {f"{name}_{DRAWN_UNITS[name]}": float(f"{value:.6g}")
+                        for name, value in zip(names, solution)}
+        fitted = [drawn_capacitance(record, term, features) * 1e15 for features, _ in chosen]
+        record["residual_max_ff"][term] = round(float(np.max(np.abs(
+            np.array(fitted) - values))), 3)
+    return record
+
+
+def read_drawn(data, where="sizes file"):
+    """The drawn model's terms from a sizes file; a missing or garbled record fails."""
+    try:
+        record = data["drawn"]
+        for term, names in DRAWN_TERMS.items():
+            for name in names:
+                value = float(record[term][f"{name}_{DRAWN_UNITS[name]}"])
+                if not math.isfinite(value):
+                    raise ValueError(f"{term} {name} is {value}")
+    except (KeyError, TypeError, ValueError) as error:
+        raise SystemExit(f"lattice: the {where} holds no usable drawn model ({error!r})") from None
+    return record
 
 
 def switch_from_record(record):
@@ -1109,17 +1390,18 @@ def pair_record(arguments, command):
     cases = load_cases(arguments.assumed_switch, arguments.assumed_source, arguments.switch_dir)
     data = common_record(start_record(arguments.sizes))
     straps = read_straps(data, arguments.sizes)
+    drawn = read_drawn(data, arguments.sizes)
     if arguments.start == "recorded":
         if "lat90" not in data["cells"] or "lat45" not in data["cells"]:
             raise SystemExit(f"lattice: {arguments.sizes} holds no pair to start from")
         previous = data["made_by"]["lat90, lat45"]
         problem, (sizes90, sizes45) = polish_pair(
             cases, from_units(data["cells"]["lat90"]), from_units(data["cells"]["lat45"]),
-            arguments.evaluations, straps)
+            arguments.evaluations, straps, drawn=drawn)
         # the polish is only reproducible after the command that made its start
         command = f"{previous}, then {command}"
     else:
-        problem, (sizes90, sizes45) = optimise_pair(cases, straps)
+        problem, (sizes90, sizes45) = optimise_pair(cases, straps, drawn=drawn)
     sizes90, sizes45 = rounded(sizes90), rounded(sizes45)
     results = problem.evaluate(sizes90, sizes45)
     data["made_by"]["lat90, lat45"] = command
@@ -1155,7 +1437,8 @@ def pair_record(arguments, command):
 
 def check_pair(data, committed, where):
     """Fail unless a fresh synthesis record gives the committed pair, inputs and figures."""
-    parts = [("cells", "lat90"), ("cells", "lat45"), ("straps",), ("cases",), ("switches",)]
+    parts = [("cells", "lat90"), ("cells", "lat45"), ("straps",), ("drawn",), ("cases",),
+             ("switches",)]
     differing = []
     for part in parts:
         fresh, kept = data, committed
@@ -1234,6 +1517,14 @@ def main(argv=None):
     pair.add_argument("--check", action="store_true",
                       help="write nothing, and fail unless the synthesis gives the sizes "
                            "file's pair again")
+    drawn = commands.add_parser(
+        "drawn", help="fit the drawn cores' parasitics to their extracted netlists and take "
+                      "the layout's strap estimates")
+    drawn.add_argument("extracted", nargs="+", metavar="NETLIST",
+                       help="extracted core, from signoff extract signoff/clupas.toml CELL_core")
+    drawn.add_argument("--straps", required=True, metavar="JSON",
+                       help="strap estimates from make layout (build/layout/straps.json)")
+    drawn.add_argument("--sizes", default=SIZES.as_posix(), help="sizes file, updated in place")
     show = commands.add_parser("report", help="print the recorded sizes and figures")
     show.add_argument("--sizes", default=SIZES.as_posix())
     arguments = parser.parse_args(argv)
@@ -1247,6 +1538,11 @@ def main(argv=None):
     command = "python3 -m clupas.lattice " + " ".join(argv)
     if arguments.command == "size180":
         data = size_180_record(arguments, command)
+    elif arguments.command == "drawn":
+        data = start_record(arguments.sizes)
+        data["drawn"] = calibrate_drawn(arguments.extracted)
+        data["straps"] = layout_straps(arguments.straps)
+        data["made_by"]["drawn, straps"] = command
     elif arguments.command == "pair":
         data = pair_record(arguments, command)
         if arguments.check:
