@@ -473,7 +473,7 @@ def drawn_admittance(sizes, state, freq, switch, density, drawn, straps=None):
     Half of each gate's capacitance to ground is put on each switch terminal,
     because the gate follows the channel through the device's own Cgs and Cgd.
     """
-    if sizes["cd"] > 0:
+    if sizes["cd"] >= CD_MIN:
         raise ValueError("the drawn cores carry no CD MIM")
     freq = np.asarray(freq, dtype=float)
     jw = 2j * math.pi * freq
@@ -805,6 +805,7 @@ LOSS_WEIGHT = 0.02  # per dB of loss at tt
 LOSS_PENALTY = 0.5  # per dB beyond the target
 CD_OFFSET = 20.0  # fF, so that CD can reach zero in log space
 CD_STARTS = (0.0, 0.1, 0.3)  # normalised
+DRAWN_STARTS = (0.0,)  # a drawn pair has no CD to start from
 FIRST_EVALUATIONS = 2500  # each start
 POLISH_ROUNDS = 3
 POLISH_EVALUATIONS = 2500  # each round
@@ -887,8 +888,10 @@ class PairProblem:
                 unit = 1e9 if name.startswith("l") else 1e15
                 lower.append(math.log(values[name] * unit / 4))
                 upper.append(math.log(values[name] * unit * 4))
+            # the layout draws no CD MIM, so a drawn pair keeps CD at zero
             lower += [math.log(CD_OFFSET), math.log(WIDTH_MIN), math.log(WIDTH_MIN)]
-            upper += [math.log(CD_OFFSET + 3000), math.log(WIDTH_MAX), math.log(WIDTH_MAX)]
+            upper += [math.log(CD_OFFSET + (3000 if drawn is None else 0)),
+                      math.log(WIDTH_MAX), math.log(WIDTH_MAX)]
         self.bounds = optimize.Bounds(np.array(lower), np.array(upper))
         self.evaluations = 0
 
@@ -1231,7 +1234,7 @@ def read_extracted(path):
             elif tokens[0][0] in "Xx" and "nfet" in nodes[-1] and nodes[1].startswith("gate_"):
                 arm = nodes[1][len("gate_"):]
                 if arm in arms:
-                    arms[arm]["width"] += spice_number(values["w"]) * int(values.get("nf", 1))
+                    arms[arm]["width"] += spice_number(values["w"])
                     arms[arm]["fingers"] += int(values.get("nf", 1))
                     for node, area, perimeter in ((nodes[0], "ad", "pd"), (nodes[2], "as", "ps")):
                         side = "inner" if node == f"inner_{arm}" else "port"
@@ -1401,7 +1404,8 @@ def pair_record(arguments, command):
         # the polish is only reproducible after the command that made its start
         command = f"{previous}, then {command}"
     else:
-        problem, (sizes90, sizes45) = optimise_pair(cases, straps, drawn=drawn)
+        problem, (sizes90, sizes45) = optimise_pair(cases, straps, starts=DRAWN_STARTS,
+                                                    drawn=drawn)
     sizes90, sizes45 = rounded(sizes90), rounded(sizes45)
     results = problem.evaluate(sizes90, sizes45)
     data["made_by"]["lat90, lat45"] = command

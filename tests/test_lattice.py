@@ -311,7 +311,8 @@ def test_chosen_sizes_hold_at_mim_corners(recorded, capsys):
     cases = lattice.recorded_cases(data)
     assert {case["density"] for case in cases} >= {lattice.DENSITY_LOW, lattice.DENSITY_HIGH}
     assert {case["corner"] for case in cases} >= set(lattice.CORNERS + lattice.CROSSINGS)
-    problem = lattice.PairProblem(cases, straps=lattice.read_straps(data))
+    problem = lattice.PairProblem(cases, straps=lattice.read_straps(data),
+                                  drawn=lattice.read_drawn(data))
     results = problem.evaluate(sizes["lat90"], sizes["lat45"])
     with capsys.disabled():
         print()
@@ -359,7 +360,8 @@ def test_polish_never_returns_worse_than_its_start(recorded):
     cases = lattice.recorded_cases(data)
     straps = lattice.read_straps(data)
     problem, polished = lattice.polish_pair(cases, sizes["lat90"], sizes["lat45"], 6, straps,
-                                            log=lambda text: None)
+                                            log=lambda text: None,
+                                            drawn=lattice.read_drawn(data))
     start = lattice.margin_objective(problem.evaluate(sizes["lat90"], sizes["lat45"]))
     assert lattice.margin_objective(problem.evaluate(*polished)) <= start
     assert problem.evaluations <= 6 + 2 * len(problem.bounds.lb) + 4
@@ -399,7 +401,8 @@ def test_search_lands_on_the_same_point_from_perturbed_inputs(recorded):
         _, cells = lattice.optimise_pair(moved, straps, starts=(0.0,), first_evaluations=40,
                                          polish_rounds=1, polish_evaluations=30,
                                          refine_iterations=2,
-                                         log=lambda text: None)
+                                         log=lambda text: None,
+                                         drawn=lattice.read_drawn(data))
         ends.append([lattice.cell_record(lattice.rounded(sizes)) for sizes in cells])
     assert ends[0] == ends[1]
 
@@ -448,11 +451,12 @@ def test_estimated_straps_move_pair_error(recorded, capsys):
     # strap inductance in a large MIM branch weighs like the 1 degree model row (R16)
     data, sizes = recorded
     straps = lattice.read_straps(data)
+    drawn = lattice.read_drawn(data)
     shifts = {}
     for case in lattice.recorded_cases(data):
         bare, strapped = (lattice.figures(lattice.pair_response(
             sizes["lat90"], sizes["lat45"], lattice.BAND, case["switch"], case["density"],
-            case["source_gamma"], chosen))["phase_rms_deg"] for chosen in (None, straps))
+            case["source_gamma"], chosen, drawn))["phase_rms_deg"] for chosen in (None, straps))
         shifts[case["name"]] = strapped - bare
     with capsys.disabled():
         print("\nstraps move the RMS phase error by " + ", ".join(
@@ -467,6 +471,48 @@ def test_missing_straps_fail():
         lattice.read_straps({"straps": {cell: {kind: {"r_ohm": -0.1, "l_nh": 0.05}
                                                for kind in lattice.STRAP_KINDS}
                                         for cell in ("lat90", "lat45")}})
+
+
+# DRAWN CORES
+
+def test_drawn_calibration_known_answer():
+    # two cores whose capacitances follow known terms exactly, with one left out
+    record = lattice.calibrate_drawn([CASES / "drawn_small_core.spice",
+                                      CASES / "drawn_large_core.spice"])
+    expected = {"plate": (0.09, 0.02), "bus": (0.2, 0.4), "inner": (0.02, 0.006, 6.0, 12.0),
+                "gate": (0.03, 5.0, 2.5), "port_a": (15.0,), "port_b": (0.005, 3.5),
+                "crossing": (5.8,), "junction": (0.03,)}
+    for term, values in expected.items():
+        assert list(record[term].values()) == pytest.approx(values, rel=1e-4, abs=1e-6), term
+        assert record["residual_max_ff"][term] < 1e-3
+    assert record["left_out_max_ff"] == pytest.approx(2.0)
+
+
+def test_drawn_calibration_needs_two_sizes():
+    with pytest.raises(SystemExit, match="separate"):
+        lattice.calibrate_drawn([CASES / "drawn_small_core.spice"])
+
+
+def test_missing_or_garbled_extraction_fails(tmp_path):
+    with pytest.raises(SystemExit, match="can't read"):
+        lattice.read_extracted(tmp_path / "absent.spice")
+    text = (CASES / "drawn_small_core.spice").read_text()
+    cases = {
+        "no MIM": text.replace("Xspc0 BP inner_sp", "Xspc0 BP inner_xx"),
+        "garbled": text.replace("w=100 l=0.15", "w=1oo l=0.15"),
+        "no subcircuit": text.replace(".subckt", "*"),
+        "no extracted capacitance": "\n".join(line for line in text.splitlines()
+                                    if not line.startswith("Cw")),
+        "no capacitance between": "\n".join(line for line in text.splitlines()
+                                            if not line.startswith("Cw") or "inner_cn" not in line),
+    }
+    for match, garbled in cases.items():
+        path = tmp_path / "case.spice"
+        path.write_text(garbled)
+        with pytest.raises(SystemExit, match=match):
+            lattice.calibrate_drawn([path, CASES / "drawn_large_core.spice"])
+    with pytest.raises(SystemExit, match="drawn model"):
+        lattice.read_drawn({"drawn": {"plate": {"area_ff_per_um2": "x"}}})
 
 
 def test_terminal_capacitance_moves_pair_error(recorded):
@@ -540,7 +586,7 @@ def test_model_matches_simulated_cell(recorded, cell, state):
     assert network.z0[0, 0].real == pytest.approx(r0)
     assert network.f[0] <= 2e9 and network.f[-1] >= 4e9
     model = lattice.lattice_network(sizes[cell], state, network.f, case["switch"],
-                                    case["density"], r0)
+                                    case["density"], r0, drawn=lattice.read_drawn(data))
     ratio = network.s[:, 1, 0] / model[:, 1, 0]
     assert np.max(np.abs(20 * np.log10(np.abs(ratio)))) < 0.5
     assert np.max(np.abs(np.angle(ratio, deg=True))) < 1.0
