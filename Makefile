@@ -17,7 +17,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLBACKEND := Agg
 
-.PHONY: all chain design pair-inputs sizes sizes-check cores crossings layout images test signoff clean
+.PHONY: all chain design pair-inputs sizes sizes-check cores drawn crossings layout images test signoff clean
 
 all: chain
 
@@ -86,6 +86,13 @@ layout: $(VENV)/installed
 	  if ! grep -q "^DRAWN $${cell}_core" $$log || [ ! -s build/layout/$${cell}_core/$${cell}_core.gds ]; then \
 	    tail -n 20 $$log; echo "layout: $$cell was not drawn" >&2; exit 1; fi; done
 	$(PYTHON) -m clupas.layout straps $(LAYOUT_CELLS)
+
+# the drawn cores' parasitics fitted to their extraction, and the layout's straps, into the
+# sizes file; the pair is then synthesised again against them
+drawn: layout
+	@set -e; for cell in $(LAYOUT_CELLS); do signoff extract $(CONFIG) $${cell}_core; done
+	$(PYTHON) -m clupas.lattice drawn $(foreach cell,$(LAYOUT_CELLS),build/extracted/$(cell)_core.spice) \
+	  --straps build/layout/straps.json
 
 # small pictures for the notes, from the built layout
 images: layout

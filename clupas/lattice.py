@@ -477,7 +477,7 @@ def drawn_admittance(sizes, state, freq, switch, density, drawn, straps=None):
         raise ValueError("the drawn cores carry no CD MIM")
     freq = np.asarray(freq, dtype=float)
     jw = 2j * math.pi * freq
-    lead = straps.get("port") if straps is not None else None
+    lead = straps.get(LEAD) if straps is not None else None
     row_a = {AP: 4, AN: 5} if lead is not None else {AP: AP, AN: AN}
     inner = {arm: 4 + len(set(row_a.values()) - {AP, AN}) + index
              for index, arm in enumerate(ARM_NAMES)}
@@ -1145,7 +1145,8 @@ def recorded_cases(data):
 # STRAPS
 # Each arm's strap between its switch, MIM and port, in series with the MIM branch.
 # The values are estimates kept in the sizes file, where layout figures replace them.
-STRAP_KINDS = ("series", "cross", "port")  # port: the A lead, common to both arms
+STRAP_KINDS = ("series", "cross")
+LEAD = "port"  # the A lead of a drawn core, common to both arms, where the layout gives it
 
 
 def read_straps(data, where="sizes file"):
@@ -1153,7 +1154,8 @@ def read_straps(data, where="sizes file"):
     try:
         straps = {cell: {kind: {"r_ohm": float(data["straps"][cell][kind]["r_ohm"]),
                                 "l_nh": float(data["straps"][cell][kind]["l_nh"])}
-                         for kind in STRAP_KINDS}
+                         for kind in STRAP_KINDS + (LEAD,) if kind in data["straps"][cell]
+                         or kind != LEAD}
                   for cell in ("lat90", "lat45")}
     except (KeyError, TypeError, ValueError) as error:
         raise SystemExit(f"lattice: the {where} holds no usable straps ({error!r})") from None
@@ -1392,8 +1394,9 @@ def size_180_record(arguments, command):
 def pair_record(arguments, command):
     cases = load_cases(arguments.assumed_switch, arguments.assumed_source, arguments.switch_dir)
     data = common_record(start_record(arguments.sizes))
-    straps = read_straps(data, arguments.sizes)
-    drawn = read_drawn(data, arguments.sizes)
+    # the drawn model comes with the layout's straps, the schematic's estimates with their own
+    drawn = read_drawn(data, arguments.sizes) if arguments.drawn else None
+    straps = read_straps({"straps": drawn["straps"]} if drawn else data, arguments.sizes)
     if arguments.start == "recorded":
         if "lat90" not in data["cells"] or "lat45" not in data["cells"]:
             raise SystemExit(f"lattice: {arguments.sizes} holds no pair to start from")
@@ -1404,8 +1407,8 @@ def pair_record(arguments, command):
         # the polish is only reproducible after the command that made its start
         command = f"{previous}, then {command}"
     else:
-        problem, (sizes90, sizes45) = optimise_pair(cases, straps, starts=DRAWN_STARTS,
-                                                    drawn=drawn)
+        problem, (sizes90, sizes45) = optimise_pair(
+            cases, straps, starts=CD_STARTS if drawn is None else DRAWN_STARTS, drawn=drawn)
     sizes90, sizes45 = rounded(sizes90), rounded(sizes45)
     results = problem.evaluate(sizes90, sizes45)
     data["made_by"]["lat90, lat45"] = command
@@ -1441,8 +1444,7 @@ def pair_record(arguments, command):
 
 def check_pair(data, committed, where):
     """Fail unless a fresh synthesis record gives the committed pair, inputs and figures."""
-    parts = [("cells", "lat90"), ("cells", "lat45"), ("straps",), ("drawn",), ("cases",),
-             ("switches",)]
+    parts = [("cells", "lat90"), ("cells", "lat45"), ("straps",), ("cases",), ("switches",)]
     differing = []
     for part in parts:
         fresh, kept = data, committed
@@ -1518,6 +1520,9 @@ def main(argv=None):
                            "file's pair against the margin at the worst case")
     pair.add_argument("--evaluations", type=int, metavar="N",
                       help="polish budget in model evaluations, with --start recorded")
+    pair.add_argument("--drawn", action="store_true",
+                      help="judge the pair with the drawn cores' parasitics and the layout's "
+                           "straps from the sizes file's drawn record")
     pair.add_argument("--check", action="store_true",
                       help="write nothing, and fail unless the synthesis gives the sizes "
                            "file's pair again")
@@ -1545,8 +1550,8 @@ def main(argv=None):
     elif arguments.command == "drawn":
         data = start_record(arguments.sizes)
         data["drawn"] = calibrate_drawn(arguments.extracted)
-        data["straps"] = layout_straps(arguments.straps)
-        data["made_by"]["drawn, straps"] = command
+        data["drawn"]["straps"] = layout_straps(arguments.straps)
+        data["made_by"]["drawn"] = command
     elif arguments.command == "pair":
         data = pair_record(arguments, command)
         if arguments.check:

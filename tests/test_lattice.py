@@ -311,8 +311,7 @@ def test_chosen_sizes_hold_at_mim_corners(recorded, capsys):
     cases = lattice.recorded_cases(data)
     assert {case["density"] for case in cases} >= {lattice.DENSITY_LOW, lattice.DENSITY_HIGH}
     assert {case["corner"] for case in cases} >= set(lattice.CORNERS + lattice.CROSSINGS)
-    problem = lattice.PairProblem(cases, straps=lattice.read_straps(data),
-                                  drawn=lattice.read_drawn(data))
+    problem = lattice.PairProblem(cases, straps=lattice.read_straps(data))
     results = problem.evaluate(sizes["lat90"], sizes["lat45"])
     with capsys.disabled():
         print()
@@ -360,8 +359,7 @@ def test_polish_never_returns_worse_than_its_start(recorded):
     cases = lattice.recorded_cases(data)
     straps = lattice.read_straps(data)
     problem, polished = lattice.polish_pair(cases, sizes["lat90"], sizes["lat45"], 6, straps,
-                                            log=lambda text: None,
-                                            drawn=lattice.read_drawn(data))
+                                            log=lambda text: None)
     start = lattice.margin_objective(problem.evaluate(sizes["lat90"], sizes["lat45"]))
     assert lattice.margin_objective(problem.evaluate(*polished)) <= start
     assert problem.evaluations <= 6 + 2 * len(problem.bounds.lb) + 4
@@ -401,8 +399,7 @@ def test_search_lands_on_the_same_point_from_perturbed_inputs(recorded):
         _, cells = lattice.optimise_pair(moved, straps, starts=(0.0,), first_evaluations=40,
                                          polish_rounds=1, polish_evaluations=30,
                                          refine_iterations=2,
-                                         log=lambda text: None,
-                                         drawn=lattice.read_drawn(data))
+                                         log=lambda text: None)
         ends.append([lattice.cell_record(lattice.rounded(sizes)) for sizes in cells])
     assert ends[0] == ends[1]
 
@@ -451,12 +448,11 @@ def test_estimated_straps_move_pair_error(recorded, capsys):
     # strap inductance in a large MIM branch weighs like the 1 degree model row (R16)
     data, sizes = recorded
     straps = lattice.read_straps(data)
-    drawn = lattice.read_drawn(data)
     shifts = {}
     for case in lattice.recorded_cases(data):
         bare, strapped = (lattice.figures(lattice.pair_response(
             sizes["lat90"], sizes["lat45"], lattice.BAND, case["switch"], case["density"],
-            case["source_gamma"], chosen, drawn))["phase_rms_deg"] for chosen in (None, straps))
+            case["source_gamma"], chosen))["phase_rms_deg"] for chosen in (None, straps))
         shifts[case["name"]] = strapped - bare
     with capsys.disabled():
         print("\nstraps move the RMS phase error by " + ", ".join(
@@ -586,7 +582,7 @@ def test_model_matches_simulated_cell(recorded, cell, state):
     assert network.z0[0, 0].real == pytest.approx(r0)
     assert network.f[0] <= 2e9 and network.f[-1] >= 4e9
     model = lattice.lattice_network(sizes[cell], state, network.f, case["switch"],
-                                    case["density"], r0, drawn=lattice.read_drawn(data))
+                                    case["density"], r0)
     ratio = network.s[:, 1, 0] / model[:, 1, 0]
     assert np.max(np.abs(20 * np.log10(np.abs(ratio)))) < 0.5
     assert np.max(np.abs(np.angle(ratio, deg=True))) < 1.0

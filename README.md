@@ -107,6 +107,10 @@ make test     # design benches at every corner, then the tests
 `build/layout/` with their strap estimates (`build/layout/straps.json`), and `make images`
 renders `doc/layout_*.png` from them.
 
+`make drawn` fits the drawn cores' parasitics to their extracted netlists and takes the
+layout's strap estimates into the sizes file, where the pair's synthesis and the core bench
+read them (`doc/notes/pair-on-drawn-cores.rst`).
+
 Other targets: `make sizes` re-runs the design benches and the lattice synthesis and
 regenerates the cores (about 18 minutes on one thread), and `make signoff` runs the whole
 sign-off. The pair's search is sensitive to its inputs and a re-run can end on a worse point,
