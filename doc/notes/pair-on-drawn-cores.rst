@@ -155,7 +155,8 @@ The chain on the committed pair and its extracted cores
 
 The phase row and the phase row into a biased load are met at every CI corner, with
 0.03 degrees to spare at ss_hot. The gain row misses at ss_hot. The 3 GHz steps bench reads
-10.78 degrees at ss_hot (11.25).
+10.78 degrees at ss_hot (11.25), and 20 mismatch samples at tt read 4.94 to 4.96 degrees
+(``signoff sim signoff/clupas.toml sparam --corner tt``).
 
 Drawn polish
 ------------
