@@ -211,3 +211,12 @@ The layout's straps are larger than the hand estimates (lat45's series arm 1.05 
 0.052 nH against 0.30 ohm and 0.046 nH, and a common A lead of 0.37 ohm and 0.025 nH). They
 move the drawn pair's RMS phase error by 1.0 to 1.5 degrees, so lat45's series strap matters
 as much as the review estimated.
+
+Reproduction
+------------
+
+``python3 -m clupas.lattice pair --check``, run after ``make layout`` and ``make pair-inputs``,
+failed on the committed pair in the cells and the cases, while the switch tables matched.
+After ``make layout`` the front-end bench simulates lat180's extracted core, so the source
+reflection that the search reads is likely no longer the recorded one. This was not checked
+further, and ``make sizes-check`` should be run without the layout to tell.
