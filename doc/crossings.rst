@@ -48,46 +48,55 @@ has no rows and ran at every corner. Stretch rows are left out below.
 Results
 -------
 
-Made by ``make crossings`` on commit 496b466, on the schematic, with the front end of that
-commit (before its redesign) and the pair synthesised over every corner and crossing
-(``doc/notes/pair-every-corner-and-straps.rst``). Each figure is signoff's worst value at that
-corner, and "missed" is signoff's own verdict. The table is re-run once the new front end lands.
+Made by ``make crossings`` on commit e81e1b9, with the three lattice cores drawn and extracted
+(``make layout`` first), the amplifiers and the bias as schematics, the current-reuse front
+end (``doc/notes/frontend-third-design.rst``, feedback resistor of
+``doc/notes/frontend-match-with-extracted-lat180.rst``) and the pair of
+``doc/notes/pair-every-corner-and-straps.rst``. The target took 9 min 29 s on one thread.
+Each figure is signoff's worst value at that corner, and "missed" is signoff's own verdict.
+The switch bench has no rows and ran at every corner.
 
 .. csv-table::
    :header-rows: 1
 
    "Bench", "Row", "Limit", "tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot_lv", "ss_hot_plow", "ss_cold_plow", "ff_hot_phigh", "ff_cold_phigh"
-   "amp_stability", "LNA mu", "at least 1", "1.016", "1.014", "1.015", "1.019", "1.019", "1.02", "1.021", "1.014", "1.014"
-   "amp_stability", "interstage mu", "at least 1", "1.033", "1.05", "1.045", "1.018", "1.024", "1.022", "1.02", "1.052", "1.042"
-   "lna", "LNA gm/Id", "at most 13.5", "10.47", "9.252", "11.14", "12.79", "9.074", "9.667", "11.53", "8.904", "12.08"
-   "isamp", "interstage headroom", "at least 50 mV", "107.3", "122.1", "91.33", "99.93", "46.29 missed", "44.12 missed", "80.72", "81.8", "171.2"
-   "frontend", "180 degree step", "at most 0.5 deg", "below 0.001", "0.04406", "below 0.001", "below 0.001", "below 0.001", "below 0.001", "below 0.001", "below 0.001", "below 0.001"
-   "core", "core against synthesis, phase", "at most 1 deg", "0.4595", "0.8755", "0.6115", "0.5459", "0.36", "0.6774", "0.4456", "1.251 missed", "0.4864"
-   "core", "core against synthesis, level", "at most 0.2 dB", "0.03405", "0.1237", "0.07583", "0.09771", "0.102", "0.1282", "0.06199", "0.23 missed", "0.117"
-   "startup", "supply power", "at most 28 mW", "25.57", "24.63", "23.83", "26.38", "23.89", "23.9", "23.23", "27.9", "26.87"
-   "startup", "settling", "at most 2 us", "0.6347", "0.8901", "0.9291", "0.4439", "0.4936", "0.4698", "0.5225", "0.8316", "0.8275"
-   "sparam", "RMS phase error", "at most 6 deg", "4.743", "5.702", "5.77", "4.474", "5.412", "5.236", "4.38", "5.262", "6.181 missed"
-   "sparam", "RMS gain error", "at most 1.2 dB", "0.8111", "1.127", "0.9385", "1.16", "1.302 missed", "1.279 missed", "1.234 missed", "1.076", "0.8018"
-   "sparam", "S21", "at least 3 dB", "-3.808 missed", "-4.451 missed", "-1.067 missed", "-2.787 missed", "-9.105 missed", "-8.216 missed", "-5.003 missed", "-4.971 missed", "0.6265 missed"
-   "sparam", "input return loss", "at least 10 dB", "11.02", "7.949 missed", "10.2", "9.957 missed", "9.121 missed", "10.01", "10.21", "7.535 missed", "10.84"
-   "noise", "noise figure", "at most 6.5 dB", "10.77 missed", "11.76 missed", "8.068 missed", "9.528 missed", "15.62 missed", "14.43 missed", "10.64 missed", "12.29 missed", "7.353 missed"
+   "amp_stability", "mu of the LNA alone, 0.1 to 12 GHz", "at least 1", "1.021", "1.017", "1.018", "1.03", "1.031", "1.028", "1.028", "1.021", "1.02"
+   "amp_stability", "mu of the interstage amplifier alone, 0.1 to 12 GHz", "at least 1", "1.041", "1.061", "1.058", "1.022", "1.026", "1.026", "1.027", "1.061", "1.051"
+   "lna", "gm/Id of the LNA input pair, at most where nfet_01v8 at L = 0.15 um keeps fT near 16 GHz", "at most 13.5", "11.4", "10.39", "12.88", "12.13", "9.435", "10.15", "12.64", "9.386", "12.41"
+   "isamp", "Least Vds - Vdsat over the interstage amplifier's stack and bias devices", "at least 50 mV", "107.3", "122.1", "91.33", "99.93", "46.29 (missed)", "44.12 (missed)", "80.72", "81.8", "171.2"
+   "frontend", "The 180 degree step of the front end, from the LNA input to the interstage output", "at most 0.5 deg", "0.08773", "0.1246", "0.08644", "0.09442", "0.09362", "0.09325", "0.09277", "0.08644", "0.08136"
+   "core", "Each simulated core against the synthesis, S21 phase, both states, 2 to 4 GHz", "at most 1 deg", "2.214 (missed)", "3.165 (missed)", "2.708 (missed)", "1.288 (missed)", "1.956 (missed)", "3.158 (missed)", "2.848 (missed)", "1.852 (missed)", "1.288 (missed)"
+   "core", "Each simulated core against the synthesis, S21 level, both states, 2 to 4 GHz", "at most 0.2 dB", "0.3571 (missed)", "0.4146 (missed)", "0.3883 (missed)", "0.3551 (missed)", "0.457 (missed)", "0.4728 (missed)", "0.4437 (missed)", "0.4143 (missed)", "0.3162 (missed)"
+   "startup", "Supply power at 1.8 V and 27 C", "at most 28 mW", "25.6", "24.73", "22.84", "27.05", "24.61", "24.73", "22.82", "28.75 (missed)", "27"
+   "startup", "Bias and common-mode settling to 1 % after the supply ramp", "at most 2 us", "0.3165", "0.4353", "0.3828", "0.214", "0.2381", "0.2151", "0.1793", "0.4905", "0.4448"
+   "sparam", "RMS phase error over the eight states", "at most 6 deg", "4.953", "5.97", "5.845", "5.002", "5.883", "5.747", "4.597", "6.021 (missed)", "6.378 (missed)"
+   "sparam", "RMS gain error over the eight states", "at most 1.2 dB", "1.032", "1.352 (missed)", "1.175", "0.9", "1.058", "1.042", "0.991", "1.303 (missed)", "0.9852"
+   "sparam", "S21", "at least 3 dB", "6.521", "6.479", "9.136", "6.338", "-0.419 (missed)", "1.558 (missed)", "4.799", "5.572", "10.24"
+   "sparam", "Input return loss", "at least 10 dB", "14.2", "11.07", "13.9", "13.17", "14.37", "15.41", "13.06", "10.12", "13.06"
+   "noise", "Noise figure", "at most 6.5 dB", "5.596", "6.063", "4.062", "5.124", "8.499 (missed)", "7.673 (missed)", "5.246", "6.556 (missed)", "3.945"
 
-Every bench ran at every corner. Where a row misses at a crossing:
+Every bench ran at every corner. Where a row misses:
 
+- S21 and the noise figure miss at the two hot, low-supply crossings with resistors low
+  (-0.42 dB and 8.50 dB at ff_hot_lv, 1.56 dB and 7.67 dB at ss_hot_plow). Every stage's
+  gm R falls there at once. The LNA's matched gain is close to R_F / R_s - 1 and follows the
+  resistor corner down, the interstage amplifier's gm falls hot while its frozen load
+  resistors fall too, and lat180 loses a little more. Three front-end designs are recorded in
+  ``doc/notes/frontend-*-design.rst``.
 - The interstage amplifier's headroom falls to 46 mV at ff_hot_lv and 44 mV at ss_hot_plow
-  against 50 mV. Both are hot, low-supply corners with resistors low, so the load resistors
-  drop less and the stack has less room. The interstage input side is being redesigned, and
-  the row stands in ``signoff/pending``.
-- The chain's RMS gain error reaches 1.30 dB at ff_hot_lv, 1.28 dB at ss_hot_plow and 1.23 dB
-  at ss_cold_plow, all with MIMs low, and its RMS phase error 6.18 degrees at ff_cold_phigh
-  with MIMs high. The pair's synthesis predicts them (1.28, 1.26, 1.24 dB and 6.04 degrees
-  without straps) and can't hold them together with CI's corners (see the note).
-- The core bench disagrees with the synthesis by 1.25 degrees and 0.23 dB at ff_hot_phigh,
-  in lat45's series-on state. It reads 0.88 degrees at ss_hot, so the gap grows with
-  temperature and MIM density, and its cause is not found yet.
-- S21, the noise figure and the input return loss miss as they do at CI's corners, worst at
-  ff_hot_lv (-9.1 dB, 15.6 dB and 9.1 dB). These rows wait for the new front end.
+  against 50 mV. The load resistors drop less there, so the stack has less room. Its output
+  stage is frozen while the pair is tuned into it.
+- The chain's RMS gain error reaches 1.35 dB at ss_hot and 1.30 dB at ff_hot_phigh, and its
+  RMS phase error 6.02 and 6.38 degrees at ff_hot_phigh and ff_cold_phigh, all with MIMs high.
+  The pair was tuned on the schematic's estimates, and the extracted cores carry more
+  capacitance (``doc/notes/pair-on-drawn-cores.rst``, ``doc/notes/pair-chain-polish.rst``).
+- The noise figure reads 6.56 dB at ff_hot_phigh, just over the 6.5 dB limit.
+- The supply power row holds at 1.8 V and 27 C only. At ff and 1.89 V the chain draws
+  28.75 mW, which no row limits.
+- The core bench misses at every corner in lat45, whose extraction loses less than the drawn
+  model predicts (``doc/notes/pair-on-drawn-cores.rst``).
 
-The 180 degree step of the front end, run with 20 mismatch samples at each corner by
-``signoff sim design/crossings.toml frontend --corner C``, stays below 0.26 degrees, and below
-0.02 degrees at tt (``frontend_b2_exact_mismatch``).
+No crossing is in CI. Its misses stand in ``signoff/pending`` under ``corner_crossings``.
+
+The 180 degree step of the front end with 20 mismatch samples (``frontend_b2_exact_mismatch``)
+reads 0.075 to 0.107 degrees at tt in CI.

@@ -1,8 +1,8 @@
 # CLUPAS
 
 CLUPAS is a 3-bit receive phase shifter IP for one element of a 2 to 4 GHz phased array, on
-SKY130 at 1.8 V. A resistive shunt-feedback cascode LNA leads the chain, so that noise is set
-before any loss. Three switched all-pass LC lattices in the Type-II form give 180, 90 and 45
+SKY130 at 1.8 V. A resistive shunt-feedback cascode LNA with current reuse leads the chain, so that
+noise is set before any loss. Three switched all-pass LC lattices in the Type-II form give 180, 90 and 45
 degrees, with a current-reuse interstage amplifier between the 180 degree cell and the 90/45
 pair. The chain is fully differential with 100 ohm differential ports, and a mirror network fed
 from a 100 uA reference biases both amplifiers.
@@ -16,12 +16,13 @@ chain bench. The other blocks are still simulated as schematics.
 ## Block diagram
 
 ```
-            +-----+   +--------+   +-------+   +-------+   +-------+   10 pF
-RFIN_P/N -->| lna |-->| lat180 |-->| isamp |-->| lat90 |-->| lat45 |--||--> RFOUT_P/N
-            +-----+   +--------+   +-------+   +-------+   +-------+
-               ^          ^            ^           ^           ^
- IREF --> bias +----------|------------+           |           |
- B2 ----------------------+     B1 ----------------+  B0 ------+
+             8.82 nH
+RFIN_P/N --+--+-----+   +--------+   +-------+   +-------+   +-------+   10 pF
+           )  | lna |-->| lat180 |-->| isamp |-->| lat90 |-->| lat45 |--||--> RFOUT_P/N
+           +--+-----+   +--------+   +-------+   +-------+   +-------+
+                 ^          ^            ^           ^           ^
+ IREF --> bias --+----------|------------+           |           |
+ B2 ------------------------+     B1 ----------------+  B0 ------+
 ```
 
 The code is 4 B2 + 2 B1 + B0, and each set bit advances the output phase by its weight, so
@@ -29,55 +30,70 @@ code k is ideally k x 45 degrees ahead of code 0.
 
 ## Results
 
-Figures are the worst over 2 to 4 GHz and the eight codes, from a 100 ohm differential
-source into a 100 ohm differential load, on the schematic, before the cores were drawn. The
-figures with the extracted cores are in `doc/notes/core-layout.rst`; the RMS phase and gain
-error rows now miss at ss_hot and ss_cold, and the core bench's rows against the synthesis at
-every corner, until the pair is polished against them. They come from
-`signoff run signoff/clupas.toml` as `.ci/run` ran it on a clean clone of commit 244d543 (later commits change only documents); the tt
-column is the same run's typical corner, which `make chain` reproduces.
+Figures are the worst over 2 to 4 GHz and the eight codes, from a 100 ohm differential source
+into a 100 ohm differential load, at the four corners (tt, ss_hot, ss_cold, ff_cold). The three
+lattice cores are simulated from their drawn layouts (Magic extraction, capacitance only). The
+LNA, the interstage amplifier and the bias are simulated as schematics with estimated wire
+loads, so signoff marks each chain row "on the schematic". Every figure comes from
+`signoff run signoff/clupas.toml` as `.ci/run` ran it on a clean clone of commit COMMIT, which
+ended in `SIGNOFF OPEN`. The drawn cores' own configurations ended in `SIGNOFF PASS`.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| RMS phase error | at most 6 deg | 5.04 deg | 5.96 deg (ss_hot) | met |
-| RMS phase error, 20 mismatch samples at tt | at most 6 deg | 5.06 deg | | met |
-| RMS gain error | at most 1.2 dB | 0.89 dB | 1.17 dB (ss_hot) | met |
-| Noise figure | at most 6.5 dB | 5.28 dB | 5.78 dB (ss_hot) | met |
-| S21 | at least 3 dB | 6.76 dB | 6.08 dB (ff_cold) | met |
-| Input return loss | at least 10 dB | 13.8 dB | 10.98 dB (ss_hot) | met |
+| RMS phase error | at most 6 deg | 4.95 deg | 5.97 deg (ss_hot) | met |
+| RMS phase error, 20 mismatch samples at tt | at most 6 deg | 4.96 deg (worst sample) | | met |
+| RMS gain error | at most 1.2 dB | 1.03 dB | 1.35 dB (ss_hot) | pending, three attempts recorded |
+| Noise figure | at most 6.5 dB | 5.60 dB | 6.06 dB (ss_hot) | met |
+| S21 | at least 3 dB | 6.52 dB | 6.34 dB (ff_cold) | met |
+| Input return loss | at least 10 dB | 14.2 dB | 11.07 dB (ss_hot) | met |
 | Supply power at 1.8 V, 27 C | at most 28 mW | 25.6 mW | | met |
-| Worst code phase error, 3 GHz transient, tt | at most 11.25 deg | 7.71 deg | | met |
-| Worst code phase error, 3 GHz transient | at most 11.25 deg | 7.71 deg | 8.61 deg (ss_hot) | met |
-| Rollett K, 0.1 to 12 GHz, worse of both modes | at least 1 | 10.4 | 6.7 (ss_cold) | met |
-| mu of the chain, 0.1 to 12 GHz, worse of both modes | at least 1 | 1.011 | 1.009 (ff_cold) | met |
-| mu of the LNA alone | at least 1 | 1.024 | 1.020 (ss_hot) | met |
+| Worst code phase error, 3 GHz transient, tt | at most 11.25 deg | 8.13 deg | | met |
+| Worst code phase error, 3 GHz transient | at most 11.25 deg | 8.13 deg | 10.94 deg (ss_hot) | met |
+| Rollett K, 0.1 to 12 GHz, worse of both modes | at least 1 | 10.5 | 6.78 (ss_cold) | met |
+| mu of the chain, 0.1 to 12 GHz, worse of both modes | at least 1 | 1.010 | 1.008 (ff_cold) | met |
+| mu of the LNA alone | at least 1 | 1.021 | 1.017 (ss_hot) | met |
 | mu of the interstage amplifier alone | at least 1 | 1.041 | 1.022 (ff_cold) | met |
 | Bias and common-mode settling after the supply ramp | at most 2 us | 0.32 us | 0.44 us (ss_hot) | met |
 | Model against transistors | at most 1 deg | | | pending (no model yet) |
-| Noise figure, stretch | at most 5 dB | 5.28 dB | 5.78 dB (ss_hot) | missed, gates nothing |
-| RMS phase error, stretch | at most 3.5 deg | 5.04 deg | 5.96 deg (ss_hot) | missed, gates nothing |
+| Noise figure, stretch | at most 5 dB | 5.60 dB | 6.06 dB (ss_hot) | missed, gates nothing |
+| RMS phase error, stretch | at most 3.5 deg | 4.95 deg | 5.97 deg (ss_hot) | missed, gates nothing |
 
-The project adds its own rows in `signoff/clupas.toml`, all met:
+The project adds its own rows in `signoff/clupas.toml`:
 
-| Project row | Limit | Worst corner |
-|---|---|---|
-| Noise bench on a 6 dB pad, error against 1 + (L - 1) T / T0 | at most 0.01 dB | 0.0002 dB (ss_hot) |
-| RMS phase error into a load at 0.9 V common mode | at most 6 deg | 5.96 deg (ss_hot) |
-| S21 into a load at 0.9 V common mode | at least 3 dB | 6.08 dB (ff_cold) |
-| Interstage amplifier headroom, least Vds - Vdsat | at least 50 mV | 91 mV (ss_cold) |
-| LNA input pair gm/Id | at most 13.5 | 12.9 (ss_cold) |
-| Each core against the synthesis, phase | at most 1 deg | 0.55 deg (ss_hot) |
-| Each core against the synthesis, level | at most 0.2 dB | 0.13 dB (ss_hot) |
-| 180 degree step of the front end | at most 0.5 deg | 0.067 deg (ss_hot) |
+| Project row | Limit | Worst corner | Status |
+|---|---|---|---|
+| Noise bench on a 6 dB pad, error against 1 + (L - 1) T / T0 | at most 0.01 dB | 0.0002 dB (ss_hot) | met |
+| RMS phase error into a load at 0.9 V common mode | at most 6 deg | 5.97 deg (ss_hot) | met |
+| S21 into a load at 0.9 V common mode | at least 3 dB | 6.34 dB (ff_cold) | met |
+| Interstage amplifier headroom, least Vds - Vdsat | at least 50 mV | 91 mV (ss_cold) | met |
+| LNA input pair gm/Id | at most 13.5 | 12.9 (ss_cold) | met |
+| Each drawn core against the synthesis, phase | at most 1 deg | 3.16 deg (ss_hot, lat45) | pending |
+| Each drawn core against the synthesis, level | at most 0.2 dB | 0.41 dB (ss_hot, lat45) | pending |
+| 180 degree step of the front end, extracted lat180 | at most 0.5 deg | 0.125 deg (ss_hot) | met |
+| The same, 20 mismatch samples at tt | at most 0.5 deg | 0.107 deg | met |
+
+Each drawn core has its own configuration with one row on the core alone, and passes the
+PDK's KLayout DRC deck, Magic's full rules and LVS in the same run:
+
+| Core | Area | Row | Worst corner |
+|---|---|---|---|
+| lat180_core | 13173 um2 | 180 degree step between its states, into 200 ohm, at most 0.5 deg | 0.118 deg (ff_cold) |
+| lat90_core | 22302 um2 | output common mode over differential output, at most 0.01 | 0.0077 (ss_hot) |
+| lat45_core | 37078 um2 | output common mode over differential output, at most 0.01 | 0.0065 (ss_hot) |
+
+The coils are lumped models and are not drawn.
 
 The front end is a current-reuse shunt-feedback LNA behind an 8.82 nH input coil, lat180 and
 the interstage amplifier's input, sized together at every corner and at the crossings
 `ff_hot_lv` and `ss_hot_plow` (`design/frontend_search/search.py`, then
-`python3 -m clupas.lattice size180`). At the hot, low-supply crossings the chain still misses
-the S21 and noise figure rows (-0.66 dB and 8.2 dB at `ff_hot_lv`). The three front-end designs
-are recorded in `doc/notes/frontend-first-design.rst`, `frontend-second-design.rst` and
-`frontend-third-design.rst`, and the earlier LNA designs in `doc/notes/lna-*.rst`. Everything
-not met or not built yet stands in `signoff/pending`, which CI prints.
+`python3 -m clupas.lattice size180`). Its three designs are recorded in
+`doc/notes/frontend-first-design.rst`, `frontend-second-design.rst` and
+`frontend-third-design.rst`. The RMS gain error misses at ss_hot once the cores are drawn,
+and its three attempts are in `doc/notes/pair-every-corner-and-straps.rst`,
+`pair-on-drawn-cores.rst` and `pair-chain-polish.rst`. At the crossings outside CI the chain
+misses S21 and the noise figure at the hot, low-supply corners with resistors low
+(`doc/crossings.rst`). Everything not met or not built yet stands in `signoff/pending`, which
+CI prints.
 
 ## Ports
 
@@ -117,6 +133,12 @@ Other targets: `make sizes` re-runs the design benches and the lattice synthesis
 regenerates the cores (about 18 minutes on one thread), and `make signoff` runs the whole
 sign-off. The pair's search is sensitive to its inputs and a re-run can end on a worse point,
 so check the chain before keeping new sizes (`doc/notes/pair-optimiser-restarts.rst`).
+`make sizes-check` re-runs the pair's synthesis from fresh bench output and compares it with
+the committed sizes. `make crossings` runs each block's shortest bench at the four corners and
+the five crossings of `design/crossings.toml` and writes `build/crossings.md` (about 10
+minutes, recorded in `doc/crossings.rst`). `python3 design/pair_polish/polish.py` scales
+lat90's arm values against the chain's own sparam bench on the extracted cores
+(`doc/notes/pair-chain-polish.rst`).
 `python3 design/frontend_search/search.py` searches the front end's sizes over the corners
 and `ff_hot_lv` (about 15 minutes on two threads), and prints the point to round into `spice/`.
 
@@ -129,6 +151,6 @@ and `ff_hot_lv` (about 15 minutes on two threads), and prints the point to round
 | `clupas/` | lattice synthesis (`lattice.py`), core generator (`cores.py`), layout numbers and strap estimates (`layout.py`), measurements (`measure.py`) |
 | `layout/` | the Magic script that draws the lattice cores, and the picture renderer |
 | `signoff/` | the locked limits, the chain's configuration, one configuration for each drawn core, and the pending list |
-| `design/` | the crossing corners outside CI (`crossings.toml`) and the front-end search, a parametrised copy of the LNA, lat180 and the interstage input with its own decks |
+| `design/` | the crossing corners outside CI (`crossings.toml`), the front-end search (a parametrised copy of the LNA, lat180 and the interstage input with its own decks) and the chain-level polish of lat90 |
 | `tests/` | tests of the synthesis and the measurements, with their inputs in `tests/cases/` |
-| `doc/` | the design review table and notes on design failures |
+| `doc/` | the design review table, the crossing table, notes on each design tried and each failure, and the layout pictures |
