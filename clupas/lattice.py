@@ -467,8 +467,8 @@ def sized_arm_features(sizes, kind):
 def drawn_admittance(sizes, state, freq, switch, density, drawn, straps=None):
     """Nodal admittance of AP AN BP BN for a drawn core and its coils.
 
-    Nodes beyond the four pads: the A lead's far end on each side (the switch row),
-    then the four inner nodes, all eliminated at the end. The lead (straps "port")
+    Nodes beyond the four pads: the A feed's far end on each side (the switch row),
+    then the four inner nodes, all eliminated at the end. The feed (straps "port")
     is common to the two arms of its side, so it is not folded into their straps.
     Half of each gate's capacitance to ground is put on each switch terminal,
     because the gate follows the channel through the device's own Cgs and Cgd.
@@ -477,8 +477,8 @@ def drawn_admittance(sizes, state, freq, switch, density, drawn, straps=None):
         raise ValueError("the drawn cores carry no CD MIM")
     freq = np.asarray(freq, dtype=float)
     jw = 2j * math.pi * freq
-    lead = straps.get(LEAD) if straps is not None else None
-    row_a = {AP: 4, AN: 5} if lead is not None else {AP: AP, AN: AN}
+    feed = straps.get(FEED) if straps is not None else None
+    row_a = {AP: 4, AN: 5} if feed is not None else {AP: AP, AN: AN}
     inner = {arm: 4 + len(set(row_a.values()) - {AP, AN}) + index
              for index, arm in enumerate(ARM_NAMES)}
     size = max(inner.values()) + 1
@@ -496,8 +496,8 @@ def drawn_admittance(sizes, state, freq, switch, density, drawn, straps=None):
     for node in (AP, AN):
         stamp(node, None, 1 / GROUND_RES + jw * (COIL_WIRE_LOAD + drawn_capacitance(
             drawn, "port_a", arm_features(0, 0, 0, None))))
-        if lead is not None:
-            stamp(node, row_a[node], 1 / strap_impedance(lead, freq))
+        if feed is not None:
+            stamp(node, row_a[node], 1 / strap_impedance(feed, freq))
     for node in (BP, BN):
         area = sum(sized_arm_features(sizes, kind)["area"]
                    for _, port_mim, kind in ARMS if port_mim == node)
@@ -531,7 +531,7 @@ def drawn_admittance(sizes, state, freq, switch, density, drawn, straps=None):
     stamp(inner["cp"], inner["cn"], jw * drawn_capacitance(
         drawn, "crossing", arm_features(0, 0, 0, "cross")))
 
-    # inner nodes and lead ends out
+    # inner nodes and feed ends out
     kept, dropped = slice(0, 4), slice(4, size)
     return y[:, kept, kept] - y[:, kept, dropped] @ np.linalg.solve(
         y[:, dropped, dropped], y[:, dropped, kept])
@@ -1172,7 +1172,7 @@ def recorded_cases(data):
 # Each arm's strap between its switch, MIM and port, in series with the MIM branch.
 # The values are estimates kept in the sizes file, where layout figures replace them.
 STRAP_KINDS = ("series", "cross")
-LEAD = "port"  # the A lead of a drawn core, common to both arms, where the layout gives it
+FEED = "port"  # the A feed of a drawn core, common to both arms, where the layout gives it
 
 
 def read_straps(data, where="sizes file"):
@@ -1180,8 +1180,8 @@ def read_straps(data, where="sizes file"):
     try:
         straps = {cell: {kind: {"r_ohm": float(data["straps"][cell][kind]["r_ohm"]),
                                 "l_nh": float(data["straps"][cell][kind]["l_nh"])}
-                         for kind in STRAP_KINDS + (LEAD,) if kind in data["straps"][cell]
-                         or kind != LEAD}
+                         for kind in STRAP_KINDS + (FEED,) if kind in data["straps"][cell]
+                         or kind != FEED}
                   for cell in ("lat90", "lat45")}
     except (KeyError, TypeError, ValueError) as error:
         raise SystemExit(f"lattice: the {where} holds no usable straps ({error!r})") from None
@@ -1199,7 +1199,7 @@ def layout_straps(path):
     except (OSError, ValueError) as error:
         raise SystemExit(f"lattice: can't read strap estimates {path} ({error!r})") from None
     record = {"basis": "estimated from the drawn geometry by python3 -m clupas.layout "
-                       "straps (make layout); port is the A lead, common to both arms"}
+                       "straps (make layout); port is the A feed, common to both arms"}
     record.update({cell: estimates.get(cell) for cell in ("lat180", "lat90", "lat45")
                    if cell in estimates})
     read_straps({"straps": record}, path)

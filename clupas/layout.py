@@ -75,7 +75,7 @@ def strip_inductance(length, width, thickness):
 
 
 def strap_estimates(rows):
-    """Series R and L of each arm's straps and of the A port lead, from the drawn pieces.
+    """Series R and L of each arm's straps and of the A port feed, from the drawn pieces.
 
     Each piece counts its sheet resistance times its squares and its partial self-inductance
     as a lone strip. Mutual terms and the return path are left out, so L is an upper estimate

@@ -130,7 +130,7 @@ Capacitance-only extraction misses the straps' resistance and inductance.
 ``python3 -m clupas.layout straps`` estimates them from the pieces that the script records as
 it draws: sheet resistance at typical (metal1 and metal2 0.125, metal3 and metal4
 0.047 ohm/sq) and each piece's partial self-inductance as a lone strip, with mutual terms
-left out. The A port lead from the pad to the switch row is common to both arms and is given
+left out. The A port feed from the pad to the switch row is common to both arms and is given
 apart. The figures come from ``make layout`` and land in ``build/layout/straps.json``.
 
 .. list-table::
@@ -139,7 +139,7 @@ apart. The figures come from ``make layout`` and land in ``build/layout/straps.j
    * - Core
      - Series arm
      - Cross arm
-     - A port lead
+     - A port feed
    * - lat180
      - 0.61 ohm, 0.026 nH
      - 0.91 ohm, 0.039 nH

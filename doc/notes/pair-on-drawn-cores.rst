@@ -15,7 +15,7 @@ carries as a linear term in what the sizes set: the MIM squares' area and perime
 width and the arm kind. The fit and the layout's strap estimates (``build/layout/straps.json``)
 go into the sizes file under ``drawn``. ``make drawn`` runs the whole step.
 ``lattice_admittance`` takes the record as ``drawn`` and then builds the drawn core instead of
-the schematic's estimates, with the A lead as a node of its own, because the lead is common to
+the schematic's estimates, with the A feed as a node of its own, because the feed is common to
 both arms of its side. The core bench uses the same function.
 
 Fitted over the cores of commit d99d43d:
@@ -208,7 +208,7 @@ schematic's estimates. Two things must come first:
   reads 10.78 degrees at ss_hot (code 7) and the drawn pair 13.17 degrees (code 3).
 
 The layout's straps are larger than the hand estimates (lat45's series arm 1.05 ohm and
-0.052 nH against 0.30 ohm and 0.046 nH, and a common A lead of 0.37 ohm and 0.025 nH). They
+0.052 nH against 0.30 ohm and 0.046 nH, and a common A feed of 0.37 ohm and 0.025 nH). They
 move the drawn pair's RMS phase error by 1.0 to 1.5 degrees, so lat45's series strap matters
 as much as the review estimated.
 
