@@ -78,8 +78,9 @@ the drain and source buses over each switch (48 fF from AP to inner_sp in lat90,
 lat45) and the bottom plates, which extract at about 1 % of the MIM against the 3 % that the
 schematic estimated.
 
-The chain with the extracted cores, against the schematic with its wire-load estimates
-(``signoff sim signoff/clupas.toml sparam --corner CORNER``):
+The chain with the first extracted cores, against the schematic with its wire-load estimates
+(``signoff sim signoff/clupas.toml sparam --corner CORNER`` on commit 7987de8, with the first
+LNA and the pair tuned before the drawing). The README holds the figures of the present chain.
 
 .. list-table::
    :header-rows: 1

@@ -35,7 +35,7 @@ into a 100 ohm differential load, at the four corners (tt, ss_hot, ss_cold, ff_c
 lattice cores are simulated from their drawn layouts (Magic extraction, capacitance only). The
 LNA, the interstage amplifier and the bias are simulated as schematics with estimated wire
 loads, so signoff marks each chain row "on the schematic". Every figure comes from
-`signoff run signoff/clupas.toml` as `.ci/run` ran it on a clean clone of commit COMMIT, which
+`signoff run signoff/clupas.toml` as `.ci/run` ran it on a clean clone of commit 3431de8, which
 ended in `SIGNOFF OPEN`. The drawn cores' own configurations ended in `SIGNOFF PASS`.
 
 | Row | Limit | tt | Worst corner | Status |
