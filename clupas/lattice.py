@@ -350,6 +350,18 @@ def differential_y(y4):
 
 
 # LATTICE WITH PARASITICS
+def stamper(y):
+    """Adds an admittance between two nodes of y, or from one node to ground (b None)."""
+    def stamp(a, b, admittance):
+        y[:, a, a] += admittance
+        if b is None:
+            return
+        y[:, b, b] += admittance
+        y[:, a, b] -= admittance
+        y[:, b, a] -= admittance
+    return stamp
+
+
 def lattice_admittance(sizes, state, freq, switch, density=DENSITY_TYPICAL, parasitics=True,
                        straps=None, drawn=None):
     """Nodal admittance of AP AN BP BN: coils, switches, MIMs and wire loads.
@@ -368,13 +380,7 @@ def lattice_admittance(sizes, state, freq, switch, density=DENSITY_TYPICAL, para
     loads = 1.0 if parasitics else 0.0
     ideal = switch["ron_ohm_um"] == 0
 
-    def stamp(a, b, admittance):
-        y[:, a, a] += admittance
-        if b is None:
-            return
-        y[:, b, b] += admittance
-        y[:, a, b] -= admittance
-        y[:, b, a] -= admittance
+    stamp = stamper(y)
 
     # port loads
     for node in (AP, AN, BP, BN):
@@ -484,17 +490,11 @@ def drawn_admittance(sizes, state, freq, switch, density, drawn, straps=None):
     size = max(inner.values()) + 1
     y = np.zeros((freq.size, size, size), dtype=complex)
 
-    def stamp(a, b, admittance):
-        y[:, a, a] += admittance
-        if b is None:
-            return
-        y[:, b, b] += admittance
-        y[:, a, b] -= admittance
-        y[:, b, a] -= admittance
+    stamp = stamper(y)
 
-    # pads and leads
+    # pads and feeds
     for node in (AP, AN):
-        stamp(node, None, 1 / GROUND_RES + jw * (COIL_WIRE_LOAD + drawn_capacitance(
+        stamp(node, None, 1 / sizes.get("ground_res", GROUND_RES) + jw * (COIL_WIRE_LOAD + drawn_capacitance(
             drawn, "port_a", arm_features(0, 0, 0, None))))
         if feed is not None:
             stamp(node, row_a[node], 1 / strap_impedance(feed, freq))

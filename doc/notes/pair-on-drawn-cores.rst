@@ -220,3 +220,15 @@ failed on the committed pair in the cells and the cases, while the switch tables
 After ``make layout`` the front-end bench simulates lat180's extracted core, so the source
 reflection that the search reads is likely no longer the recorded one. This was not checked
 further, and ``make sizes-check`` should be run without the layout to tell.
+
+Refit after lat180's dummy crossover
+------------------------------------
+
+The series dummy crossover drawn into lat180 later added capacitance that the first fit did
+not see, and lat180 then read 1.05 degrees against the model at tt (``signoff sim
+signoff/clupas.toml core --corner tt --samples 0``). ``make drawn`` was run again on the
+present extraction, and the drawn model's DC return now takes each core's own resistor
+(31 kOhm in lat180) where it had taken 20 kOhm for every core. lat180 then reads 0.91 to
+0.99 degrees over the four corners, close to the row, and lat90 at most 0.40 degrees. The
+model carries the crossing coupling of the cross arms only, and lat180's series crossover
+is left to the fitted ground terms. lat45 still misses, as above.
