@@ -35,7 +35,7 @@ into a 100 ohm differential load, at the four corners (tt, ss_hot, ss_cold, ff_c
 lattice cores are simulated from their drawn layouts (Magic extraction, capacitance only). The
 LNA, the interstage amplifier and the bias are simulated as schematics with estimated wire
 loads, so signoff marks each chain row "on the schematic". Every figure comes from
-`signoff run signoff/clupas.toml` as `.ci/run` ran it on a clean clone of commit 3431de8, which
+`signoff run signoff/clupas.toml` as `.ci/run` ran it on a clean clone of commit 3ecbc55, which
 ended in `SIGNOFF OPEN`. The drawn cores' own configurations ended in `SIGNOFF PASS`.
 
 | Row | Limit | tt | Worst corner | Status |
@@ -67,7 +67,7 @@ The project adds its own rows in `signoff/clupas.toml`:
 | S21 into a load at 0.9 V common mode | at least 3 dB | 6.34 dB (ff_cold) | met |
 | Interstage amplifier headroom, least Vds - Vdsat | at least 50 mV | 91 mV (ss_cold) | met |
 | LNA input pair gm/Id | at most 13.5 | 12.9 (ss_cold) | met |
-| Each drawn core against the synthesis, phase | at most 1 deg | 3.16 deg (ss_hot, lat45) | pending |
+| Each drawn core against the synthesis, phase | at most 1 deg | 3.20 deg (ss_hot, lat45) | pending |
 | Each drawn core against the synthesis, level | at most 0.2 dB | 0.41 dB (ss_hot, lat45) | pending |
 | 180 degree step of the front end, extracted lat180 | at most 0.5 deg | 0.125 deg (ss_hot) | met |
 | The same, 20 mismatch samples at tt | at most 0.5 deg | 0.107 deg | met |
