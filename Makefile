@@ -59,18 +59,19 @@ pair-inputs: $(VENV)/installed
 	@set -e; for corner in $(CROSSINGS); do \
 	  $(CROSSING_SIM) switch --corner $$corner; $(CROSSING_SIM) frontend --corner $$corner --samples 0; done
 
+# the pair is judged with the drawn model, fitted to the extraction of the cores before it
 sizes: design
 	$(PYTHON) -m clupas.lattice size180
 	$(PYTHON) -m clupas.cores
-	$(MAKE) --no-print-directory pair-inputs
-	$(PYTHON) -m clupas.lattice pair
+	$(MAKE) --no-print-directory drawn pair-inputs
+	$(PYTHON) -m clupas.lattice pair --drawn
 	$(PYTHON) -m clupas.cores
-	@set -e; for corner in $(CORNERS); do $(SIM) core --corner $$corner; done
+	@set -e; for corner in $(CORNERS); do $(SIM) core --corner $$corner --samples 0; done
 
-# the pair's synthesis from fresh bench output must give the committed sizes file again
-# (about 8 minutes on one thread)
+# the pair's synthesis from fresh bench output and the committed drawn record must give the
+# committed sizes file again (about 5 minutes on one thread)
 sizes-check: pair-inputs
-	$(PYTHON) -m clupas.lattice pair --check
+	$(PYTHON) -m clupas.lattice pair --drawn --check
 
 cores: $(VENV)/installed
 	$(PYTHON) -m clupas.cores

@@ -9,7 +9,8 @@ sys.path.insert(0, ".")
 from clupas import bench, lattice  # noqa: E402
 
 DECK = Path("benches/switch.sp")
-INSTANCE = re.compile(r"^xdrain(\d+) .* switch_dut w=(\S+)", re.M)
+CONFIGURATIONS = {"clupas": "signoff/clupas.toml", "crossings": "design/crossings.toml"}
+INSTANCE = re.compile(r"^xdrain(\d+) .* switch_dut width=(\S+)", re.M)
 
 
 def significant(value):
@@ -48,7 +49,13 @@ for state, label in ((1, "on"), (0, "off")):
 at = lattice.switch_table_at(record, 100.0, 3e9)
 record.update(lattice.pi_figures(at))
 record["corner"] = corner
-record["made_by"] = f"signoff sim signoff/clupas.toml switch --corner {corner}"
+# the run folder (build/signoff/NAME.sim.switch/...) names the configuration that ran it
+configuration = next((part.split(".sim.")[0] for part in folder.resolve().parts
+                      if part.endswith(".sim.switch")), None)
+if configuration not in CONFIGURATIONS:
+    sys.exit(f"switch: can't tell the configuration from the run folder {folder}")
+record["made_by"] = (f"signoff sim {CONFIGURATIONS[configuration]} switch --corner {corner} "
+                     f"--samples 0")
 out = Path("build/design") / f"switch_{corner}.json"
 out.parent.mkdir(parents=True, exist_ok=True)
 out.write_text(lattice.dump_json(record))

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from clupas.measure import gain_rms_db, phase_rms_deg, read_touchstone
+from clupas.measure import code_errors_deg, gain_rms_db, phase_rms_deg, read_touchstone
 
 # BAND AND PORTS
 F0 = math.sqrt(2e9 * 4e9)  # geometric centre of the band
@@ -447,7 +447,7 @@ DRAWN_TERMS = {
     "port_a": ("one",),  # switch port to ground
     "port_b": ("area", "one"),  # MIM port to ground, area of the squares on it
     "crossing": ("one",),  # between the two cross arms' inner nodes
-    "junction": ("width",),  # each switch terminal to ground, beyond the schematic's junctions
+    "junction": ("width",),  # each switch terminal to ground, beyond the switch bench's junctions
 }
 DRAWN_UNITS = {"area": "ff_per_um2", "perimeter": "ff_per_um", "width": "ff_per_um",
                "one": "ff", "series": "ff", "cross": "ff"}
@@ -576,10 +576,13 @@ def pair_response(sizes90, sizes45, freq, switch, density, source_gamma, straps=
     return codes
 
 
-def figures(codes):
+def figures(codes, freq=BAND):
     # worst state's loss over the band and at its two ends
     loss = np.max(-20 * np.log10(np.abs(codes)), axis=0)
+    # each code's step against code 0 at the steps bench's tone, with no mean taken off
+    tone = int(np.argmin(np.abs(np.asarray(freq) - STEP_TONE)))
     return {
+        "step_err_deg": float(np.max(np.abs(code_errors_deg(codes)[:, tone]))),
         "phase_rms_deg": float(np.max(phase_rms_deg(codes))),
         "gain_rms_db": float(np.max(gain_rms_db(codes))),
         "loss_worst_db": float(np.max(loss)),
@@ -686,8 +689,8 @@ RETURN_LOSS_WEIGHT = 2.0  # per dB short of the minimum
 GAIN_TARGET_DB = (13.0, 9.0)
 # Every corner's amplifiers meet every MIM corner in the cell. The crossings' bench
 # output comes from signoff sim design/crossings.toml, as make design runs it.
-CROSSINGS = ("ff_hot_lv", "ss_hot_plow")
-CASES_180 = tuple((corner, density) for corner in CORNERS + CROSSINGS
+CROSSINGS_180 = ("ff_hot_lv", "ss_hot_plow")
+CASES_180 = tuple((corner, density) for corner in CORNERS + CROSSINGS_180
                   for density in (DENSITY_LOW, DENSITY_TYPICAL, DENSITY_HIGH))
 EVALUATIONS_180 = 600  # per start
 # Narrower switches let the cell run at a higher impedance, where the core bench left the
@@ -841,7 +844,11 @@ PRIMARY_CASES = ("tt", "cap_high_slow", "cap_low_fast", "ss_cold")  # CI's corne
 # has read above the synthesis, because the budget can't be reached there
 PRIMARY_PHASE = 5.6  # deg
 PRIMARY_GAIN = 1.12  # dB
-EVERY_WEIGHT = 0.5  # on the worst case of all, beside the worst of CI's corners
+# the steps bench's worst code at 3 GHz against its 11.25 degree row; the chain read 0.3 to
+# 0.55 degrees below this model at tt and ss_hot on the extracted cores
+STEP_TONE = 3e9
+STEP_BUDGET = 10.3  # deg
+EVERY_WEIGHT = 0.1  # on the worst case of all, straps and crossings, beside CI's corners
 REFINE_ITERATIONS = 60
 # the pair of the five-case synthesis, kept as a second fixed start for the refinement,
 # because from the equations the simplex ends in a basin that the refinement can't leave
@@ -913,7 +920,9 @@ class PairProblem:
             for name in ELEMENTS:
                 unit = 1e9 if name.startswith("l") else 1e15
                 lower.append(math.log(values[name] * unit / 4))
-                upper.append(math.log(values[name] * unit * 4))
+                # a coil beyond COIL_MAX would resonate on its own near the band
+                most = min(values[name] * 4, COIL_MAX) if name.startswith("l") else values[name] * 4
+                upper.append(math.log(most * unit))
             # the layout draws no CD MIM, so a drawn pair keeps CD at zero
             lower += [math.log(CD_OFFSET), math.log(WIDTH_MIN), math.log(WIDTH_MIN)]
             upper += [math.log(CD_OFFSET + (3000 if drawn is None else 0)),
@@ -957,7 +966,7 @@ class PairProblem:
 def evaluate_pair(sizes90, sizes45, cases, freq=BAND, straps=None, drawn=None):
     return {case["name"]: figures(pair_response(
         sizes90, sizes45, freq, case["switch"], case["density"], case["source_gamma"], straps,
-        drawn)) for case in cases}
+        drawn), freq) for case in cases}
 
 
 def loss_cost(results):
@@ -970,8 +979,15 @@ def error_ratios(results, phase=PHASE_BUDGET, gain=GAIN_BUDGET):
                      for r in results.values()]).ravel()
 
 
+def step_ratios(results):
+    """The steps figure against its budget at CI's corners, without straps where both are."""
+    return np.array([results.get(name + BARE, results[name])["step_err_deg"] / STEP_BUDGET
+                     for name in PRIMARY_CASES if name in results])
+
+
 def objective(results):
-    return float(error_ratios(results).max()) + loss_cost(results)
+    return float(max(error_ratios(results).max(), step_ratios(results).max(initial=0.0))) \
+        + loss_cost(results)
 
 
 def margin_objective(results):
@@ -980,7 +996,7 @@ def margin_objective(results):
     A hard maximum lets the simplex trade one case that sits at its limit for
     another, so each figure near the worst one is charged as well.
     """
-    ratios = error_ratios(results)
+    ratios = np.concatenate([error_ratios(results), step_ratios(results)])
     worst = ratios.max()
     near = np.log(np.sum(np.exp(MARGIN_SHARPNESS * (ratios - worst)))) / MARGIN_SHARPNESS
     return float(worst + near) + loss_cost(results)
@@ -1045,9 +1061,11 @@ def refine_pair(problem, x, iterations, log=print):
         if key not in cache:
             problem.evaluations += 1
             results = problem.evaluate(*problem.unpack(x))
-            primary = error_ratios({name: results[name + (BARE if problem.straps else "")]
-                                    for name in PRIMARY_CASES if name in results},
-                                   PRIMARY_PHASE, PRIMARY_GAIN)
+            primary = np.concatenate([
+                error_ratios({name: results[name + (BARE if problem.straps else "")]
+                              for name in PRIMARY_CASES if name in results},
+                             PRIMARY_PHASE, PRIMARY_GAIN),
+                step_ratios(results)])
             typical = [results[name] for name in ("tt", "tt" + BARE) if name in results]
             loss = {key: max(r[key] for r in typical)
                     for key in ("loss_worst_low_db", "loss_worst_high_db")}
@@ -1300,11 +1318,12 @@ def drawn_rows(arms, capacitance, where):
         take("inner", f"inner_{arm}", "VSS", features)
         take("gate", f"gate_{arm}", "VSS", features)
 
-        # junctions beyond those that the schematic gives the switch (clupas.cores)
-        area, perimeter = cores.junctions(arms[arm]["width"], arms[arm]["fingers"])
-        schematic = JUNCTION_AREA_CAP * area + JUNCTION_PERIMETER_CAP * perimeter
+        # junctions beyond those that the switch bench gives each finger (clupas.cores)
+        bench = cores.finger_junctions(arms[arm]["width"], arms[arm]["fingers"])
         for side in ("port", "inner"):
-            rows.append(("junction", features, arms[arm]["junction_" + side] - schematic))
+            area, perimeter = bench[side]
+            expected = JUNCTION_AREA_CAP * area + JUNCTION_PERIMETER_CAP * perimeter
+            rows.append(("junction", features, arms[arm]["junction_" + side] - expected))
     for port in ("AP", "AN"):
         take("port_a", port, "VSS", arm_features(0, 0, 0, None))
     for port in ("BP", "BN"):
@@ -1394,8 +1413,15 @@ def switches_record(arguments):
 
 def size_180_record(arguments, command):
     cases = load_front_end_cases(arguments.switch_dir, arguments.assumed_switch)
-    sizes = rounded(size_180(cases))
     data = common_record(start_record(arguments.sizes))
+    if arguments.keep:
+        # the recorded cell judged again on fresh bench output, with no search
+        if "lat180" not in data["cells"]:
+            raise SystemExit(f"lattice: {arguments.sizes} holds no lat180 to keep")
+        sizes = from_units(data["cells"]["lat180"])
+        command = f"{data['made_by']['lat180']}, then {command}"
+    else:
+        sizes = rounded(size_180(cases))
     data["switches"] = switches_record(arguments)
     data["made_by"]["lat180"] = command
     record = cell_record(sizes)
@@ -1532,6 +1558,9 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     cell180 = commands.add_parser(
         "size180", help="size lat180 between the simulated LNA and interstage amplifier")
+    cell180.add_argument("--keep", action="store_true",
+                         help="keep the recorded lat180 and record its figures on fresh bench "
+                              "output")
     pair = commands.add_parser("pair", help="size lat90 and lat45 into the front end's output")
     for command in (cell180, pair):
         command.add_argument("--sizes", default=SIZES.as_posix(),

@@ -258,20 +258,35 @@ def test_switch_tables_must_cover_the_widths(tmp_path):
 
 
 def test_switch_bench_draws_switches_as_the_generator():
-    # the bench's figures stand for the cores' switches only if both are drawn alike
+    # the bench's figures stand for the cores' switches only if both are drawn alike, and
+    # the bench simulates them as the extraction gives them, one device a finger
     deck = (ROOT / "benches" / "switch.sp").read_text()
-    instances = re.findall(r"^xdrain\d+ .* switch_dut w=(\S+) nf=(\S+) ad=(\S+) pd=(\S+) "
-                           r"lg=(\S+)$", deck, re.M)
+    instances = re.findall(r"^xdrain\d+ .* switch_dut width=(\S+) fingers=(\S+) lg=(\S+)$",
+                           deck, re.M)
     widths = [float(width) for width, *_ in instances]
     assert widths[0] <= lattice.WIDTH_MIN and widths[-1] >= lattice.WIDTH_MAX
     assert len(re.findall(r"^xsource\d+ ", deck, re.M)) == len(widths)
-    for width, count, area, perimeter, length in instances:
+    for width, count, length in instances:
         width = float(width)
-        assert int(count) == cores.fingers(width)
-        expected_area, expected_perimeter = cores.junctions(width, int(count))
-        assert float(area) == pytest.approx(expected_area, abs=0.006)
-        assert float(perimeter) == pytest.approx(expected_perimeter, abs=0.006)
+        assert int(count) == cores.fingers(width) and int(count) >= 4
         assert float(length) == pytest.approx(cores.gate_resistor(width)[0], abs=0.051)
+    # the strips of clupas.cores.finger_junctions, as the subcircuit writes them
+    assert f"half_a={{{cores.INNER_STRIP / 2:g}*width/fingers}}" in deck
+    assert f"outer_a={{{cores.OUTER_STRIP:g}*width/fingers}}" in deck
+    assert f"half_p={{width/fingers+{cores.INNER_STRIP:g}}}" in deck
+    assert f"outer_p={{2*width/fingers+{2 * cores.OUTER_STRIP:g}}}" in deck
+    assert " nf=" not in deck.split(".ends switch_dut")[0]
+
+
+def test_finger_junctions_known_answer():
+    # lat180's 40 um, 8-finger switch as Magic extracted it from the generator's layout:
+    # both outer strips on the port, so the port has 8.05 um2 and 53.22 um of AD and PD
+    totals = cores.finger_junctions(40.0, 8)
+    assert totals["port"] == (pytest.approx(8.05), pytest.approx(53.22))
+    assert totals["inner"] == (pytest.approx(6.6), pytest.approx(42.64))
+    # an odd count puts one outer strip on each side
+    odd = cores.finger_junctions(35.0, 7)
+    assert odd["port"] == pytest.approx(odd["inner"])
 
 
 def test_two_port_conversions_round_trip():
@@ -311,7 +326,10 @@ def test_chosen_sizes_hold_at_mim_corners(recorded, capsys):
     cases = lattice.recorded_cases(data)
     assert {case["density"] for case in cases} >= {lattice.DENSITY_LOW, lattice.DENSITY_HIGH}
     assert {case["corner"] for case in cases} >= set(lattice.CORNERS + lattice.CROSSINGS)
-    problem = lattice.PairProblem(cases, straps=lattice.read_straps(data))
+    # judged as the synthesis judged it, on the drawn model with the layout's straps if so made
+    drawn = lattice.read_drawn(data) if "--drawn" in data["made_by"]["lat90, lat45"] else None
+    straps = lattice.read_straps({"straps": drawn["straps"]} if drawn else data)
+    problem = lattice.PairProblem(cases, straps=straps, drawn=drawn)
     results = problem.evaluate(sizes["lat90"], sizes["lat45"])
     with capsys.disabled():
         print()
@@ -328,10 +346,12 @@ def test_chosen_sizes_hold_at_mim_corners(recorded, capsys):
         assert figures["gain_rms_db"] <= lattice.GAIN_BUDGET
 
 
-def pair_results(phase, gain, loss=6.0):
-    return {f"case{index}": {"phase_rms_deg": p, "gain_rms_db": g, "loss_worst_db": loss}
+def pair_results(phase, gain, loss=6.0, step=1.0):
+    return {f"case{index}": {"phase_rms_deg": p, "gain_rms_db": g, "loss_worst_db": loss,
+                             "step_err_deg": 1.0}
             for index, (p, g) in enumerate(zip(phase, gain))} | {
-        "tt": {"phase_rms_deg": 1.0, "gain_rms_db": 0.1, "loss_worst_db": loss}}
+        "tt": {"phase_rms_deg": 1.0, "gain_rms_db": 0.1, "loss_worst_db": loss,
+               "step_err_deg": step}}
 
 
 def test_margin_objective_charges_cases_near_the_worst():
@@ -342,7 +362,27 @@ def test_margin_objective_charges_cases_near_the_worst():
     # never below the hard worst case, and above it by at most log(n) / sharpness
     for results in (alone, crowded):
         excess = lattice.margin_objective(results) - lattice.objective(results)
-        assert 0 <= excess <= math.log(2 * len(results)) / lattice.MARGIN_SHARPNESS + 1e-12
+        # two ratios a case and the steps ratio of tt, the one CI corner among them
+        assert 0 <= excess <= math.log(2 * len(results) + 1) / lattice.MARGIN_SHARPNESS + 1e-12
+
+
+def test_objective_charges_the_steps_at_ci_corners_only():
+    quiet = pair_results((3.0, 3.0), (0.6, 0.6))
+    stepped = pair_results((3.0, 3.0), (0.6, 0.6), step=2 * lattice.STEP_BUDGET)
+    assert lattice.objective(stepped) == pytest.approx(lattice.objective(quiet) - 3.0 /
+                                                       lattice.PHASE_BUDGET + 2.0)
+    # a case that is not one of CI's corners carries no steps ratio
+    stepped_elsewhere = quiet | {"case0": quiet["case0"] | {"step_err_deg": 90.0}}
+    assert lattice.objective(stepped_elsewhere) == pytest.approx(lattice.objective(quiet))
+
+
+def test_step_figure_reads_the_steps_bench_tone():
+    # codes that step by exactly 45 degrees but for code 3, 4 degrees late at 3 GHz only
+    freq = lattice.BAND
+    codes = np.exp(1j * np.radians(45.0 * np.arange(8)))[:, None] * np.ones(freq.size)
+    tone = int(np.argmin(np.abs(freq - lattice.STEP_TONE)))
+    codes[3, tone] *= np.exp(-1j * np.radians(4.0))
+    assert lattice.figures(codes, freq)["step_err_deg"] == pytest.approx(4.0)
 
 
 @pytest.mark.parametrize("argv", (["pair", "--evaluations", "10"],
@@ -561,7 +601,7 @@ def test_lat180_front_end_at_tt(recorded, capsys):
 def test_lat180_objective_takes_every_corner_and_the_crossings(recorded):
     data, sizes = recorded
     corners = {case["corner"] for case in data["front_end"]["cases"].values()}
-    assert corners == set(lattice.CORNERS) | set(lattice.CROSSINGS)
+    assert corners == set(lattice.CORNERS) | set(lattice.CROSSINGS_180)
     # the objective is the worst margin over the target, so a case short of it sets it
     worst = min(case["margin_db"] for case in data["front_end"]["cases"].values())
     assert data["front_end"]["objective"] >= -worst - 1e-3
@@ -609,7 +649,7 @@ def test_generated_cells_match_sizes():
 @pytest.mark.parametrize("cell", ("lat180", "lat90", "lat45"))
 @pytest.mark.parametrize("state", (lattice.STATE_A, lattice.STATE_B))
 def test_model_matches_simulated_cell(recorded, cell, state):
-    # Touchstone from the core bench at tt, copied from its run folder
+    # Touchstone from the core bench at tt on the extracted cores, copied from its run folder
     data, sizes = recorded
     path = CASES / f"lattice_{cell}_b{state}_tt.s2p"
     network = measure.read_touchstone(path, ports=2)
@@ -621,7 +661,7 @@ def test_model_matches_simulated_cell(recorded, cell, state):
     assert network.z0[0, 0].real == pytest.approx(r0)
     assert network.f[0] <= 2e9 and network.f[-1] >= 4e9
     model = lattice.lattice_network(sizes[cell], state, network.f, case["switch"],
-                                    case["density"], r0)
+                                    case["density"], r0, drawn=lattice.read_drawn(data))
     ratio = network.s[:, 1, 0] / model[:, 1, 0]
     assert np.max(np.abs(20 * np.log10(np.abs(ratio)))) < 0.5
     assert np.max(np.abs(np.angle(ratio, deg=True))) < 1.0

@@ -232,3 +232,11 @@ present extraction, and the drawn model's DC return now takes each core's own re
 0.99 degrees over the four corners, close to the row, and lat90 at most 0.40 degrees. The
 model carries the crossing coupling of the cross arms only, and lat180's series crossover
 is left to the fitted ground terms. lat45 still misses, as above.
+
+Cause of lat45's gap
+--------------------
+
+The gap came from the switch bench, which simulated each switch as one device of many
+fingers, while the extraction gives one device a finger, and the kit's model gives each
+instance one body resistor network. ``switch-characterisation.rst`` has the figures and the
+fix, and ``pair-with-finger-switches.rst`` the pair synthesised on the corrected model.

@@ -1,13 +1,13 @@
 .subckt case_core AP AN BP BN B VDD VSS
-Xspsw AP gate_sp inner_sp VSS sky130_fd_pr__nfet_01v8 ad=50.891667 pd=22.690000 as=50.891667 ps=22.690000 w=300 l=0.15 nf=60
+Xspsw AP gate_sp inner_sp VSS sky130_fd_pr__nfet_01v8 ad=57.616667 pd=330.380000 as=56.166667 ps=319.800000 w=300 l=0.15 nf=60
 Xspc0 BP inner_sp sky130_fd_pr__cap_mim_m3_1 l=25 w=25
 Xspc1 BP inner_sp sky130_fd_pr__cap_mim_m3_1 l=25 w=25
-Xsnsw AN gate_sn inner_sn VSS sky130_fd_pr__nfet_01v8 ad=50.891667 pd=22.690000 as=50.891667 ps=22.690000 w=300 l=0.15 nf=60
+Xsnsw AN gate_sn inner_sn VSS sky130_fd_pr__nfet_01v8 ad=57.616667 pd=330.380000 as=56.166667 ps=319.800000 w=300 l=0.15 nf=60
 Xsnc0 BN inner_sn sky130_fd_pr__cap_mim_m3_1 l=25 w=25
 Xsnc1 BN inner_sn sky130_fd_pr__cap_mim_m3_1 l=25 w=25
-Xcpsw AP gate_cp inner_cp VSS sky130_fd_pr__nfet_01v8 ad=9.086111 pd=8.190000 as=9.086111 ps=8.190000 w=50 l=0.15 nf=10
+Xcpsw AP gate_cp inner_cp VSS sky130_fd_pr__nfet_01v8 ad=10.811111 pd=63.880000 as=9.361111 ps=53.300000 w=50 l=0.15 nf=10
 Xcpc0 BN inner_cp sky130_fd_pr__cap_mim_m3_1 l=15 w=15
-Xcnsw AN gate_cn inner_cn VSS sky130_fd_pr__nfet_01v8 ad=9.086111 pd=8.190000 as=9.086111 ps=8.190000 w=50 l=0.15 nf=10
+Xcnsw AN gate_cn inner_cn VSS sky130_fd_pr__nfet_01v8 ad=10.811111 pd=63.880000 as=9.361111 ps=53.300000 w=50 l=0.15 nf=10
 Xcnc0 BP inner_cn sky130_fd_pr__cap_mim_m3_1 l=15 w=15
 Xdummy VSS VSS sky130_fd_pr__cap_mim_m3_1 l=20 w=20
 Cw13 BP inner_sp 1.165000000e-13

@@ -1,11 +1,11 @@
 .subckt case_core AP AN BP BN B VDD VSS
-Xspsw AP gate_sp inner_sp VSS sky130_fd_pr__nfet_01v8 ad=17.447222 pd=11.090000 as=17.447222 ps=11.090000 w=100 l=0.15 nf=20
+Xspsw AP gate_sp inner_sp VSS sky130_fd_pr__nfet_01v8 ad=20.172222 pd=117.180000 as=18.722222 ps=106.600000 w=100 l=0.15 nf=20
 Xspc0 BP inner_sp sky130_fd_pr__cap_mim_m3_1 l=20 w=20
-Xsnsw AN gate_sn inner_sn VSS sky130_fd_pr__nfet_01v8 ad=17.447222 pd=11.090000 as=17.447222 ps=11.090000 w=100 l=0.15 nf=20
+Xsnsw AN gate_sn inner_sn VSS sky130_fd_pr__nfet_01v8 ad=20.172222 pd=117.180000 as=18.722222 ps=106.600000 w=100 l=0.15 nf=20
 Xsnc0 BN inner_sn sky130_fd_pr__cap_mim_m3_1 l=20 w=20
-Xcpsw AP gate_cp inner_cp VSS sky130_fd_pr__nfet_01v8 ad=4.069444 pd=6.450000 as=4.069444 ps=6.450000 w=20 l=0.15 nf=4
+Xcpsw AP gate_cp inner_cp VSS sky130_fd_pr__nfet_01v8 ad=5.194444 pd=31.900000 as=3.744444 ps=21.320000 w=20 l=0.15 nf=4
 Xcpc0 BN inner_cp sky130_fd_pr__cap_mim_m3_1 l=10 w=10
-Xcnsw AN gate_cn inner_cn VSS sky130_fd_pr__nfet_01v8 ad=4.069444 pd=6.450000 as=4.069444 ps=6.450000 w=20 l=0.15 nf=4
+Xcnsw AN gate_cn inner_cn VSS sky130_fd_pr__nfet_01v8 ad=5.194444 pd=31.900000 as=3.744444 ps=21.320000 w=20 l=0.15 nf=4
 Xcnc0 BP inner_cn sky130_fd_pr__cap_mim_m3_1 l=10 w=10
 Xdummy VSS VSS sky130_fd_pr__cap_mim_m3_1 l=20 w=20
 Cw11 BP inner_sp 3.760000000e-14
