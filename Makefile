@@ -7,7 +7,7 @@ SIM := signoff sim $(CONFIG)
 # corners the specification's ranges allow beside CI's, run outside CI
 CROSSING_CONFIG := design/crossings.toml
 CROSSINGS := ff_hot_lv ss_hot_plow ss_cold_plow ff_hot_phigh ff_cold_phigh
-CROSSING_BENCHES := amp_stability lna isamp frontend switch core startup sparam noise
+CROSSING_BENCHES := amp_stability lna isamp frontend switch core startup sparam noise steps
 CROSSING_SIM := signoff sim $(CROSSING_CONFIG)
 
 # PYTHON ENVIRONMENT
@@ -18,7 +18,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLBACKEND := Agg
 
-.PHONY: all chain design pair-inputs sizes sizes-check cores drawn crossings layout images test signoff clean
+.PHONY: all chain design pair-inputs sizes sizes-check cores drawn crossings layout images plots model-blocks coil-q sweep yield test signoff clean
 
 all: chain
 
@@ -102,6 +102,34 @@ drawn: layout
 images: layout
 	@set -e; for cell in $(LAYOUT_CELLS); do \
 	  $(RENDER_PYTHON) layout/render.py build/layout/$${cell}_core/$${cell}_core.gds doc/layout_$${cell}_core.png; done
+
+# MODEL RECORDS
+# the model bench leaves each corner's block files in build/model/CORNER; the records run the
+# model on them at tt and at the worst corner, and a missed row there (exit 1) is a result
+MODEL_CORNERS := tt ss_hot
+RUN_NAME = commit $$(git rev-parse --short HEAD)
+
+model-blocks: layout
+	@set -e; for corner in $(MODEL_CORNERS); do \
+	  $(SIM) model --corner $$corner --samples 0 > /dev/null || [ $$? -eq 1 ]; done
+
+coil-q: model-blocks
+	$(PYTHON) -m clupas.records coil-q --corners $(MODEL_CORNERS) --run "$(RUN_NAME)"
+
+sweep: model-blocks
+	$(PYTHON) -m clupas.records sweep --corners tt --run "$(RUN_NAME)"
+
+yield: model-blocks
+	$(PYTHON) -m clupas.records yield --corners $(MODEL_CORNERS) --run "$(RUN_NAME)"
+
+# DATASHEET CURVES
+# the chain's own benches at CI's corners with the cores drawn, then the curves from their
+# run folders; each picture names the commit
+plots: layout
+	@set -e; for corner in $(CORNERS); do \
+	  $(SIM) sparam --corner $$corner --samples 0 > /dev/null || [ $$? -eq 1 ]; \
+	  $(SIM) noise --corner $$corner --samples 0 > /dev/null || [ $$? -eq 1 ]; done
+	$(PYTHON) -m clupas.plots --run "$(RUN_NAME)"
 
 # CROSSINGS
 # each block's shortest bench once at CI's corners and at the crossings; a missed row

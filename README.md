@@ -35,40 +35,40 @@ into a 100 ohm differential load, at the four corners (tt, ss_hot, ss_cold, ff_c
 lattice cores are simulated from their drawn layouts (Magic extraction, capacitance only). The
 LNA, the interstage amplifier and the bias are simulated as schematics with estimated wire
 loads, so signoff marks each chain row "on the schematic". Every figure comes from
-`signoff run signoff/clupas.toml` as `.ci/run` ran it on a clean clone of commit 3ecbc55, which
-ended in `SIGNOFF OPEN`. The drawn cores' own configurations ended in `SIGNOFF PASS`.
+`signoff run signoff/clupas.toml` as `.ci/run` ran it on a clean clone of commit 10aae0d, which
+ended in `SIGNOFF OPEN` with only the model's row open. The drawn cores' own configurations ended in `SIGNOFF PASS`.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| RMS phase error | at most 6 deg | 4.95 deg | 5.97 deg (ss_hot) | met |
-| RMS phase error, 20 mismatch samples at tt | at most 6 deg | 4.96 deg (worst sample) | | met |
-| RMS gain error | at most 1.2 dB | 1.03 dB | 1.35 dB (ss_hot) | pending, three attempts recorded |
-| Noise figure | at most 6.5 dB | 5.60 dB | 6.06 dB (ss_hot) | met |
-| S21 | at least 3 dB | 6.52 dB | 6.34 dB (ff_cold) | met |
-| Input return loss | at least 10 dB | 14.2 dB | 11.07 dB (ss_hot) | met |
+| RMS phase error | at most 6 deg | 5.51 deg | 5.90 deg (ss_hot) | met |
+| RMS phase error, 20 mismatch samples at tt | at most 6 deg | 5.52 deg (worst sample) | | met |
+| RMS gain error | at most 1.2 dB | 0.91 dB | 1.13 dB (ss_hot) | met |
+| Noise figure | at most 6.5 dB | 5.58 dB | 6.05 dB (ss_hot) | met |
+| S21 | at least 3 dB | 6.01 dB | 5.83 dB (ss_hot) | met |
+| Input return loss | at least 10 dB | 14.2 dB | 11.09 dB (ss_hot) | met |
 | Supply power at 1.8 V, 27 C | at most 28 mW | 25.6 mW | | met |
-| Worst code phase error, 3 GHz transient, tt | at most 11.25 deg | 8.13 deg | | met |
-| Worst code phase error, 3 GHz transient | at most 11.25 deg | 8.13 deg | 10.94 deg (ss_hot) | met |
-| Rollett K, 0.1 to 12 GHz, worse of both modes | at least 1 | 10.5 | 6.78 (ss_cold) | met |
-| mu of the chain, 0.1 to 12 GHz, worse of both modes | at least 1 | 1.010 | 1.008 (ff_cold) | met |
+| Worst code phase error, 3 GHz transient, tt | at most 11.25 deg | 7.29 deg | | met |
+| Worst code phase error, 3 GHz transient | at most 11.25 deg | 7.29 deg | 9.91 deg (ss_hot) | met |
+| Rollett K, 0.1 to 12 GHz, worse of both modes | at least 1 | 10.5 | 6.80 (ss_cold) | met |
+| mu of the chain, 0.1 to 12 GHz, worse of both modes | at least 1 | 1.007 | 1.006 (ff_cold) | met |
 | mu of the LNA alone | at least 1 | 1.021 | 1.017 (ss_hot) | met |
 | mu of the interstage amplifier alone | at least 1 | 1.041 | 1.022 (ff_cold) | met |
 | Bias and common-mode settling after the supply ramp | at most 2 us | 0.32 us | 0.44 us (ss_hot) | met |
 | Model against transistors | at most 1 deg | | | pending (no model yet) |
-| Noise figure, stretch | at most 5 dB | 5.60 dB | 6.06 dB (ss_hot) | missed, gates nothing |
-| RMS phase error, stretch | at most 3.5 deg | 4.95 deg | 5.97 deg (ss_hot) | missed, gates nothing |
+| Noise figure, stretch | at most 5 dB | 5.58 dB | 6.05 dB (ss_hot) | missed, gates nothing |
+| RMS phase error, stretch | at most 3.5 deg | 5.51 deg | 5.90 deg (ss_hot) | missed, gates nothing |
 
 The project adds its own rows in `signoff/clupas.toml`:
 
 | Project row | Limit | Worst corner | Status |
 |---|---|---|---|
 | Noise bench on a 6 dB pad, error against 1 + (L - 1) T / T0 | at most 0.01 dB | 0.0002 dB (ss_hot) | met |
-| RMS phase error into a load at 0.9 V common mode | at most 6 deg | 5.97 deg (ss_hot) | met |
-| S21 into a load at 0.9 V common mode | at least 3 dB | 6.34 dB (ff_cold) | met |
+| RMS phase error into a load at 0.9 V common mode | at most 6 deg | 5.90 deg (ss_hot) | met |
+| S21 into a load at 0.9 V common mode | at least 3 dB | 5.83 dB (ss_hot) | met |
 | Interstage amplifier headroom, least Vds - Vdsat | at least 50 mV | 91 mV (ss_cold) | met |
 | LNA input pair gm/Id | at most 13.5 | 12.9 (ss_cold) | met |
-| Each drawn core against the synthesis, phase | at most 1 deg | 3.20 deg (ss_hot, lat45) | pending |
-| Each drawn core against the synthesis, level | at most 0.2 dB | 0.41 dB (ss_hot, lat45) | pending |
+| Each drawn core against the synthesis, phase | at most 1 deg | 0.97 deg (ff_cold, lat180) | met |
+| Each drawn core against the synthesis, level | at most 0.2 dB | 0.11 dB (ff_cold) | met |
 | 180 degree step of the front end, extracted lat180 | at most 0.5 deg | 0.125 deg (ss_hot) | met |
 | The same, 20 mismatch samples at tt | at most 0.5 deg | 0.107 deg | met |
 
@@ -78,8 +78,8 @@ PDK's KLayout DRC deck, Magic's full rules and LVS in the same run:
 | Core | Area | Row | Worst corner |
 |---|---|---|---|
 | lat180_core | 13173 um2 | 180 degree step between its states, into 200 ohm, at most 0.5 deg | 0.118 deg (ff_cold) |
-| lat90_core | 22302 um2 | output common mode over differential output, at most 0.01 | 0.0077 (ss_hot) |
-| lat45_core | 37078 um2 | output common mode over differential output, at most 0.01 | 0.0065 (ss_hot) |
+| lat90_core | 23429 um2 | output common mode over differential output, at most 0.01 | 0.0017 (ss_hot) |
+| lat45_core | 38484 um2 | output common mode over differential output, at most 0.01 | 0.0084 (ss_hot) |
 
 The coils are lumped models and are not drawn.
 
@@ -88,11 +88,14 @@ the interstage amplifier's input, sized together at every corner and at the cros
 `ff_hot_lv` and `ss_hot_plow` (`design/frontend_search/search.py`, then
 `python3 -m clupas.lattice size180`). Its three designs are recorded in
 `doc/notes/frontend-first-design.rst`, `frontend-second-design.rst` and
-`frontend-third-design.rst`. The RMS gain error misses at ss_hot once the cores are drawn,
-and its three attempts are in `doc/notes/pair-every-corner-and-straps.rst`,
-`pair-on-drawn-cores.rst` and `pair-chain-polish.rst`. At the crossings outside CI the chain
-misses S21 and the noise figure at the hot, low-supply corners with resistors low
-(`doc/crossings.rst`). Everything not met or not built yet stands in `signoff/pending`, which
+`frontend-third-design.rst`. The pair is synthesised against a model of the drawn cores
+fitted to their extraction, with the switches characterised one device a finger as the
+extraction gives them (`doc/notes/switch-characterisation.rst`,
+`doc/notes/pair-with-finger-switches.rst`). With the layout's strap estimates, which the
+extraction does not carry, that model puts the RMS phase error at 7.1 to 7.5 degrees at CI's
+corners, so the row's margin on silicon depends on the straps of lat45's series arm. At the
+crossings outside CI the chain misses S21 and the noise figure at the hot, low-supply corners
+with resistors low (`doc/crossings.rst`). Everything not met or not built yet stands in `signoff/pending`, which
 CI prints.
 
 ## Ports
