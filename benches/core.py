@@ -4,9 +4,9 @@ import sys
 import numpy as np
 
 sys.path.insert(0, ".")
-from clupas import bench, lattice, measure  # noqa: E402
+from clupas import bench, lattice, measure, network  # noqa: E402
 
-CELLS = {"lat180": lattice.R0_180, "lat90": lattice.R0_PAIR, "lat45": lattice.R0_PAIR}
+CELLS = {"lat180": lattice.R0_180, "lat90": network.R0_PAIR, "lat45": network.R0_PAIR}
 
 # one cell's own deck names it, core.sp runs all three
 if sys.argv[1:]:
@@ -32,7 +32,7 @@ conversion_worst = None
 through = {}
 for cell, r0 in CELLS.items():
     fingerprint = lattice.cell_fingerprint(data["cells"][cell])
-    for state in (lattice.STATE_A, lattice.STATE_B):
+    for state in (network.STATE_A, network.STATE_B):
         differential = measure.read_ngspice_sparams(folder / f"core_{cell}_b{state}", ports=2,
                                                     z0=r0)
         differential.name = f"core_{cell}_b{state}"
@@ -41,7 +41,7 @@ for cell, r0 in CELLS.items():
 
         # model of the same drawn cell at the same corner, without straps, which the
         # extraction does not carry
-        model = lattice.lattice_network(sizes[cell], state, differential.f, switch, density, r0,
+        model = network.lattice_network(sizes[cell], state, differential.f, switch, density, r0,
                                         drawn=drawn)
         simulated = differential.s
         through[cell, state] = simulated[:, 1, 0]

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, ".")
-from clupas import bench, lattice  # noqa: E402
+from clupas import bench, lattice, network  # noqa: E402
 
 DECK = Path("benches/switch.sp")
 CONFIGURATIONS = {"clupas": "signoff/clupas.toml", "crossings": "design/crossings.toml"}
@@ -46,8 +46,8 @@ for state, label in ((1, "on"), (0, "off")):
     record[f"c_{label}_ff_per_um"] = np.vectorize(significant)(y.imag / omega * 1e15).tolist()
 
 # symmetric pi figures at 100 um and 3 GHz, for the record
-at = lattice.switch_table_at(record, 100.0, 3e9)
-record.update(lattice.pi_figures(at))
+at = network.switch_table_at(record, 100.0, 3e9)
+record.update(network.pi_figures(at))
 record["corner"] = corner
 # the run folder (build/signoff/NAME.sim.switch/...) names the configuration that ran it
 configuration = next((part.split(".sim.")[0] for part in folder.resolve().parts
@@ -59,12 +59,12 @@ record["made_by"] = (f"signoff sim {CONFIGURATIONS[configuration]} switch --corn
 out = Path("build/design") / f"switch_{corner}.json"
 out.parent.mkdir(parents=True, exist_ok=True)
 out.write_text(lattice.dump_json(record))
-for key in lattice.SWITCH_KEYS:
+for key in network.SWITCH_KEYS:
     bench.emit(f"switch_{key}", record[key])
 
 # losses at the ends of the grid and at the reference width
 for width in (widths[0], 100.0, widths[-1]):
-    at = lattice.switch_table_at(record, width, 3e9)
+    at = network.switch_table_at(record, width, 3e9)
     bench.emit(f"switch_ron_ohm_um_w{width:g}", -1 / at["g_on"][1, 0])
     bench.emit(f"switch_goff_us_per_um_w{width:g}", at["g_off"][0, 0] * 1e6)
     bench.emit(f"switch_gon_ground_us_per_um_w{width:g}",

@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from clupas import lattice
+from clupas import lattice, network
 
 SIZES = Path("clupas/lattice_sizes.json")
 SPICE = Path("spice")
@@ -110,8 +110,8 @@ def mosfet(name, drain, gate, source, body, model, width, count, reason=None):
 
 
 def mim_lines(name, top, bottom, capacitance, reason):
-    count, side = lattice.mim_squares(capacitance)
-    side = round(side / lattice.MIM_SIDE_STEP) * lattice.MIM_SIDE_STEP
+    count, side = network.mim_squares(capacitance)
+    side = round(side / network.MIM_SIDE_STEP) * network.MIM_SIDE_STEP
     lines = []
     for index in range(count):
         suffix = str(index + 1) if count > 1 else ""
@@ -189,11 +189,11 @@ def core_text(cell, record):
                 cds = mim_lines(f"xcd_{arm}", port_switch, inner, sizes["cd"],
                                 reason + ", across the switch")
                 lines += cds if first else [m.split(" ;")[0] for m in cds]
-            bottom[inner] = lattice.BOTTOM_PLATE * (sizes["c" + tag] + sizes["cd"])
+            bottom[inner] = network.BOTTOM_PLATE * (sizes["c" + tag] + sizes["cd"])
         lines.append("")
 
     # dc return
-    ground_res = sizes.get("ground_res", lattice.GROUND_RES)
+    ground_res = sizes.get("ground_res", network.GROUND_RES)
     ground_length = poly_length(ground_res, GROUND_RES_WIDTH)
     lines += [
         "* DC RETURN",
@@ -213,10 +213,10 @@ def core_text(cell, record):
     for index, (inner, capacitance) in enumerate(bottom.items()):
         line = f"cw_bot_{inner[6:]} {inner} VSS {femto(capacitance)}"
         if index == 0:
-            line += f" ; MIM bottom plates, {lattice.BOTTOM_PLATE:.0%} of the MIMs on the node"
+            line += f" ; MIM bottom plates, {network.BOTTOM_PLATE:.0%} of the MIMs on the node"
         lines.append(line)
     for port in ("ap", "an", "bp", "bn"):
-        lines.append(f"cw_{port} {port.upper()} VSS {femto(lattice.CORE_WIRE_LOAD)}")
+        lines.append(f"cw_{port} {port.upper()} VSS {femto(network.CORE_WIRE_LOAD)}")
     lines += [f"cw_gate_s bit_s VSS {femto(GATE_WIRE_LOAD)}",
               f"cw_gate_n bit_n VSS {femto(GATE_WIRE_LOAD)}",
               f".ends {cell}_core", ""]
@@ -241,7 +241,7 @@ def wrapper_text(cell, record):
         "* WIRE LOADS",
         "* routing from the core's pads to the coils, outside the drawn core",
     ]
-    lines += [f"cw_coil_{port} {port.upper()} VSS {femto(lattice.COIL_WIRE_LOAD)}"
+    lines += [f"cw_coil_{port} {port.upper()} VSS {femto(network.COIL_WIRE_LOAD)}"
               for port in ("ap", "an", "bp", "bn")]
     lines += [f".ends {cell}", ""]
     return "\n".join(lines)

@@ -5,7 +5,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from clupas import cores, lattice
+from clupas import cores, lattice, network
 
 BUILD = Path("build/layout")
 SCRIPT = Path("layout/lattice_core.tcl")
@@ -17,8 +17,8 @@ def grid(value, step=0.01):
 
 
 def mim_square(capacitance):
-    count, side = lattice.mim_squares(capacitance)
-    return count, grid(side, lattice.MIM_SIDE_STEP)
+    count, side = network.mim_squares(capacitance)
+    return count, grid(side, network.MIM_SIDE_STEP)
 
 
 def numbers(cell, record):
@@ -43,7 +43,7 @@ def numbers(cell, record):
         count, side = mim_square(sizes["c" + tag])
         values[f"c{tag}_count"] = count
         values[f"c{tag}_side"] = side
-    values["rdc_l"] = grid(cores.poly_length(sizes.get("ground_res", lattice.GROUND_RES),
+    values["rdc_l"] = grid(cores.poly_length(sizes.get("ground_res", network.GROUND_RES),
                                               cores.GROUND_RES_WIDTH), 0.1)
     for name, width, finger in (("n", cores.INVERTER_N, 2.0), ("p", cores.INVERTER_P, 4.0)):
         if cores.fingers(width, finger) != 2:

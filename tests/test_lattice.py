@@ -11,7 +11,7 @@ import skrf
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from clupas import cores, lattice, measure  # noqa: E402
+from clupas import cores, lattice, measure, network  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 SIZES = ROOT / "clupas" / "lattice_sizes.json"
@@ -22,25 +22,25 @@ ANGLES = (180.0, 90.0, 45.0, 22.5)
 
 def step_deg(values, w):
     """Phase of state B against state A."""
-    a = lattice.ideal_cell_s(values, lattice.STATE_A, w)[..., 1, 0]
-    b = lattice.ideal_cell_s(values, lattice.STATE_B, w)[..., 1, 0]
+    a = network.ideal_cell_s(values, network.STATE_A, w)[..., 1, 0]
+    b = network.ideal_cell_s(values, network.STATE_B, w)[..., 1, 0]
     return np.angle(b / a, deg=True)
 
 
-def lossless_abcd(values, state, freq, r0=lattice.R0_PAIR):
+def lossless_abcd(values, state, freq, r0=network.R0_PAIR):
     sizes = lattice.denormalise(values, r0)
     sizes.update(w_series=100.0, w_cross=100.0)
-    y4 = lattice.lattice_admittance(sizes, state, freq, lattice.IDEAL_SWITCH, parasitics=False)
-    return lattice.abcd_from_y(lattice.differential_y(y4))
+    y4 = network.lattice_admittance(sizes, state, freq, network.IDEAL_SWITCH, parasitics=False)
+    return network.abcd_from_y(network.differential_y(y4))
 
 
 def equation_pair_codes(freq):
     cells = [[lossless_abcd(lattice.design_equations(theta), state, freq)
-              for state in (lattice.STATE_A, lattice.STATE_B)] for theta in (90, 45)]
+              for state in (network.STATE_A, network.STATE_B)] for theta in (90, 45)]
     codes = []
     for code in range(8):
-        abcd = lattice.cascade(cells[0][code >> 1 & 1], cells[1][code & 1])
-        codes.append((-1) ** (code >> 2) * lattice.s_from_abcd(abcd, lattice.R0_PAIR)[:, 1, 0])
+        abcd = network.cascade(cells[0][code >> 1 & 1], cells[1][code & 1])
+        codes.append((-1) ** (code >> 2) * network.s_from_abcd(abcd, network.R0_PAIR)[:, 1, 0])
     return np.array(codes)
 
 
@@ -77,12 +77,12 @@ def test_ninety_degree_cell_known_values():
 @pytest.mark.parametrize("cd", (0.0, 0.1, 0.5))
 def test_ideal_lattice_steps_theta_at_centre(theta, cd):
     values = lattice.design_equations(theta, cd)
-    for state in (lattice.STATE_A, lattice.STATE_B):
-        s = lattice.ideal_cell_s(values, state, np.array([1.0]))[0]
+    for state in (network.STATE_A, network.STATE_B):
+        s = network.ideal_cell_s(values, state, np.array([1.0]))[0]
         assert abs(s[1, 0]) == pytest.approx(1.0, abs=1e-9)
         assert abs(s[0, 0]) < 1e-9
     # state B leads state A by theta, each half of it from 0 degrees
-    state_a = lattice.ideal_cell_s(values, lattice.STATE_A, np.array([1.0]))[0, 1, 0]
+    state_a = network.ideal_cell_s(values, network.STATE_A, np.array([1.0]))[0, 1, 0]
     assert np.angle(state_a, deg=True) == pytest.approx(-theta / 2, abs=1e-9)
     assert step_deg(values, np.array([1.0]))[0] % 360 == pytest.approx(theta, abs=1e-9)
 
@@ -91,7 +91,7 @@ def test_equation_lattice_is_not_all_pass_off_centre():
     # parallel-resonant arms are duals only at the centre frequency
     values = lattice.design_equations(45)
     w = np.array([0.8])
-    s21 = lattice.ideal_cell_s(values, lattice.STATE_B, w)[:, 1, 0]
+    s21 = network.ideal_cell_s(values, network.STATE_B, w)[:, 1, 0]
     assert abs(s21[0]) < 0.99
     assert abs(step_deg(values, w)[0] - 45) > 3
 
@@ -103,9 +103,9 @@ def test_cd_absorbed_arms_equal_ideal_arms_at_centre(theta, cd):
     absorbed = lattice.design_equations(theta, cd)
     assert absorbed["cx"] > ideal["cx"] and absorbed["lx"] < ideal["lx"]
     for arm in ("x", "y"):
-        for state in (lattice.STATE_A, lattice.STATE_B):
-            z_ideal = lattice.arm_impedance(ideal, arm, state, 1.0)
-            z_absorbed = lattice.arm_impedance(absorbed, arm, state, 1.0)
+        for state in (network.STATE_A, network.STATE_B):
+            z_ideal = network.arm_impedance(ideal, arm, state, 1.0)
+            z_absorbed = network.arm_impedance(absorbed, arm, state, 1.0)
             assert abs(z_absorbed / z_ideal - 1) < 0.01
             assert abs(z_absorbed / z_ideal - 1) < 1e-9
 
@@ -115,7 +115,7 @@ def test_dual_arms_are_all_pass_at_every_frequency():
     y_series = 1 / (1j * w * 0.7) + 1j * w * 0.4  # any reactance
     for r0 in (1.0, 100.0):
         y_cross = 1 / (r0 * r0 * y_series)
-        s21 = lattice.ideal_lattice_s(y_series, y_cross, r0)[:, 1, 0]
+        s21 = network.ideal_lattice_s(y_series, y_cross, r0)[:, 1, 0]
         assert np.max(np.abs(np.abs(s21) - 1)) < 1e-9
 
 
@@ -124,12 +124,12 @@ def test_dual_arms_are_all_pass_at_every_frequency():
 def test_lossless_nodal_lattice_matches_ideal(theta, cd):
     # the nodal model with ideal switches and lossless coils, both states
     values = lattice.design_equations(theta, cd)
-    sizes = lattice.denormalise(values, lattice.R0_PAIR)
+    sizes = lattice.denormalise(values, network.R0_PAIR)
     sizes.update(w_series=100.0, w_cross=100.0)
     freq = np.array([lattice.F0, 2.5e9, 3.5e9])
-    for state in (lattice.STATE_A, lattice.STATE_B):
-        s = lattice.lattice_network(sizes, state, freq, lattice.IDEAL_SWITCH, parasitics=False)
-        ideal = lattice.ideal_cell_s(values, state, freq / lattice.F0)
+    for state in (network.STATE_A, network.STATE_B):
+        s = network.lattice_network(sizes, state, freq, network.IDEAL_SWITCH, parasitics=False)
+        ideal = network.ideal_cell_s(values, state, freq / lattice.F0)
         assert abs(abs(s[0, 1, 0]) - 1) < 1e-9
         assert np.max(np.abs(s - ideal)) < 1e-9
 
@@ -139,7 +139,7 @@ def test_lossless_nodal_lattice_matches_ideal(theta, cd):
 def test_equation_pair_fails_at_band_edge(capsys):
     values = lattice.design_equations(45)
     w = np.array([2.0e9]) / lattice.F0
-    state_b = lattice.ideal_cell_s(values, lattice.STATE_B, w)[0, 1, 0]
+    state_b = network.ideal_cell_s(values, network.STATE_B, w)[0, 1, 0]
     step = step_deg(values, w)[0]
     codes = equation_pair_codes(np.array([2.0e9, 2.2e9]))
     rms = measure.phase_rms_deg(codes)
@@ -157,17 +157,17 @@ def test_equation_pair_fails_at_band_edge(capsys):
 
 def test_mim_squares_reproduce_value():
     for c_ff in (60.0, 533.3, 3224.0, 3521.3, 11683.2):
-        count, side = lattice.mim_squares(c_ff * 1e-15)
-        assert side <= lattice.MIM_SIDE_MAX + 1e-9
+        count, side = network.mim_squares(c_ff * 1e-15)
+        assert side <= network.MIM_SIDE_MAX + 1e-9
         assert count * 2.0 * (side + 0.15) ** 2 == pytest.approx(c_ff, rel=1e-9)
-    assert lattice.mim_squares(3521.3e-15) == (2, pytest.approx(29.5203, abs=1e-4))
+    assert network.mim_squares(3521.3e-15) == (2, pytest.approx(29.5203, abs=1e-4))
 
 
 def test_mim_corners_move_density_and_edge():
     # two squares drawn at 29.52 um, at 2.231 fF/um2 with 0.245 um and 1.778 with 0.055 um
-    assert lattice.mim_at(3521.3e-15, lattice.DENSITY_HIGH) == pytest.approx(3953.13e-15, rel=1e-5)
-    assert lattice.mim_at(3521.3e-15, lattice.DENSITY_LOW) == pytest.approx(3110.36e-15, rel=1e-5)
-    assert lattice.mim_at(3521.3e-15, lattice.DENSITY_TYPICAL) == pytest.approx(3521.24e-15,
+    assert network.mim_at(3521.3e-15, network.DENSITY_HIGH) == pytest.approx(3953.13e-15, rel=1e-5)
+    assert network.mim_at(3521.3e-15, network.DENSITY_LOW) == pytest.approx(3110.36e-15, rel=1e-5)
+    assert network.mim_at(3521.3e-15, network.DENSITY_TYPICAL) == pytest.approx(3521.24e-15,
                                                                                 rel=1e-5)
 
 
@@ -188,7 +188,7 @@ def test_garbled_switch_file_fails(tmp_path):
     with pytest.raises(SystemExit, match="garbled"):
         lattice.load_switch("tt", directory=tmp_path)
     (tmp_path / "switch_tt.json").write_text(json.dumps(
-        {**lattice.ASSUMED_SWITCH, "c_on_ff_per_um": [[1, 0], [0, 1]]}))
+        {**network.ASSUMED_SWITCH, "c_on_ff_per_um": [[1, 0], [0, 1]]}))
     with pytest.raises(SystemExit, match="part of"):
         lattice.load_switch("tt", directory=tmp_path)
 
@@ -196,9 +196,9 @@ def test_garbled_switch_file_fails(tmp_path):
 def test_front_end_file_wins_over_assumed_source(tmp_path):
     # a 100 ohm load written at 50 ohm reads 1/3 there and 0 at 100 ohm
     frequency = skrf.Frequency(1, 5, 9, unit="GHz")
-    network = skrf.Network(frequency=frequency, s=np.full((9, 1, 1), 1 / 3), z0=50,
-                           name="frontend_tt")
-    network.write_touchstone(str(tmp_path / "frontend_tt"))
+    load = skrf.Network(frequency=frequency, s=np.full((9, 1, 1), 1 / 3), z0=50,
+                        name="frontend_tt")
+    load.write_touchstone(str(tmp_path / "frontend_tt"))
     gamma, source = lattice.load_source("tt", assumed_ohms=300.0, directory=tmp_path)
     assert source.endswith("frontend_tt.s1p")
     assert np.max(np.abs(gamma)) < 1e-9
@@ -216,19 +216,19 @@ def switch_table(widths, freq, value):
     """Tables whose every entry is value(width, frequency)."""
     grid = np.array([[value(width, f) for f in freq] for width in widths])
     table = {key: np.repeat(np.repeat(grid[:, :, None, None], 2, 2), 2, 3)
-             for key in lattice.TABLE_KEYS}
-    return {**lattice.ASSUMED_SWITCH, **table, "widths_um": np.array(widths, dtype=float),
+             for key in network.TABLE_KEYS}
+    return {**network.ASSUMED_SWITCH, **table, "widths_um": np.array(widths, dtype=float),
             "freq_hz": np.array(freq, dtype=float)}
 
 
 def test_switch_table_interpolates_in_width_and_frequency():
     switch = switch_table((20.0, 100.0, 600.0), (2e9, 4e9), lambda w, f: w + f / 1e9)
-    at = lattice.switch_table_at(switch, 60.0, np.array([3e9, 1e9, 5e9]))
+    at = network.switch_table_at(switch, 60.0, np.array([3e9, 1e9, 5e9]))
     assert at["g_on"][:, 0, 0] == pytest.approx([63.0, 62.0, 64.0])  # held beyond the band
     assert at["c_off"][0, 1, 1] == pytest.approx(63e-15)
     # per-um figures at the ends of the grid, times the width
-    y_small = lattice.switch_admittance(switch, True, 20.0, np.array([2j * math.pi * 2e9]))
-    y_wide = lattice.switch_admittance(switch, True, 600.0, np.array([2j * math.pi * 2e9]))
+    y_small = network.switch_admittance(switch, True, 20.0, np.array([2j * math.pi * 2e9]))
+    y_wide = network.switch_admittance(switch, True, 600.0, np.array([2j * math.pi * 2e9]))
     assert y_small[0][1][0].real == pytest.approx(20 * 22)
     assert y_wide[1][0][0].real == pytest.approx(600 * 602)
 
@@ -238,7 +238,7 @@ def test_switch_admittance_keeps_the_matrix_unsymmetric():
     switch["c_off_ff_per_um"] = np.broadcast_to(np.array([[0.6, -0.09], [-0.06, 0.5]]),
                                                 (2, 2, 2, 2)).copy()
     jw = np.array([2j * math.pi * 3e9])
-    (a11, a12), (a21, a22) = lattice.switch_admittance(switch, False, 100.0, jw)
+    (a11, a12), (a21, a22) = network.switch_admittance(switch, False, 100.0, jw)
     assert a12.imag / a21.imag == pytest.approx(1.5)
     assert a11.imag / a22.imag == pytest.approx(1.2)
 
@@ -293,20 +293,20 @@ def test_two_port_conversions_round_trip():
     rng = np.random.default_rng(7)
     s = (rng.normal(size=(5, 2, 2)) + 1j * rng.normal(size=(5, 2, 2))) * 0.4
     for r0 in (50.0, 100.0):
-        assert np.max(np.abs(lattice.s_from_abcd(lattice.abcd_from_s(s, r0), r0) - s)) < 1e-12
+        assert np.max(np.abs(network.s_from_abcd(network.abcd_from_s(s, r0), r0) - s)) < 1e-12
 
 
 def test_front_end_cascade_of_matched_stages():
     # two matched stages of 2 and 0.5 with a through between them give unity, and the
     # input sees the first stage's match whatever follows
     freq = np.array([3e9])
-    gain = lattice.abcd_from_s(np.array([[[0, 0], [2.0, 0]]], dtype=complex) + 1e-12, 100.0)
-    loss = lattice.abcd_from_s(np.array([[[0, 0], [0.5, 0]]], dtype=complex) + 1e-12, 100.0)
+    gain = network.abcd_from_s(np.array([[[0, 0], [2.0, 0]]], dtype=complex) + 1e-12, 100.0)
+    loss = network.abcd_from_s(np.array([[[0, 0], [0.5, 0]]], dtype=complex) + 1e-12, 100.0)
     through = lattice.cell180_sizes(1e-9, 1e-12, 100.0)
-    ideal = dict(lattice.IDEAL_SWITCH)
-    case = {"lna": gain, "isamp": loss, "switch": ideal, "density": lattice.DENSITY_TYPICAL}
+    ideal = dict(network.IDEAL_SWITCH)
+    case = {"lna": gain, "isamp": loss, "switch": ideal, "density": network.DENSITY_TYPICAL}
     s = lattice.front_end_s(through, case, freq)
-    cell = lattice.lattice_network(through, lattice.STATE_A, freq, ideal, r0=100.0)
+    cell = network.lattice_network(through, network.STATE_A, freq, ideal, r0=100.0)
     assert abs(s[0, 1, 0]) == pytest.approx(abs(cell[0, 1, 0]), rel=1e-6)
     assert abs(s[0, 0, 0]) < 1e-6
 
@@ -324,7 +324,7 @@ def test_chosen_sizes_hold_at_mim_corners(recorded, capsys):
     # every case, with the estimated straps and without them
     data, sizes = recorded
     cases = lattice.recorded_cases(data)
-    assert {case["density"] for case in cases} >= {lattice.DENSITY_LOW, lattice.DENSITY_HIGH}
+    assert {case["density"] for case in cases} >= {network.DENSITY_LOW, network.DENSITY_HIGH}
     assert {case["corner"] for case in cases} >= set(lattice.CORNERS + lattice.CROSSINGS)
     # judged as the synthesis judged it, on the drawn model with the layout's straps if so made
     drawn = lattice.read_drawn(data) if "--drawn" in data["made_by"]["lat90, lat45"] else None
@@ -409,7 +409,7 @@ def test_polish_never_returns_worse_than_its_start(recorded):
 
 def perturbed(case, scale):
     """A case's recorded inputs with every number moved by scale, relative."""
-    switch = {key: (np.asarray(value) * (1 + scale) if key in lattice.TABLE_KEYS else value)
+    switch = {key: (np.asarray(value) * (1 + scale) if key in network.TABLE_KEYS else value)
               for key, value in case["recorded_switch"].items()}
     return lattice.search_case(case["name"], case["corner"], case["density"], switch,
                                case["source_gamma"] * (1 + scale))
@@ -423,7 +423,7 @@ def test_recorded_inputs_are_the_search_inputs(recorded):
         assert np.array_equal(case["source_gamma"].real, entry["source_gamma_re"])
         assert np.array_equal(case["source_gamma"].imag, entry["source_gamma_im"])
         table = data["switches"][case["corner"]]
-        for key in lattice.TABLE_KEYS:
+        for key in network.TABLE_KEYS:
             assert np.array_equal(case["recorded_switch"][key], table[key])
 
 
@@ -460,24 +460,24 @@ def test_strap_inductance_raises_mim_branch_capacitance():
     # with w^2 L C = 1/2 the MIM branch reads twice its capacitance
     freq = np.array([3e9])
     w = 2 * math.pi * freq[0]
-    sizes = lattice.denormalise(lattice.design_equations(45), lattice.R0_PAIR)
+    sizes = lattice.denormalise(lattice.design_equations(45), network.R0_PAIR)
     sizes.update(w_series=100.0, w_cross=100.0)
     strap = {"series": {"r_ohm": 0.0, "l_nh": 0.5 / (w * w * sizes["cx"]) * 1e9},
              "cross": {"r_ohm": 0.0, "l_nh": 0.0}}
     doubled = dict(sizes, cx=2 * sizes["cx"])
-    with_strap = lattice.lattice_network(sizes, lattice.STATE_B, freq, lattice.IDEAL_SWITCH,
+    with_strap = network.lattice_network(sizes, network.STATE_B, freq, network.IDEAL_SWITCH,
                                          parasitics=False, straps=strap)
-    reference = lattice.lattice_network(doubled, lattice.STATE_B, freq, lattice.IDEAL_SWITCH,
+    reference = network.lattice_network(doubled, network.STATE_B, freq, network.IDEAL_SWITCH,
                                         parasitics=False)
     assert np.max(np.abs(with_strap - reference)) < 1e-9
 
 
 def test_strap_resistance_adds_loss():
     freq = np.array([lattice.F0])
-    sizes = lattice.denormalise(lattice.design_equations(45), lattice.R0_PAIR)
+    sizes = lattice.denormalise(lattice.design_equations(45), network.R0_PAIR)
     sizes.update(w_series=100.0, w_cross=100.0)
     lossy = {kind: {"r_ohm": 1.0, "l_nh": 0.0} for kind in lattice.STRAP_KINDS}
-    through = [abs(lattice.lattice_network(sizes, lattice.STATE_B, freq, lattice.IDEAL_SWITCH,
+    through = [abs(network.lattice_network(sizes, network.STATE_B, freq, network.IDEAL_SWITCH,
                                            parasitics=False, straps=straps)[0, 1, 0])
                for straps in (None, lossy)]
     assert through[0] == pytest.approx(1.0, abs=1e-9)
@@ -571,10 +571,10 @@ def test_terminal_capacitance_moves_pair_error(recorded):
 def test_lat180_is_exact_by_symmetry(recorded):
     data, sizes = recorded
     case = lattice.recorded_cases(data)[0]
-    for density in (lattice.DENSITY_LOW, lattice.DENSITY_HIGH):
-        a, b = (lattice.lattice_network(sizes["lat180"], state, lattice.BAND, case["switch"],
+    for density in (network.DENSITY_LOW, network.DENSITY_HIGH):
+        a, b = (network.lattice_network(sizes["lat180"], state, lattice.BAND, case["switch"],
                                         density, lattice.R0_180)[:, 1, 0]
-                for state in (lattice.STATE_A, lattice.STATE_B))
+                for state in (network.STATE_A, network.STATE_B))
         assert np.max(np.abs(b + a)) < 1e-9
 
 
@@ -582,7 +582,7 @@ def test_lat180_front_end_at_tt(recorded, capsys):
     # amplifiers' tt 2-ports copied from the amp_stability bench's design output
     data, sizes = recorded
     switch = lattice.switch_from_record(data["switches"]["tt"])
-    case = {"switch": switch, "density": lattice.DENSITY_TYPICAL,
+    case = {"switch": switch, "density": network.DENSITY_TYPICAL,
             "lna": lattice.read_amplifier(CASES / "lattice_lna_tt.s2p"),
             "isamp": lattice.read_amplifier(CASES / "lattice_isamp_tt.s2p")}
     figures = lattice.front_end_figures(sizes["lat180"], case)
@@ -613,7 +613,7 @@ def test_ground_resistor_is_per_cell(recorded):
     data, sizes = recorded
     for cell in ("lat90", "lat45"):
         assert "ground_res" not in sizes[cell]
-        assert f"{lattice.GROUND_RES / 1e3:.3g} kOhm" in cores.core_text(cell, data["cells"][cell])
+        assert f"{network.GROUND_RES / 1e3:.3g} kOhm" in cores.core_text(cell, data["cells"][cell])
     record = data["cells"]["lat180"]
     assert sizes["lat180"]["ground_res"] == pytest.approx(record["ground_res_kohm"] * 1e3)
     tau = sizes["lat180"]["ground_res"] * lattice.NODE_CAP_180
@@ -622,7 +622,7 @@ def test_ground_resistor_is_per_cell(recorded):
     light = dict(sizes["lat180"], ground_res=1e9)
     freq = np.array([2e9])
     heavy = dict(sizes["lat180"], ground_res=100.0)
-    a, b = (lattice.lattice_network(s, lattice.STATE_A, freq, lattice.IDEAL_SWITCH, r0=200.0)
+    a, b = (network.lattice_network(s, network.STATE_A, freq, network.IDEAL_SWITCH, r0=200.0)
             for s in (light, heavy))
     assert abs(a[0, 0, 0] - b[0, 0, 0]) > 0.1
 
@@ -647,21 +647,21 @@ def test_generated_cells_match_sizes():
 # SIMULATED CELLS
 
 @pytest.mark.parametrize("cell", ("lat180", "lat90", "lat45"))
-@pytest.mark.parametrize("state", (lattice.STATE_A, lattice.STATE_B))
+@pytest.mark.parametrize("state", (network.STATE_A, network.STATE_B))
 def test_model_matches_simulated_cell(recorded, cell, state):
     # Touchstone from the core bench at tt on the extracted cores, copied from its run folder
     data, sizes = recorded
     path = CASES / f"lattice_{cell}_b{state}_tt.s2p"
-    network = measure.read_touchstone(path, ports=2)
+    simulated = measure.read_touchstone(path, ports=2)
     fingerprint = lattice.cell_fingerprint(data["cells"][cell])
-    assert fingerprint in network.comments, f"{path.name} was simulated from other sizes"
+    assert fingerprint in simulated.comments, f"{path.name} was simulated from other sizes"
 
     case = next(case for case in lattice.recorded_cases(data) if case["name"] == "tt")
-    r0 = lattice.R0_180 if cell == "lat180" else lattice.R0_PAIR
-    assert network.z0[0, 0].real == pytest.approx(r0)
-    assert network.f[0] <= 2e9 and network.f[-1] >= 4e9
-    model = lattice.lattice_network(sizes[cell], state, network.f, case["switch"],
+    r0 = lattice.R0_180 if cell == "lat180" else network.R0_PAIR
+    assert simulated.z0[0, 0].real == pytest.approx(r0)
+    assert simulated.f[0] <= 2e9 and simulated.f[-1] >= 4e9
+    model = network.lattice_network(sizes[cell], state, simulated.f, case["switch"],
                                     case["density"], r0, drawn=lattice.read_drawn(data))
-    ratio = network.s[:, 1, 0] / model[:, 1, 0]
+    ratio = simulated.s[:, 1, 0] / model[:, 1, 0]
     assert np.max(np.abs(20 * np.log10(np.abs(ratio)))) < 0.5
     assert np.max(np.abs(np.angle(ratio, deg=True))) < 1.0

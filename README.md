@@ -148,7 +148,7 @@ and `ff_hot_lv` (about 15 minutes on two threads), and prints the point to round
 |---|---|
 | `spice/` | one block a file: `lna`, `lat180_core`, `lat90_core`, `lat45_core`, `isamp`, `bias`, the `coil` model, the lattice wrappers and the chain `clupas` |
 | `benches/` | ngspice decks and their post scripts |
-| `clupas/` | lattice synthesis (`lattice.py`), core generator (`cores.py`), layout numbers and strap estimates (`layout.py`), measurements (`measure.py`) |
+| `clupas/` | two-port and lattice network arithmetic (`network.py`), lattice synthesis (`lattice.py`), core generator (`cores.py`), layout numbers and strap estimates (`layout.py`), measurements (`measure.py`) |
 | `layout/` | the Magic script that draws the lattice cores, and the picture renderer |
 | `signoff/` | the locked limits, the chain's configuration, one configuration for each drawn core, and the pending list |
 | `design/` | the crossing corners outside CI (`crossings.toml`), the front-end search (a parametrised copy of the LNA, lat180 and the interstage input with its own decks) and the chain-level polish of lat90 |
