@@ -742,14 +742,14 @@ def recorded_cases(data):
 STRAP_KINDS = ("series", "cross")
 
 
-def read_straps(data, where="sizes file"):
-    """Strap records of lat90 and lat45; a missing or unphysical one fails."""
+def read_straps(data, where="sizes file", cells=("lat90", "lat45")):
+    """Strap records of the cells; a missing or unphysical one fails."""
     try:
         straps = {cell: {kind: {"r_ohm": float(data["straps"][cell][kind]["r_ohm"]),
                                 "l_nh": float(data["straps"][cell][kind]["l_nh"])}
                          for kind in STRAP_KINDS + (FEED,) if kind in data["straps"][cell]
                          or kind != FEED}
-                  for cell in ("lat90", "lat45")}
+                  for cell in cells}
     except (KeyError, TypeError, ValueError) as error:
         raise SystemExit(f"lattice: the {where} holds no usable straps ({error!r})") from None
     for cell, kinds in straps.items():

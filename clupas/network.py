@@ -203,8 +203,8 @@ def mim_at(capacitance, density):
     return count * density * (side + mim_dw(density)) ** 2 * 1e-15
 
 
-def coil_impedance(inductance, freq, lossy=True):
-    resistance = 2 * math.pi * COIL_Q_FREQ * inductance / COIL_Q if lossy else 0.0
+def coil_impedance(inductance, freq, lossy=True, q=COIL_Q):
+    resistance = 2 * math.pi * COIL_Q_FREQ * inductance / q if lossy else 0.0
     return resistance + 2j * math.pi * freq * inductance
 
 
@@ -219,6 +219,13 @@ def abcd_from_y(y):
     det = y11 * y22 - y12 * y21
     return np.stack([np.stack([-y22, -np.ones_like(y21)], -1),
                      np.stack([-det, -y11], -1)], -2) / y21[..., None, None]
+
+
+def y_from_abcd(abcd):
+    a, b, c, d = abcd[..., 0, 0], abcd[..., 0, 1], abcd[..., 1, 0], abcd[..., 1, 1]
+    det = a * d - b * c
+    return np.stack([np.stack([d, -det], -1), np.stack([-np.ones_like(b), a], -1)],
+                    -2) / b[..., None, None]
 
 
 def abcd_series(z):
@@ -280,7 +287,7 @@ def stamper(y):
 
 
 def lattice_admittance(sizes, state, freq, switch, density=DENSITY_TYPICAL, parasitics=True,
-                       straps=None, drawn=None):
+                       straps=None, drawn=None, coil_q=COIL_Q):
     """Nodal admittance of AP AN BP BN: coils, switches, MIMs and wire loads.
 
     Each arm is the coil across (switch, inner node, MIM, strap). The inner node is
@@ -290,7 +297,7 @@ def lattice_admittance(sizes, state, freq, switch, density=DENSITY_TYPICAL, para
     plates with the drawn core's parasitics.
     """
     if drawn is not None:
-        return drawn_admittance(sizes, state, freq, switch, density, drawn, straps)
+        return drawn_admittance(sizes, state, freq, switch, density, drawn, straps, coil_q)
     freq = np.asarray(freq, dtype=float)
     jw = 2j * math.pi * freq
     y = np.zeros((freq.size, 4, 4), dtype=complex)
@@ -314,7 +321,8 @@ def lattice_admittance(sizes, state, freq, switch, density=DENSITY_TYPICAL, para
             mim, cd = mim_at(sizes["c" + tag], density), mim_at(sizes["cd"], density)
         else:
             mim, cd = sizes["c" + tag], sizes["cd"]
-        stamp(port_switch, port_mim, 1 / coil_impedance(sizes["l" + tag], freq, parasitics))
+        stamp(port_switch, port_mim,
+              1 / coil_impedance(sizes["l" + tag], freq, parasitics, coil_q))
 
         # inner node: switch source, CD, MIM bottom plate
         y_mim = jw * mim
@@ -388,7 +396,7 @@ def sized_arm_features(sizes, kind):
     return arm_features(count * side * side, 4 * count * side, sizes["w_" + kind], kind)
 
 
-def drawn_admittance(sizes, state, freq, switch, density, drawn, straps=None):
+def drawn_admittance(sizes, state, freq, switch, density, drawn, straps=None, coil_q=COIL_Q):
     """Nodal admittance of AP AN BP BN for a drawn core and its coils.
 
     Nodes beyond the four pads: the A feed's far end on each side (the switch row),
@@ -427,7 +435,7 @@ def drawn_admittance(sizes, state, freq, switch, density, drawn, straps=None):
         tag = "x" if kind == "series" else "y"
         features = sized_arm_features(sizes, kind)
         on = (state == STATE_B) == (kind == "series")
-        stamp(port_switch, port_mim, 1 / coil_impedance(sizes["l" + tag], freq))
+        stamp(port_switch, port_mim, 1 / coil_impedance(sizes["l" + tag], freq, q=coil_q))
         p, node = row_a[port_switch], inner[arm]
 
         y_mim = jw * (mim_at(sizes["c" + tag], density)
