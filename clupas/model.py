@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from clupas import measure
-from clupas.lattice import SIZES, check_switch, from_units, read_drawn, read_straps, switch_from_record
+from clupas.lattice import (
+    SIZES, check_switch, from_units, read_drawn, read_straps, switch_from_record)
 from clupas.network import (
     COIL_Q, R0_PAIR, STATE_A, STATE_B, abcd_from_s, abcd_from_y, coil_impedance, coupling_abcd,
     differential_y, lattice_admittance, s_from_abcd, switch_on_grid, y_from_abcd)
@@ -170,6 +171,12 @@ def coupling_block(corner, freq):
 
 
 def scaled_switch(switch, ron_scale, freq):
+    # the tables would be held beyond their ends, which no simulation backs
+    if "freq_hz" in switch:
+        table = np.asarray(switch["freq_hz"], dtype=float)
+        if freq[0] < table[0] * (1 - 1e-9) or freq[-1] > table[-1] * (1 + 1e-9):
+            raise ValueError(f"switch tables run from {table[0]:g} to {table[-1]:g} Hz, short "
+                             f"of {freq[0]:g} to {freq[-1]:g} Hz")
     switch = dict(switch, ron_ohm_um=switch["ron_ohm_um"] * ron_scale)
     if "g_on_s_per_um" in switch:
         switch["g_on_s_per_um"] = np.asarray(switch["g_on_s_per_um"], dtype=float) / ron_scale
