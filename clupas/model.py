@@ -21,6 +21,13 @@ CODES = 8
 
 
 # BLOCK DATA
+def interpolated(freq, grid, values):
+    """Linear in frequency, real and imaginary parts apart."""
+    if np.iscomplexobj(values):
+        return interpolated(freq, grid, values.real) + 1j * interpolated(freq, grid, values.imag)
+    return np.interp(freq, grid, values)
+
+
 @dataclass
 class Amplifier:
     freq: np.ndarray  # Hz
@@ -59,16 +66,10 @@ class Amplifier:
         if freq[0] < self.freq[0] * (1 - 1e-9) or freq[-1] > self.freq[-1] * (1 + 1e-9):
             raise ValueError(f"amplifier data run from {self.freq[0]:g} to {self.freq[-1]:g} "
                              f"Hz, short of {freq[0]:g} to {freq[-1]:g} Hz")
-
-        def along(values):
-            if np.iscomplexobj(values):
-                return along(values.real) + 1j * along(values.imag)
-            return np.interp(freq, self.freq, values)
-
-        s = np.stack([np.stack([along(self.s[:, row, column]) for column in (0, 1)], -1)
-                      for row in (0, 1)], -2)
-        return Amplifier(freq, s, along(self.nfmin_db), along(self.rn_ohm),
-                         along(self.gamma_opt))
+        s = np.stack([np.stack([interpolated(freq, self.freq, self.s[:, row, column])
+                                for column in (0, 1)], -1) for row in (0, 1)], -2)
+        return Amplifier(freq, s, *(interpolated(freq, self.freq, values) for values in (
+            self.nfmin_db, self.rn_ohm, self.gamma_opt)))
 
 
 @dataclass
@@ -94,9 +95,10 @@ class Corner:
 
 # NOISE CORRELATION MATRICES
 # Each block's noise is a voltage source in series and a current source in shunt at its
-# input, in the chain form C = [[<v v*>, <v i*>], [<i v*>, <i i*>]] of Hillbrand and Russer,
-# "An Efficient Method for Computer Aided Noise Analysis of Linear Amplifier Networks". Its
-# densities are 2 k T per ohm, half the one-sided densities of ngspice.
+# input, with the correlation matrix C = [[<v v*>, <v i*>], [<i v*>, <i i*>]] in the chain
+# form of Hillbrand and Russer, "An Efficient Method for Computer Aided Noise Analysis of
+# Linear Amplifier Networks" (IEEE Transactions on Circuits and Systems, 1976). Densities
+# are 2 k T per ohm there, half the one-sided densities that ngspice reports.
 def hermitian(matrix):
     return np.conj(np.swapaxes(matrix, -1, -2))
 
@@ -326,13 +328,8 @@ def parse_amplifier(text):
         s = s_from_abcd(abcd_from_s(s, reference), R0)
         z_opt = reference * (1 + gamma) / (1 - gamma)
         gamma = (z_opt - R0) / (z_opt + R0)
-
-    def along(values):
-        if np.iscomplexobj(values):
-            return along(values.real) + 1j * along(values.imag)
-        return np.interp(freq, noise_freq, values)
-
-    return Amplifier(freq, s, along(noise_data[:, 1]), along(rn), along(gamma))
+    return Amplifier(freq, s, *(interpolated(freq, noise_freq, values)
+                                for values in (noise_data[:, 1], rn, gamma)))
 
 
 def read_amplifier(path):

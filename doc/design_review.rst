@@ -61,8 +61,11 @@ First review
      - serious
      - Error terms add in quadrature from the pair's worst case over corners, with the
        interstage output spread and mismatch.
-     - Rows ``gain_rms``, ``phase_rms`` and ``phase_rms_mismatch``. The model's sweep of
-       the interstage output comes with the model and is pending.
+     - Rows ``gain_rms``, ``phase_rms`` and ``phase_rms_mismatch``. The model takes each
+       corner's interstage two-port, and ``test_model_pair_is_the_synthesis_pair`` holds the
+       pair in the model's chain to the synthesis' own response from a reflecting
+       interstage output. The sweep of the interstage output over the corners belongs to
+       the model's command bench, which is pending.
    * - R6
      - A noisy bench load adds 1/|S21|^2 to the noise factor.
      - minor
@@ -87,10 +90,13 @@ First review
      - A model without the switch capacitance to ground disagrees with the transistors by
        10.5 degrees.
      - serious
-     - The model will carry each switch per state from the switch bench, with bottom
-       plates and wire loads.
-     - Not built yet: the model and its ``model_agreement`` row are pending. The synthesis
-       already carries the same switch (R3).
+     - The model carries each switch per state from the switch bench's tables at its
+       corner, inside the drawn cores' model with their wire loads, by the synthesis' own
+       network code (R3).
+     - ``test_terminal_capacitance_moves_phase_error``: without the terminal capacitances
+       the RMS phase error at tt moves by up to 6.7 degrees (at 2.9 GHz), and its worst
+       over the band from 5.48 to 9.31 degrees. Row ``model_agreement`` is pending its
+       command bench.
    * - R10
      - The plan's figures for the equation pair were wrong: at CD = 0 the 45 degree cell
        steps 113.7 degrees at 2.0 GHz with state B at -11.3 dB.
@@ -237,3 +243,44 @@ front end, budgets and layout.
      - No such claim. The front end's objective carries the spread.
      - The front-end rows at ss_hot and the crossings ``ff_hot_lv`` and ``ss_hot_plow``
        (``crossings.rst``).
+
+Model of errors and noise
+-------------------------
+
+These cases were worked in the model while it was built and checked against the chain at
+tt (``notes/model-of-errors-and-noise.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The ``amp_stability`` bench simulates the LNA with the input coil across it. With
+       the chain's coil cascaded in front of that two-port again, the model reads 5.8 dB
+       of input return loss and 5.0 dB of S21 at tt, against 14.0 and 6.1 dB.
+     - serious
+     - The model puts the coil once, in front of the LNA, with the chain's value and Q,
+       and leaves it out (``input_coil`` off) for an LNA two-port that holds it.
+     - ``test_ideal_lattices_match_analytic_cascade``, ``test_input_coil_is_the_chains``
+       and ``test_input_coil_loss_adds_its_conductance``.
+   * - M2
+     - The extraction is capacitance only, so the chain carries no strap. With the
+       layout's strap estimates the model reads 7.46 degrees RMS phase error at tt against
+       the chain's 5.51, and 5.48 degrees without them.
+     - serious
+     - The model takes the straps only when asked, so by default it models what the chain
+       simulates. Their weight stays with R16.
+     - The tt comparison in ``notes/model-of-errors-and-noise.rst``; row
+       ``model_agreement``, pending its command bench.
+   * - M3
+     - The switch bench sweeps 2 to 4 GHz. Beyond, the tables would be held at their end
+       values, which no simulation backs, and a wider sweep of the model would look valid.
+     - minor
+     - The model refuses frequencies outside the switch tables and the amplifiers' data.
+       A sweep beyond the band needs the switch bench swept as wide.
+     - ``test_chain_needs_amplifiers_and_switch_tables_over_its_band``.

@@ -54,7 +54,7 @@ ended in `SIGNOFF OPEN`. The drawn cores' own configurations ended in `SIGNOFF P
 | mu of the LNA alone | at least 1 | 1.021 | 1.017 (ss_hot) | met |
 | mu of the interstage amplifier alone | at least 1 | 1.041 | 1.022 (ff_cold) | met |
 | Bias and common-mode settling after the supply ramp | at most 2 us | 0.32 us | 0.44 us (ss_hot) | met |
-| Model against transistors | at most 1 deg | | | pending (no model yet) |
+| Model against transistors | at most 1 deg | | | pending (the model is built, its command bench is not) |
 | Noise figure, stretch | at most 5 dB | 5.60 dB | 6.06 dB (ss_hot) | missed, gates nothing |
 | RMS phase error, stretch | at most 3.5 deg | 4.95 deg | 5.97 deg (ss_hot) | missed, gates nothing |
 
@@ -117,7 +117,7 @@ Two commands do all the set-up on a fresh machine (a Python 3.11 environment in
 
 ```
 make chain    # the chain's benches at tt and the results table (build/results.md)
-make test     # the tests of the synthesis, generators, layout numbers and measurements (pytest)
+make test     # the tests of the synthesis, model, generators, layout numbers and measurements (pytest)
 ```
 
 `.ci/run` runs `make test` and `make layout`, then `signoff run` on each configuration in
@@ -148,7 +148,7 @@ and `ff_hot_lv` (about 15 minutes on two threads), and prints the point to round
 |---|---|
 | `spice/` | one block a file: `lna`, `lat180_core`, `lat90_core`, `lat45_core`, `isamp`, `bias`, the `coil` model, the lattice wrappers and the chain `clupas` |
 | `benches/` | ngspice decks and their post scripts |
-| `clupas/` | two-port and lattice network arithmetic (`network.py`), lattice synthesis (`lattice.py`), core generator (`cores.py`), layout numbers and strap estimates (`layout.py`), measurements (`measure.py`) |
+| `clupas/` | two-port and lattice network arithmetic (`network.py`), lattice synthesis (`lattice.py`), model of errors and noise (`model.py`), core generator (`cores.py`), layout numbers and strap estimates (`layout.py`), measurements (`measure.py`) |
 | `layout/` | the Magic script that draws the lattice cores, and the picture renderer |
 | `signoff/` | the locked limits, the chain's configuration, one configuration for each drawn core, and the pending list |
 | `design/` | the crossing corners outside CI (`crossings.toml`), the front-end search (a parametrised copy of the LNA, lat180 and the interstage input with its own decks) and the chain-level polish of lat90 |
