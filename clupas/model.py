@@ -219,6 +219,8 @@ def lattice_blocks(corner, freq):
 def chain(corner):
     """S-parameters, noise figure and figures of the eight codes between 100 ohm ports."""
     freq = np.asarray(corner.freq, dtype=float)
+    if freq.ndim != 1 or freq.size < 1 or np.any(np.diff(freq) <= 0):
+        raise ValueError("the corner's frequencies must rise")
     lna = amplifier_block(corner.lna, freq, corner.amplifier_gain_db)
     isamp = amplifier_block(corner.isamp, freq, corner.amplifier_gain_db)
     cells = lattice_blocks(corner, freq)

@@ -294,6 +294,8 @@ def test_two_port_conversions_round_trip():
     s = (rng.normal(size=(5, 2, 2)) + 1j * rng.normal(size=(5, 2, 2))) * 0.4
     for r0 in (50.0, 100.0):
         assert np.max(np.abs(network.s_from_abcd(network.abcd_from_s(s, r0), r0) - s)) < 1e-12
+    y = rng.normal(size=(5, 2, 2)) + 1j * rng.normal(size=(5, 2, 2))
+    assert np.max(np.abs(network.y_from_abcd(network.abcd_from_y(y)) - y)) < 1e-12
 
 
 def test_front_end_cascade_of_matched_stages():
