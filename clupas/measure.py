@@ -263,6 +263,78 @@ def noise_figure_db(total_psd, source_psd):
     return 10 * np.log10(factor)
 
 
+def noise_parameters(source_admittance, noise_factor, r0=100.0):
+    """NFmin (dB), Rn (ohm) and Gamma_opt at r0 from noise factors at several sources.
+
+    Both inputs have shape (sources, frequencies). With y = r0 Ys = g + j b,
+    F g = A + B g + C (g^2 + b^2) + D b holds exactly for a linear noisy
+    two-port, so the four coefficients follow by linear least squares at each
+    frequency (R. Q. Lane, "The determination of device noise parameters").
+    Then Rn = C r0, b_opt = -D / 2C, g_opt^2 = A / C - b_opt^2 and
+    Fmin = B + 2 C g_opt. Also returned: the largest residual of F over all
+    sources, relative to F.
+    """
+    admittance = _finite("source_admittance", source_admittance, complex)
+    factor = _finite("noise_factor", noise_factor)
+    if admittance.ndim != 2 or admittance.shape != factor.shape:
+        raise MeasureError(f"source admittances {admittance.shape} and noise factors "
+                           f"{factor.shape} must share one (sources, frequencies) shape")
+    if admittance.shape[0] < 4:
+        raise MeasureError(f"{admittance.shape[0]} sources, at least 4 are needed")
+    if not r0 > 0:
+        raise MeasureError(f"bad reference {r0}")
+    if np.any(admittance.real <= 0):
+        raise MeasureError("every source needs a positive conductance")
+    if np.any(factor < 1 - 1e-9):
+        raise MeasureError("noise factor below 1")
+
+    y = admittance * r0
+    g, b = y.real, y.imag
+    count = y.shape[1]
+    nfmin_db = np.empty(count)
+    rn_ohm = np.empty(count)
+    gamma_opt = np.empty(count, dtype=complex)
+    residual = 0.0
+    for column in range(count):
+        basis = np.column_stack([np.ones_like(g[:, column]), g[:, column],
+                                 g[:, column] ** 2 + b[:, column] ** 2, b[:, column]])
+        if np.linalg.matrix_rank(basis, tol=1e-9 * np.abs(basis).max()) < 4:
+            raise MeasureError(f"frequency {column}: the sources do not separate the four "
+                               "noise parameters")
+        coefficients = np.linalg.lstsq(basis, factor[:, column] * g[:, column], rcond=None)[0]
+        a, slope, c, d = coefficients
+        if not c > 0:
+            raise MeasureError(f"frequency {column}: noise resistance {c * r0:.4g} ohm")
+        b_opt = -d / (2 * c)
+        g_squared = a / c - b_opt ** 2
+        # an input with no current noise of its own sits on g_opt = 0, where rounding may
+        # leave g_squared a hair below zero
+        if g_squared < -1e-9 * max(1.0, abs(a / c)):
+            raise MeasureError(f"frequency {column}: no real optimum conductance "
+                               f"(g_opt^2 = {g_squared:.4g})")
+        g_opt = math.sqrt(max(g_squared, 0.0))
+        fmin = slope + 2 * c * g_opt
+        if fmin < 1 - 1e-6:
+            raise MeasureError(f"frequency {column}: Fmin {fmin:.6g} below 1")
+        fitted = (basis @ coefficients) / g[:, column]
+        residual = max(residual, float(np.max(np.abs(fitted / factor[:, column] - 1))))
+        y_opt = g_opt + 1j * b_opt
+        nfmin_db[column] = 10 * math.log10(max(fmin, 1.0))
+        rn_ohm[column] = c * r0
+        gamma_opt[column] = (1 - y_opt) / (1 + y_opt)
+    return {"nfmin_db": nfmin_db, "rn_ohm": rn_ohm, "gamma_opt": gamma_opt,
+            "residual": residual}
+
+
+def noise_factor(source_admittance, nfmin_db, rn_ohm, gamma_opt, r0=100.0):
+    """F = Fmin + (Rn / Gs) |Ys - Yopt|^2, broadcast over the inputs."""
+    admittance = np.asarray(source_admittance, dtype=complex)
+    gamma = np.asarray(gamma_opt, dtype=complex)
+    y_opt = (1 - gamma) / (1 + gamma) / r0
+    return (10 ** (np.asarray(nfmin_db) / 10)
+            + np.asarray(rn_ohm) / admittance.real * np.abs(admittance - y_opt) ** 2)
+
+
 # TRANSIENT PHASE
 
 def tone_phase_deg(t, v, freq_hz, t_start, t_stop):

@@ -476,6 +476,85 @@ def test_noise_figure_rejects_bad_input():
             measure.noise_figure_db(np.array(total), np.array(source))
 
 
+# NOISE PARAMETERS
+
+def source_admittances(r0=100.0):
+    """Six sources, resistive and reactive, at two frequencies, shape (6, 2)."""
+    impedance = np.array([[100, 100], [50, 50], [200, 200], [100 + 80j, 100 + 160j],
+                          [50 + 150j, 50 + 300j], [100 - 120j, 100 - 60j]], dtype=complex)
+    return 1 / (impedance * r0 / 100.0)
+
+
+def test_noise_parameters_of_a_matched_pad():
+    # a passive two-port at 290 K has F = 1 / G_A, and a matched pad of power loss K has
+    # G_A = (1 - |Gs|^2) / (K (1 - |Gs|^2 / K^2)), so Fmin = K at Gs = 0 and, from the
+    # tee's resistors, Rn = r0 (K - 1 / K) / 4
+    r0, loss = 100.0, 4.0
+    admittance = source_admittances(r0)
+    gamma = (1 - admittance * r0) / (1 + admittance * r0)
+    magnitude = np.abs(gamma) ** 2
+    factor = loss * (1 - magnitude / loss ** 2) / (1 - magnitude)
+    found = measure.noise_parameters(admittance, factor, r0)
+    assert found["nfmin_db"] == pytest.approx(10 * math.log10(loss), abs=1e-9)
+    assert found["rn_ohm"] == pytest.approx(r0 * (loss - 1 / loss) / 4, rel=1e-9)
+    assert np.abs(found["gamma_opt"]) == pytest.approx(0, abs=1e-9)
+    assert found["residual"] < 1e-12
+
+    # the same from the tee's resistors by their series-noise formula
+    k = math.sqrt(loss)
+    arm, shunt = r0 * (k - 1) / (k + 1), 2 * r0 * k / (loss - 1)
+    assert found["rn_ohm"] == pytest.approx(arm + arm ** 2 / shunt + arm * (1 + arm / shunt) ** 2)
+
+
+def test_noise_parameters_of_a_series_resistor():
+    # a noiseless two-port behind a series resistor at 290 K: F = 1 + R |Ys|^2 / Gs, so
+    # Fmin = 1, Rn = R and Yopt = 0 (Gamma_opt = 1)
+    admittance = source_admittances()
+    factor = 1 + 30.0 * np.abs(admittance) ** 2 / admittance.real
+    found = measure.noise_parameters(admittance, factor)
+    assert found["nfmin_db"] == pytest.approx(0, abs=1e-6)
+    assert found["rn_ohm"] == pytest.approx(30.0, rel=1e-9)
+    assert found["gamma_opt"] == pytest.approx(1, abs=1e-6)
+
+
+@pytest.mark.parametrize("gamma_opt", [0.4 - 0.3j, -0.2 + 0.5j])
+def test_noise_parameters_round_trip(gamma_opt):
+    admittance = source_admittances()
+    factor = measure.noise_factor(admittance, 1.5, 12.0, gamma_opt)
+    found = measure.noise_parameters(admittance, factor)
+    assert found["nfmin_db"] == pytest.approx(1.5, abs=1e-9)
+    assert found["rn_ohm"] == pytest.approx(12.0, rel=1e-9)
+    assert found["gamma_opt"] == pytest.approx(gamma_opt, abs=1e-9)
+
+    # a doubled noise resistance or a conjugated optimum is told apart
+    assert measure.noise_parameters(admittance, measure.noise_factor(
+        admittance, 1.5, 24.0, gamma_opt))["rn_ohm"] == pytest.approx(24.0, rel=1e-9)
+    conjugate = measure.noise_parameters(admittance, measure.noise_factor(
+        admittance, 1.5, 12.0, np.conj(gamma_opt)))["gamma_opt"]
+    assert np.abs(conjugate - gamma_opt).max() > 0.5
+
+
+def test_noise_parameters_reject_bad_input():
+    admittance = source_admittances()
+    factor = 1 + 30.0 * np.abs(admittance) ** 2 / admittance.real
+    with pytest.raises(MeasureError, match="at least 4"):
+        measure.noise_parameters(admittance[:3], factor[:3])
+    with pytest.raises(MeasureError, match="shape"):
+        measure.noise_parameters(admittance, factor[:, :1])
+    with pytest.raises(MeasureError):
+        measure.noise_parameters(admittance, np.where(np.eye(6, 2) > 0, np.nan, factor))
+    with pytest.raises(MeasureError, match="below 1"):
+        measure.noise_parameters(admittance, factor - 1)
+    # resistive sources alone can't give the optimum susceptance
+    resistive = np.array([[0.01, 0.01], [0.02, 0.02], [0.005, 0.005], [0.015, 0.015]])
+    with pytest.raises(MeasureError, match="separate"):
+        measure.noise_parameters(resistive, 1 + 30.0 * resistive)
+    # a factor that no two-port gives
+    with pytest.raises(MeasureError, match="noise resistance"):
+        measure.noise_parameters(admittance, 2 - 0.1 * np.abs(admittance * 100) ** 2
+                                 / (admittance.real * 100))
+
+
 # TRANSIENT PHASE
 
 def tone(phase_deg, seed, freq=3e9, stop=200e-9):
