@@ -1,12 +1,14 @@
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from clupas import measure
+from clupas import lattice, measure
 
 CODES = range(8)
+SWITCH_INSTANCE = re.compile(r"^xdrain(\d+) .* switch_dut width=(\S+)", re.M)
 
 
 def run_dir():
@@ -46,3 +48,51 @@ def chain_modes(prefix):
 
 def stack(networks, row, column):
     return np.array([n.s[:, row, column] for n in networks])
+
+
+# SWITCH TABLES
+
+def switch_widths(deck):
+    """Switch widths of the switch deck, in the order of its instances."""
+    found = SWITCH_INSTANCE.findall(Path(deck).read_text())
+    if not found:
+        sys.exit(f"post script: no switches found in {deck}")
+    return [float(width) for _, width in sorted(found, key=lambda match: int(match[0]))]
+
+
+def _significant(value):
+    return float(f"{value:.9g}")
+
+
+def switch_record(folder, widths):
+    """Per-um admittance tables of each width in both states, from switch_state0 and 1.
+
+    Each width's four currents come in the order drain-driven (d, s), source-driven
+    (d, s), and the current into a terminal is minus its source's current.
+    """
+    record = {"widths_um": list(widths)}
+    for state, label in ((1, "on"), (0, "off")):
+        path = Path(folder) / f"switch_state{state}"
+        if not path.is_file():
+            sys.exit(f"post script: {path} is missing")
+        try:
+            data = np.loadtxt(path, ndmin=2)
+        except ValueError as error:
+            sys.exit(f"post script: can't read {path}: {error}")
+        if data.shape[1] != 3 * 4 * len(widths) or len(data) < 2:
+            sys.exit(f"post script: {path} has shape {data.shape} for {len(widths)} widths")
+        freq = data[:, 0]
+        current = -(data[:, 1::3] + 1j * data[:, 2::3])
+        # frequency, width, driven terminal, terminal; Y is terminal by driven terminal
+        current = current.reshape(len(freq), len(widths), 2, 2)
+        y = current.transpose(1, 0, 3, 2) / np.array(widths)[:, None, None, None]
+        omega = 2 * np.pi * freq[None, :, None, None]
+        record["freq_hz"] = freq.tolist()
+        record[f"g_{label}_s_per_um"] = np.vectorize(_significant)(y.real).tolist()
+        record[f"c_{label}_ff_per_um"] = np.vectorize(_significant)(
+            y.imag / omega * 1e15).tolist()
+
+    # symmetric pi figures at 100 um and 3 GHz, for the record
+    at = lattice.switch_table_at(record, 100.0, 3e9)
+    record.update(lattice.pi_figures(at))
+    return record
