@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, ".")
-from clupas import bench, lattice, measure, model  # noqa: E402
+from clupas import bench, lattice, measure, model, network  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -33,8 +33,8 @@ SOURCES = (
 )
 FIT_RESIDUAL_MAX = 1e-4  # relative, on F; the form is exact for a linear two-port
 
-DENSITY = {"typ": lattice.DENSITY_TYPICAL, "high": lattice.DENSITY_HIGH,
-           "low": lattice.DENSITY_LOW}
+DENSITY = {"typ": network.DENSITY_TYPICAL, "high": network.DENSITY_HIGH,
+           "low": network.DENSITY_LOW}
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.I)
 SWEEP = re.compile(r"^(\s*)ac lin \S+ \S+ \S+\s*$", re.M)
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from clupas import lattice, measure
+from clupas import measure, network
 
 CODES = range(8)
 SWITCH_INSTANCE = re.compile(r"^xdrain(\d+) .* switch_dut width=(\S+)", re.M)
@@ -93,6 +93,6 @@ def switch_record(folder, widths):
             y.imag / omega * 1e15).tolist()
 
     # symmetric pi figures at 100 um and 3 GHz, for the record
-    at = lattice.switch_table_at(record, 100.0, 3e9)
-    record.update(lattice.pi_figures(at))
+    at = network.switch_table_at(record, 100.0, 3e9)
+    record.update(network.pi_figures(at))
     return record
