@@ -37,6 +37,7 @@ DENSITY = {"typ": network.DENSITY_TYPICAL, "high": network.DENSITY_HIGH,
            "low": network.DENSITY_LOW}
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.I)
 SWEEP = re.compile(r"^(\s*)ac lin \S+ \S+ \S+\s*$", re.M)
+CHAIN_SWEEP = re.compile(r"^\s*sp lin (\d+) (\S+) (\S+)", re.M)
 
 
 def fail(message):
@@ -92,6 +93,17 @@ def chain_deck(folder, cells):
     """The chain's S-parameter deck as it stands, eight codes over the band."""
     body = without_title_and_end(expand("benches/sparam.sp", cells))
     return write_deck(folder, "chain", "chain in eight codes", body)
+
+
+def chain_freq():
+    sweeps = CHAIN_SWEEP.findall(Path("benches/sparam.sp").read_text())
+    if len(sweeps) != 1:
+        fail(f"benches/sparam.sp holds {len(sweeps)} sp sweeps, expected one")
+    points, start, stop = sweeps[0]
+    freq = np.linspace(float(start), float(stop), int(points))
+    if freq[0] != BAND[0] or freq[-1] != BAND[1]:
+        fail(f"benches/sparam.sp sweeps {start} to {stop} Hz, not the band")
+    return freq
 
 
 AMPLIFIERS = {
@@ -190,9 +202,9 @@ def source_admittance(source, freq):
 
 def amplifier(folder, name):
     path = folder / f"sparam_{name}"
-    network = measure.read_ngspice_sparams(path, ports=4)
-    freq = block_freq(np.column_stack([network.f]), path.name)
-    differential, _ = measure.mixed_mode(network)
+    ports = measure.read_ngspice_sparams(path, ports=4)
+    freq = block_freq(np.column_stack([ports.f]), path.name)
+    differential, _ = measure.mixed_mode(ports)
 
     admittances, factors = [], []
     for index, source in enumerate(SOURCES):
@@ -221,15 +233,6 @@ def corner_record():
     if not corner or cap not in DENSITY:
         fail(f"corner {corner!r} with MIM corner {cap!r}")
     return {"corner": corner, "density": DENSITY[cap], "kelvin": kelvin}
-
-
-# CHAIN
-def band_indices(freq, band_freq):
-    """Where each of the chain's frequencies lies on the blocks' grid."""
-    indices = np.searchsorted(freq, band_freq * (1 - 1e-9))
-    if np.any(indices >= len(freq)) or not np.allclose(freq[indices], band_freq, rtol=1e-9):
-        fail("the chain's frequencies are not on the blocks' grid")
-    return indices
 
 
 def main():
@@ -264,29 +267,28 @@ def main():
     shutil.copytree(blocks, kept)
 
     # TRANSISTORS
-    modes = bench.chain_modes("sparam_code")
-    differential = [dd for dd, _ in modes]
-    band_freq = differential[0].f
-    if band_freq[0] > BAND[0] * (1 + 1e-9) or band_freq[-1] < BAND[1] * (1 - 1e-9):
-        fail("the chain's sweep does not cover the band")
-    transistor_phase = measure.phase_rms_deg(bench.stack(differential, 1, 0))
+    differential = [dd for dd, _ in bench.chain_modes("sparam_code")]
+    band_freq = chain_freq()
+    for code, mode in enumerate(differential):
+        if mode.f.shape != band_freq.shape or not np.allclose(mode.f, band_freq, rtol=1e-9,
+                                                              atol=0):
+            fail(f"sparam_code{code} does not hold the chain's {band_freq.size} frequencies")
+    transistor_s21 = bench.stack(differential, 1, 0)
+    transistor_phase = measure.phase_rms_deg(transistor_s21)
 
     # MODEL
-    corner = model.load_corner(blocks)
-    result = model.chain(corner)
-    indices = band_indices(np.asarray(corner.freq, dtype=float), band_freq)
-    s = np.asarray(result["s"])[:, indices]
-    s21, s11 = s[:, :, 1, 0], s[:, :, 0, 0]
-    model_phase = measure.phase_rms_deg(s21)
-    nf = np.asarray(result["nf_db"])[:, indices]
-
-    bench.emit("model_phase_rms_deg", model_phase.max())
+    # on the chain's own frequencies, so the two compare point by point
+    figures = model.chain(model.load_corner(blocks, freq=band_freq))["figures"]
+    model_phase = figures["phase_rms_deg"]
+    bench.emit("model_phase_rms_deg", figures["phase_rms_max_deg"])
     bench.emit("chain_phase_rms_deg", transistor_phase.max())
     bench.emit("phase_rms_diff_deg", np.abs(model_phase - transistor_phase).max())
-    bench.emit("model_gain_rms_db", measure.gain_rms_db(s21).max())
-    bench.emit("model_s21_min_db", measure.s21_min_db(s21))
-    bench.emit("model_rl_in_min_db", measure.return_loss_min_db(s11))
-    bench.emit("model_nf_max_db", nf.max())
+    bench.emit("model_gain_rms_db", figures["gain_rms_max_db"])
+    bench.emit("model_s21_min_db", figures["s21_min_db"])
+    bench.emit("model_rl_in_min_db", figures["return_loss_min_db"])
+    bench.emit("model_nf_max_db", figures["nf_max_db"])
+    bench.emit("chain_gain_rms_db", measure.gain_rms_db(transistor_s21).max())
+    bench.emit("chain_s21_min_db", measure.s21_min_db(transistor_s21))
 
 
 if __name__ == "__main__":
