@@ -54,9 +54,14 @@ ended in `SIGNOFF OPEN`. The drawn cores' own configurations ended in `SIGNOFF P
 | mu of the LNA alone | at least 1 | 1.021 | 1.017 (ss_hot) | met |
 | mu of the interstage amplifier alone | at least 1 | 1.041 | 1.022 (ff_cold) | met |
 | Bias and common-mode settling after the supply ramp | at most 2 us | 0.32 us | 0.44 us (ss_hot) | met |
-| Model against transistors | at most 1 deg | | | pending (no model yet) |
+| Model against transistors, greatest RMS phase difference | at most 1 deg | 0.055 deg | 0.259 deg (ss_hot) | met, see below |
 | Noise figure, stretch | at most 5 dB | 5.60 dB | 6.06 dB (ss_hot) | missed, gates nothing |
 | RMS phase error, stretch | at most 3.5 deg | 4.95 deg | 5.97 deg (ss_hot) | missed, gates nothing |
+
+The model row is not from that CI run. It comes from `signoff run -j 2 signoff/clupas.toml`
+on a later tree after `make layout`, which ended in `SIGNOFF PASS` and is recorded in
+`doc/notes/model-bench.rst`. The model is built from the block simulations that its own bench
+(`benches/model.py`) makes at each corner.
 
 The project adds its own rows in `signoff/clupas.toml`:
 
@@ -147,7 +152,7 @@ and `ff_hot_lv` (about 15 minutes on two threads), and prints the point to round
 | Path | Contents |
 |---|---|
 | `spice/` | one block a file: `lna`, `lat180_core`, `lat90_core`, `lat45_core`, `isamp`, `bias`, the `coil` model, the lattice wrappers and the chain `clupas` |
-| `benches/` | ngspice decks and their post scripts |
+| `benches/` | ngspice decks and their post scripts, and the model's command bench (`model.py`) |
 | `clupas/` | two-port and lattice network arithmetic (`network.py`), lattice synthesis (`lattice.py`), core generator (`cores.py`), layout numbers and strap estimates (`layout.py`), measurements (`measure.py`) |
 | `layout/` | the Magic script that draws the lattice cores, and the picture renderer |
 | `signoff/` | the locked limits, the chain's configuration, one configuration for each drawn core, and the pending list |
