@@ -64,8 +64,9 @@ First review
      - Rows ``gain_rms``, ``phase_rms`` and ``phase_rms_mismatch``. The model takes each
        corner's interstage two-port, and ``test_model_pair_is_the_synthesis_pair`` holds the
        pair in the model's chain to the synthesis' own response from a reflecting
-       interstage output. The sweep of the interstage output over the corners belongs to
-       the model's command bench, which is pending.
+       interstage output. The ``model`` bench simulates the interstage amplifier at each
+       corner, and row ``model_agreement`` holds the model to the chain at the four corners
+       (``notes/model-bench.rst``).
    * - R6
      - A noisy bench load adds 1/|S21|^2 to the noise factor.
      - minor
@@ -95,8 +96,8 @@ First review
        network code (R3).
      - ``test_terminal_capacitance_moves_phase_error``: without the terminal capacitances
        the RMS phase error at tt moves by up to 6.7 degrees (at 2.9 GHz), and its worst
-       over the band from 5.48 to 9.31 degrees. Row ``model_agreement`` is pending its
-       command bench.
+       over the band from 5.48 to 9.31 degrees. Row ``model_agreement``, at most
+       0.26 degrees at the four corners (``notes/model-bench.rst``).
    * - R10
      - The plan's figures for the equation pair were wrong: at CD = 0 the 45 degree cell
        steps 113.7 degrees at 2.0 GHz with state B at -11.3 dB.
@@ -276,11 +277,11 @@ tt (``notes/model-of-errors-and-noise.rst``).
      - The model takes the straps only when asked, so by default it models what the chain
        simulates. Their weight stays with R16.
      - The tt comparison in ``notes/model-of-errors-and-noise.rst``; row
-       ``model_agreement``, pending its command bench.
+       ``model_agreement``.
    * - M3
      - The switch bench sweeps 2 to 4 GHz. Beyond, the tables would be held at their end
        values, which no simulation backs, and a wider sweep of the model would look valid.
      - minor
      - The model refuses frequencies outside the switch tables and the amplifiers' data.
-       A sweep beyond the band needs the switch bench swept as wide.
+       The ``model`` bench sweeps the switch and both amplifiers from 0.5 to 6 GHz.
      - ``test_chain_needs_amplifiers_and_switch_tables_over_its_band``.
