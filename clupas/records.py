@@ -41,6 +41,9 @@ SPREAD = {
     "switch_ron": 0.05,
     "amplifier_gain_db": 0.3,  # each amplifier
 }
+# At an extreme corner the kit's own devices already sit at the corner's values, so only the
+# coils, which the kit does not cover, and each arm's MIM still spread.
+DIE_SPREAD = ("mim_density", "switch_ron", "amplifier_gain_db")
 
 
 # BLOCKS
@@ -102,23 +105,30 @@ def sweep(name):
     return rows
 
 
-def spread_corner(corner, rng):
+def spread_of(name):
+    if name == "tt":
+        return dict(SPREAD)
+    return {key: 0.0 if key in DIE_SPREAD else value for key, value in SPREAD.items()}
+
+
+def spread_corner(corner, rng, spread=None):
     """One sample of the corner with every component drawn from its spread."""
+    spread = SPREAD if spread is None else spread
     sizes = copy.deepcopy(corner.sizes)
     for cell in model.CELLS:
         record = sizes["cells"][cell]
         for key in ("lx_nh", "ly_nh"):
-            record[key] *= 1 + SPREAD["coil_inductance"] * rng.standard_normal()
+            record[key] *= 1 + spread["coil_inductance"] * rng.standard_normal()
         for key in ("cx_ff", "cy_ff"):
-            record[key] *= 1 + SPREAD["mim_local"] * rng.standard_normal()
-    gains = SPREAD["amplifier_gain_db"] * rng.standard_normal(2)
+            record[key] *= 1 + spread["mim_local"] * rng.standard_normal()
+    gains = spread["amplifier_gain_db"] * rng.standard_normal(2)
     lna, isamp = (dataclasses.replace(amplifier, s=scaled_gain(amplifier.s, gain))
                   for amplifier, gain in ((corner.lna, gains[0]), (corner.isamp, gains[1])))
     return dataclasses.replace(
         corner, sizes=sizes, lna=lna, isamp=isamp,
-        density_scale=1 + SPREAD["mim_density"] * rng.standard_normal(),
-        coil_q=corner.coil_q * (1 + SPREAD["coil_q"] * rng.standard_normal()),
-        ron_scale=1 + SPREAD["switch_ron"] * rng.standard_normal())
+        density_scale=1 + spread["mim_density"] * rng.standard_normal(),
+        coil_q=corner.coil_q * (1 + spread["coil_q"] * rng.standard_normal()),
+        ron_scale=1 + spread["switch_ron"] * rng.standard_normal())
 
 
 def scaled_gain(s, gain_db):
@@ -132,8 +142,9 @@ def yield_record(corners, samples=SAMPLES, seed=SEED):
     rows = []
     for name in corners:
         corner = in_band(load(name))
+        spread = spread_of(name)
         for sample in range(samples):
-            figures = model.chain(spread_corner(corner, rng))["figures"]
+            figures = model.chain(spread_corner(corner, rng, spread))["figures"]
             rows.append({"corner": name, "sample": sample,
                          **{row: figures[figure] for row, (figure, _, _) in ROWS.items()}})
     return rows

@@ -71,3 +71,10 @@ def test_missing_block_folder_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(records, "BLOCKS", tmp_path)
     with pytest.raises(SystemExit, match="model --corner tt"):
         records.load("tt")
+
+
+def test_extreme_corners_spread_only_what_the_kit_does_not_cover():
+    assert records.spread_of("tt") == records.SPREAD
+    extreme = records.spread_of("ss_hot")
+    assert all(extreme[key] == 0.0 for key in records.DIE_SPREAD)
+    assert extreme["coil_q"] == records.SPREAD["coil_q"] > 0
