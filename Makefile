@@ -125,10 +125,14 @@ yield: model-blocks
 # DATASHEET CURVES
 # the chain's own benches at CI's corners with the cores drawn, then the curves from their
 # run folders; each picture names the commit
+# (signoff empties a bench's run folder on each run, so each corner's output is copied out)
 plots: layout
-	@set -e; for corner in $(CORNERS); do \
+	@set -e; rm -rf build/plots; for corner in $(CORNERS); do \
+	  mkdir -p build/plots/$$corner; \
 	  $(SIM) sparam --corner $$corner --samples 0 > /dev/null || [ $$? -eq 1 ]; \
-	  $(SIM) noise --corner $$corner --samples 0 > /dev/null || [ $$? -eq 1 ]; done
+	  cp build/signoff/clupas.sim.sparam/spec/sparam/$$corner/chain_code*.s2p build/plots/$$corner/; \
+	  $(SIM) noise --corner $$corner --samples 0 > /dev/null || [ $$? -eq 1 ]; \
+	  cp build/signoff/clupas.sim.noise/spec/noise/$$corner/noise_code* build/plots/$$corner/; done
 	$(PYTHON) -m clupas.plots --run "$(RUN_NAME)"
 
 # CROSSINGS

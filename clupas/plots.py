@@ -7,7 +7,7 @@ import numpy as np
 from clupas import measure
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
-RUNS = Path("build/signoff")
+RUNS = Path("build/plots")  # one folder a corner, as make plots copies the benches' output
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 SOURCE_OHM = 100.0
@@ -18,17 +18,16 @@ RETURN_LOSS_LIMIT = 10.0  # dB
 
 
 # RUN FOLDERS
-def run_folder(bench, corner):
-    folder = RUNS / f"clupas.sim.{bench}" / "spec" / bench / corner
+def run_folder(corner):
+    folder = RUNS / corner
     if not folder.is_dir():
-        raise SystemExit(f"plots: {folder} is missing, run signoff sim signoff/clupas.toml "
-                         f"{bench} --corner {corner} --samples 0 first")
+        raise SystemExit(f"plots: {folder} is missing, run make plots")
     return folder
 
 
 def chain_sparams(corner):
     """Differential S of the eight codes, as the sparam bench wrote them."""
-    folder = run_folder("sparam", corner)
+    folder = run_folder(corner)
     networks = [measure.read_touchstone(folder / f"chain_code{code}.s2p", ports=2)
                 for code in range(8)]
     freq = networks[0].f
@@ -40,7 +39,7 @@ def chain_sparams(corner):
 
 def chain_noise(corner):
     """Noise figure of the eight codes, from the noise bench's input-referred noise."""
-    folder = run_folder("noise", corner)
+    folder = run_folder(corner)
     figures = []
     for code in range(8):
         path = folder / f"noise_code{code}"
@@ -59,7 +58,8 @@ def chain_noise(corner):
 def states_figure(pyplot, freq, s):
     figure, (level, phase) = pyplot.subplots(1, 2, figsize=(8, 3.2))
     s21 = s[:, :, 1, 0]
-    relative = np.degrees(np.unwrap(np.angle(s21 / s21[0]), axis=1)) % 360
+    # half a step below zero, so that code 0 does not flicker between 0 and 360
+    relative = (np.degrees(np.angle(s21 / s21[0])) + 22.5) % 360 - 22.5
     for code in range(8):
         level.plot(freq / 1e9, 20 * np.log10(np.abs(s21[code])), label=f"code {code}")
         phase.plot(freq / 1e9, relative[code])
