@@ -79,3 +79,77 @@ from `signoff run signoff/clupas.toml` as `.ci/run` ran it on a clean clone of c
 
 The stretch figures of the specification, a noise figure of at most 5 dB and an RMS phase
 error of at most 3.5 degrees, are not met at any corner.
+
+## Model against the transistors
+
+The model of errors and noise (`clupas/model.py`) cascades the LNA and the interstage
+amplifier as their simulated two-ports with noise parameters, the lattices from their sizes
+and the simulated switch at the same corner, and the output coupling. The model bench makes
+its block data at each corner and holds it against the chain (`doc/notes/model-bench.rst`,
+`signoff sim signoff/clupas.toml model --corner C --samples 0`):
+
+| Corner | RMS phase, model / extracted | Greatest difference | RMS gain, model / extracted | S21, model / extracted | NF, model / extracted |
+|---|---|---|---|---|---|
+| tt | 5.48 / 5.51 deg | 0.055 deg | 0.92 / 0.91 dB | 6.07 / 6.01 dB | 5.59 / 5.58 dB |
+| ss_hot | 5.64 / 5.90 deg | 0.259 deg | 1.12 / 1.13 dB | 5.99 / 5.83 dB | 6.05 / 6.05 dB |
+| ss_cold | 5.60 / 5.54 deg | 0.056 deg | 1.12 / 1.10 dB | 8.75 / 8.69 dB | 4.07 / 4.06 dB |
+| ff_cold | 4.50 / 4.49 deg | 0.070 deg | 0.99 / 0.96 dB | 6.07 / 6.07 dB | 5.15 / 5.12 dB |
+
+The specification holds the model within 1 degree of the transistors at every corner.
+
+## Typical curves
+
+From `make plots` on commit d1cac7b (the chain's sparam and noise benches, extracted cores):
+
+![S21 and relative phase of the eight codes at tt](datasheet_states.png)
+
+![RMS phase and gain error at the four corners](datasheet_errors.png)
+
+![Input match and noise figure at the four corners](datasheet_match_noise.png)
+
+From the model (`doc/records.rst`, commit 3290b9b): the eight codes from 0.5 to 6 GHz at tt,
+the rows against coil Q at tt and ss_hot, and 200 spread samples at each of tt and ss_hot.
+
+![Eight codes from 0.5 to 6 GHz, model](record_sweep.png)
+
+![Rows against coil Q, model](record_coil_q.png)
+
+![RMS phase and gain error of 200 spread samples, model](record_yield.png)
+
+| Record | Result (model) |
+|---|---|
+| Coil Q | every row met from Q 10 to 14 at tt and ss_hot; the pair is tuned for Q 12 |
+| 0.5 to 6 GHz | S21 under 3 dB below 1.8 GHz and above 4.5 GHz |
+| Yield, every row | 94.5 % at tt, 57.5 % at ss_hot, set by the phase row |
+
+## Area
+
+| Part | Area | Source |
+|---|---|---|
+| lat180_core | 13173 um2 | signoff, `signoff/lat180_core.toml` |
+| lat90_core | 23429 um2 | signoff, `signoff/lat90_core.toml` |
+| lat45_core | 38484 um2 | signoff, `signoff/lat45_core.toml` |
+| Thirteen coils | about 0.84 mm2 | estimate, square spirals by the modified Wheeler expression (`clupas/coils.py`) |
+
+The cores' areas are from the CI run on commit 10aae0d. The coil estimate takes each coil as
+a hollow square spiral of 10 um turns at 2 um spacing with 20 um of keep-out on every side
+(input coil 0.081 mm2, lat180's four coils 0.076 mm2 each, lat90's 0.041 and 0.082 mm2, lat45's
+0.026 and 0.079 mm2). It does not check their Q of 12. The LNA, the interstage amplifier, the
+bias block and the output coupling are not drawn, and no area is given for them.
+
+![lat180 core](layout_lat180_core.png) ![lat90 core](layout_lat90_core.png) ![lat45 core](layout_lat45_core.png)
+
+## Application notes
+
+- The coils are part of the characterisation. Their Q must stay between 10 and 14 at 3 GHz;
+  a better coil is not better here (see the coil-Q record).
+- The extracted cores carry no strap resistance or inductance. With the layout's strap
+  estimates the model puts the RMS phase error at 7.1 to 7.5 degrees at the CI corners, above
+  the 6 degree row. lat45's series strap sets this (`doc/notes/pair-with-finger-switches.rst`).
+- The phase row keeps 0.10 degree at ss_hot and mu keeps 0.006 at ff_cold.
+- At corners outside CI, where process, supply, temperature and the passives do not move
+  together, S21, the noise figure, the RMS phase and gain errors and the 3 GHz steps miss
+  (`doc/crossings.rst`). The worst is ff at 1.71 V and 85 C with resistors and MIMs low, where
+  S21 reads -0.10 dB and the noise figure 8.46 dB.
+- RFOUTP and RFOUTN are AC-coupled, so the next stage may be biased (0.9 V common mode was
+  simulated). The lattices sit at 0 V DC through their own return resistors.
