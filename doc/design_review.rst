@@ -26,8 +26,9 @@ First review
      - LNA at gm/Id near 11 (4.2 mA a side). Current-reuse interstage amplifier at gm/Id
        near 13, whose input capacitance the 180 degree cell absorbs.
      - ``lna`` bench figure ``lna_gm_id`` and row ``lna_gm_id`` (9.3 to 12.8 over the
-       corners); rows ``supply_power`` (met), ``gain`` and ``noise_figure`` (measured and
-       pending). The LNA did not reach its budget in three attempts, see ``notes/``.
+       corners); rows ``supply_power``, ``gain`` and ``noise_figure``, met at every CI
+       corner with the current-reuse front end (``notes/frontend-third-design.rst``), after
+       three LNA attempts that did not reach the budget (``notes/lna-*``).
    * - R2
      - MIM density moves 11 % each way while the coils stay fixed, so a pair tuned at tt
        reached 1.8 to 2.1 dB RMS gain error at cap low.

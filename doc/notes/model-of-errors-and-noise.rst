@@ -113,9 +113,6 @@ Without straps the model holds the chain's RMS phase error to 0.055 degrees at e
 frequency, well inside the specification's 1 degree. The straps' 1.95 degrees are the
 layout's estimate of what capacitance-only extraction misses (R16).
 
-Not yet done:
-
-- the noise figure has not been compared with the noise bench, because no bench writes the
-  amplifiers' noise parameters yet;
-- the other corners have not been compared;
-- the model's command bench and its ``model_agreement`` row are pending.
+This comparison was made before the model bench existed. The bench (``model-bench.rst``)
+now makes the amplifiers' noise parameters at each corner, and holds the model against the
+chain's RMS phase error and the noise bench's figure at all four CI corners.

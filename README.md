@@ -61,7 +61,9 @@ ended in `SIGNOFF OPEN` with only the model's row open. The drawn cores' own con
 The model row is not from that CI run. It comes from `signoff run -j 2 signoff/clupas.toml`
 on a later tree after `make layout`, which ended in `SIGNOFF PASS` and is recorded in
 `doc/notes/model-bench.rst`. The model is built from the block simulations that its own bench
-(`benches/model.py`) makes at each corner.
+(`benches/model.py`) makes at each corner. The datasheet (`doc/datasheet.md`) gives the
+electrical characteristics with their sources, the typical curves, the model's records and
+the area.
 
 The project adds its own rows in `signoff/clupas.toml`:
 
@@ -76,6 +78,14 @@ The project adds its own rows in `signoff/clupas.toml`:
 | Each drawn core against the synthesis, level | at most 0.2 dB | 0.11 dB (ff_cold) | met |
 | 180 degree step of the front end, extracted lat180 | at most 0.5 deg | 0.125 deg (ss_hot) | met |
 | The same, 20 mismatch samples at tt | at most 0.5 deg | 0.107 deg | met |
+
+`signoff run` also applies three planted faults, each a slip a designer could make, and
+each must turn a met row into a failing one: the LNA's feedback resistors crossed
+(`tests/faults/lna_crossed_feedback.patch`, caught by the LNA's mu), the interstage
+amplifier's output coupling MIMs drawn at a tenth of their length
+(`isamp_short_coupling.patch`, caught by the RMS phase error, and moving the model's figures
+with it) and a missing MIM square in lat90's layout (`missing_mim_square.patch`, caught by
+LVS in `signoff/lat90_core.toml`).
 
 Each drawn core has its own configuration with one row on the core alone, and passes the
 PDK's KLayout DRC deck, Magic's full rules and LVS in the same run:
@@ -150,15 +160,21 @@ lat90's arm values against the chain's own sparam bench on the extracted cores
 `python3 design/frontend_search/search.py` searches the front end's sizes over the corners
 and `ff_hot_lv` (about 15 minutes on two threads), and prints the point to round into `spice/`.
 
+The model's records run the model bench at tt and ss_hot, then the model
+(`doc/records.rst`, about a minute each): `make coil-q` (the rows against coil Q from 6 to
+30), `make sweep` (the eight codes from 0.5 to 6 GHz at tt) and `make yield` (200 samples of
+component spread at each corner, seed 1). `make plots` runs the chain's sparam and noise
+benches at the four corners and draws the datasheet's curves (`doc/datasheet_*.png`).
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `spice/` | one block a file: `lna`, `lat180_core`, `lat90_core`, `lat45_core`, `isamp`, `bias`, the `coil` model, the lattice wrappers and the chain `clupas` |
 | `benches/` | ngspice decks and their post scripts, and the model's command bench (`model.py`) |
-| `clupas/` | two-port and lattice network arithmetic (`network.py`), lattice synthesis (`lattice.py`), model of errors and noise (`model.py`), core generator (`cores.py`), layout numbers and strap estimates (`layout.py`), measurements (`measure.py`) |
+| `clupas/` | two-port and lattice network arithmetic (`network.py`), lattice synthesis (`lattice.py`), model of errors and noise (`model.py`) and its records (`records.py`), core generator (`cores.py`), layout numbers and strap estimates (`layout.py`), coil area estimate (`coils.py`), measurements (`measure.py`), datasheet curves (`plots.py`) |
 | `layout/` | the Magic script that draws the lattice cores, and the picture renderer |
 | `signoff/` | the locked limits, the chain's configuration, one configuration for each drawn core, and the pending list |
 | `design/` | the crossing corners outside CI (`crossings.toml`), the front-end search (a parametrised copy of the LNA, lat180 and the interstage input with its own decks) and the chain-level polish of lat90 |
-| `tests/` | tests of the synthesis and the measurements, with their inputs in `tests/cases/` |
-| `doc/` | the design review table, the crossing table, notes on each design tried and each failure, and the layout pictures |
+| `tests/` | tests of the synthesis, the model, its records and the measurements, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet, the design review table, the crossing table, the model's records, notes on each design tried and each failure, and the pictures |

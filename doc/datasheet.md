@@ -119,7 +119,7 @@ the rows against coil Q at tt and ss_hot, and 200 spread samples at each of tt a
 | Record | Result (model) |
 |---|---|
 | Coil Q | every row met from Q 10 to 14 at tt and ss_hot; the pair is tuned for Q 12 |
-| 0.5 to 6 GHz | S21 under 3 dB below 1.8 GHz and above 4.5 GHz |
+| 0.5 to 6 GHz | S21 of the worst code at least 3 dB from 1.85 to 4.45 GHz |
 | Yield, every row | 94.5 % at tt, 57.5 % at ss_hot, set by the phase row |
 
 ## Area
