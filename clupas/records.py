@@ -184,8 +184,11 @@ def pyplot():
     return plot
 
 
-def caption(figure, run):
+def save(figure, path, run):
     figure.text(0.99, 0.01, f"model, {run}", ha="right", fontsize=6, color="0.4")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    print(f"wrote {path}")
 
 
 def plot_coil_q(rows, path, run):
@@ -201,10 +204,7 @@ def plot_coil_q(rows, path, run):
         axis.axvline(12, color="0.7", lw=0.6)
         axis.set(xlabel="Coil Q at 3 GHz", title=row.replace("_", " "))
     axes[0].legend(fontsize=7)
-    caption(figure, run)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    print(f"wrote {path}")
+    save(figure, path, run)
 
 
 def plot_sweep(rows, path, run):
@@ -222,10 +222,7 @@ def plot_sweep(rows, path, run):
     axes[1].set(xlabel="Frequency (GHz)", ylim=(0, 30), title="errors")
     axes[2].set(xlabel="Frequency (GHz)", ylabel="Noise figure (dB)", ylim=(0, 20))
     axes[1].legend(fontsize=7)
-    caption(figure, run)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    print(f"wrote {path}")
+    save(figure, path, run)
 
 
 def plot_yield(rows, path, run):
@@ -240,10 +237,7 @@ def plot_yield(rows, path, run):
     axes[0].set(xlabel="RMS phase error (deg)", ylabel="samples")
     axes[1].set(xlabel="RMS gain error (dB)")
     axes[0].legend(fontsize=7)
-    caption(figure, run)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    print(f"wrote {path}")
+    save(figure, path, run)
 
 
 def main(argv=None):
