@@ -35,8 +35,8 @@ into a 100 ohm differential load, at the four corners (tt, ss_hot, ss_cold, ff_c
 lattice cores are simulated from their drawn layouts (Magic extraction, capacitance only). The
 LNA, the interstage amplifier and the bias are simulated as schematics with estimated wire
 loads, so signoff marks each chain row "on the schematic". Every figure comes from
-`signoff run signoff/clupas.toml` as `.ci/run` ran it on a clean clone of commit 10aae0d, which
-ended in `SIGNOFF OPEN` with only the model's row open. The drawn cores' own configurations ended in `SIGNOFF PASS`.
+`signoff run signoff/clupas.toml` as `.ci/run` ran it on a clean clone of commit 9b69ece, which
+ended in `SIGNOFF PASS`, as did the drawn cores' own configurations.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -58,12 +58,10 @@ ended in `SIGNOFF OPEN` with only the model's row open. The drawn cores' own con
 | Noise figure, stretch | at most 5 dB | 5.58 dB | 6.05 dB (ss_hot) | missed, gates nothing |
 | RMS phase error, stretch | at most 3.5 deg | 5.51 deg | 5.90 deg (ss_hot) | missed, gates nothing |
 
-The model row is not from that CI run. It comes from `signoff run -j 2 signoff/clupas.toml`
-on a later tree after `make layout`, which ended in `SIGNOFF PASS` and is recorded in
-`doc/notes/model-bench.rst`. The model is built from the block simulations that its own bench
-(`benches/model.py`) makes at each corner. The datasheet (`doc/datasheet.md`) gives the
-electrical characteristics with their sources, the typical curves, the model's records and
-the area.
+The model row holds the model (`clupas/model.py`), built from the block simulations that
+its own bench (`benches/model.py`) makes at each corner, against the chain's transistors.
+The datasheet (`doc/datasheet.md`) gives the electrical characteristics with their sources,
+the typical curves, the model's records and the area.
 
 The project adds its own rows in `signoff/clupas.toml`:
 
@@ -110,8 +108,8 @@ extraction gives them (`doc/notes/switch-characterisation.rst`,
 extraction does not carry, that model puts the RMS phase error at 7.1 to 7.5 degrees at CI's
 corners, so the row's margin on silicon depends on the straps of lat45's series arm. At the
 crossings outside CI the chain misses S21 and the noise figure at the hot, low-supply corners
-with resistors low (`doc/crossings.rst`). Everything not met or not built yet stands in `signoff/pending`, which
-CI prints.
+with resistors low (`doc/crossings.rst`). `signoff/pending`, which CI prints, holds these
+crossing misses and the pair's budget test, a listed miss in `tests/test_lattice.py`.
 
 ## Ports
 

@@ -60,7 +60,8 @@ Over 2 to 4 GHz and all eight codes, from a 100 ohm differential source into a 1
 differential load. Min and max are taken over the four corners, typ at tt. The source column
 says where each figure comes from: "extracted" means the chain with the three lattice cores
 extracted from their layout (capacitance only) and the amplifiers and bias as schematics,
-from `signoff run signoff/clupas.toml` as `.ci/run` ran it on a clean clone of commit 10aae0d.
+from `signoff run signoff/clupas.toml` as `.ci/run` ran it on a clean clone of commit 9b69ece, which ended in
+`SIGNOFF PASS`.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -95,7 +96,8 @@ its block data at each corner and holds it against the chain (`doc/notes/model-b
 | ss_cold | 5.60 / 5.54 deg | 0.056 deg | 1.12 / 1.10 dB | 8.75 / 8.69 dB | 4.07 / 4.06 dB |
 | ff_cold | 4.50 / 4.49 deg | 0.070 deg | 0.99 / 0.96 dB | 6.07 / 6.07 dB | 5.15 / 5.12 dB |
 
-The specification holds the model within 1 degree of the transistors at every corner.
+The specification holds the model within 1 degree of the transistors at every corner. The
+CI run on commit 9b69ece read 0.055, 0.259, 0.056 and 0.070 degrees.
 
 ## Typical curves
 
@@ -131,7 +133,7 @@ the rows against coil Q at tt and ss_hot, and 200 spread samples at each of tt a
 | lat45_core | 38484 um2 | signoff, `signoff/lat45_core.toml` |
 | Thirteen coils | about 0.84 mm2 | estimate, square spirals by the modified Wheeler expression (`clupas/coils.py`) |
 
-The cores' areas are from the CI run on commit 10aae0d. The coil estimate takes each coil as
+The cores' areas are from the CI run on commit 9b69ece. The coil estimate takes each coil as
 a hollow square spiral of 10 um turns at 2 um spacing with 20 um of keep-out on every side
 (input coil 0.081 mm2, lat180's four coils 0.076 mm2 each, lat90's 0.041 and 0.082 mm2, lat45's
 0.026 and 0.079 mm2). It does not check their Q of 12. The LNA, the interstage amplifier, the
