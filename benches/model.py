@@ -11,9 +11,7 @@ import numpy as np
 sys.path.insert(0, ".")
 from clupas import bench, lattice, measure, model, network  # noqa: E402
 
-BOLTZMANN = 1.380649e-23
-T0 = 290.0
-R0 = 100.0
+BOLTZMANN, T0, R0 = model.BOLTZMANN, model.T0, model.R0
 
 # SWEEPS
 # the blocks on 50 MHz steps, so the band's 41 points of the chain lie on their grid

@@ -5,16 +5,12 @@ from pathlib import Path
 import numpy as np
 
 from clupas import measure
+from clupas.lattice import CORNERS
+from clupas.model import BOLTZMANN, T0
+from clupas.records import ROWS
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 RUNS = Path("build/plots")  # one folder a corner, as make plots copies the benches' output
-BOLTZMANN = 1.380649e-23
-T0 = 290.0
 SOURCE_OHM = 100.0
-PHASE_LIMIT = 6.0  # deg
-GAIN_LIMIT = 1.2  # dB
-NOISE_LIMIT = 6.5  # dB
-RETURN_LOSS_LIMIT = 10.0  # dB
 
 
 # RUN FOLDERS
@@ -77,8 +73,8 @@ def errors_figure(pyplot, runs):
         s21 = s[:, :, 1, 0]
         phase.plot(freq / 1e9, measure.phase_rms_deg(s21), label=corner)
         gain.plot(freq / 1e9, measure.gain_rms_db(s21), label=corner)
-    phase.axhline(PHASE_LIMIT, color="k", ls="--", lw=0.8)
-    gain.axhline(GAIN_LIMIT, color="k", ls="--", lw=0.8)
+    phase.axhline(ROWS["phase_rms"][1], color="k", ls="--", lw=0.8)
+    gain.axhline(ROWS["gain_rms"][1], color="k", ls="--", lw=0.8)
     phase.set(xlabel="Frequency (GHz)", ylabel="RMS phase error (deg)", ylim=(0, 8))
     gain.set(xlabel="Frequency (GHz)", ylabel="RMS gain error (dB)", ylim=(0, 1.6))
     phase.legend(fontsize=7)
@@ -92,8 +88,8 @@ def match_noise_figure(pyplot, runs, noise):
         match.plot(freq / 1e9, worst, label=corner)
     for corner, (freq, figures) in noise.items():
         nf.plot(freq / 1e9, figures.max(axis=0), label=corner)
-    match.axhline(-RETURN_LOSS_LIMIT, color="k", ls="--", lw=0.8)
-    nf.axhline(NOISE_LIMIT, color="k", ls="--", lw=0.8)
+    match.axhline(-ROWS["input_return_loss"][1], color="k", ls="--", lw=0.8)
+    nf.axhline(ROWS["noise_figure"][1], color="k", ls="--", lw=0.8)
     match.set(xlabel="Frequency (GHz)", ylabel="S11, worst code (dB)")
     nf.set(xlabel="Frequency (GHz)", ylabel="Noise figure, worst code (dB)")
     match.legend(fontsize=7)

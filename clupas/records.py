@@ -3,6 +3,7 @@ import copy
 import csv
 import dataclasses
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -13,14 +14,35 @@ BLOCKS = Path("build/model")  # one folder a corner, as the model bench leaves t
 OUT = Path("build/records")
 BAND = (2e9, 4e9)
 
-# binding rows of the specification, as (figure, bound, sense)
-ROWS = {
-    "phase_rms": ("phase_rms_max_deg", 6.0, "max"),
-    "gain_rms": ("gain_rms_max_db", 1.2, "max"),
-    "noise_figure": ("nf_max_db", 6.5, "max"),
-    "gain": ("s21_min_db", 3.0, "min"),
-    "input_return_loss": ("return_loss_min_db", 10.0, "min"),
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "clupas.limits.toml"
+# binding rows of the specification and the model's figure for each
+FIGURES = {
+    "phase_rms": "phase_rms_max_deg",
+    "gain_rms": "gain_rms_max_db",
+    "noise_figure": "nf_max_db",
+    "gain": "s21_min_db",
+    "input_return_loss": "return_loss_min_db",
 }
+
+
+def read_limits(path=LIMITS):
+    """(bound, sense) of each row in FIGURES, from the specification's limits."""
+    try:
+        specs = tomllib.loads(Path(path).read_text())["spec"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise SystemExit(f"records: can't read the rows of {path} ({error!r})") from None
+    limits = {}
+    for spec in specs:
+        if spec.get("name") in FIGURES:
+            sense = "max" if "max" in spec else "min"
+            limits[spec["name"]] = (float(spec[sense]), sense)
+    missing = set(FIGURES) - set(limits)
+    if missing:
+        raise SystemExit(f"records: {path} has no row {sorted(missing)}")
+    return limits
+
+
+ROWS = {row: (figure, *read_limits()[row]) for row, figure in FIGURES.items()}
 
 # COIL Q
 COIL_Q = np.arange(6.0, 30.5, 2.0)

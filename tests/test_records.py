@@ -78,3 +78,12 @@ def test_extreme_corners_spread_only_what_the_kit_does_not_cover():
     extreme = records.spread_of("ss_hot")
     assert all(extreme[key] == 0.0 for key in records.DIE_SPREAD)
     assert extreme["coil_q"] == records.SPREAD["coil_q"] > 0
+
+
+def test_rows_take_their_bounds_from_the_limits(tmp_path):
+    assert records.ROWS["phase_rms"][1:] == (6.0, "max")
+    assert records.ROWS["gain"][1:] == (3.0, "min")
+    garbled = tmp_path / "limits.toml"
+    garbled.write_text('[[spec]]\nname = "phase_rms"\nmax = 6.0\n')
+    with pytest.raises(SystemExit, match="has no row"):
+        records.read_limits(garbled)
