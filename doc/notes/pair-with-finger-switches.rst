@@ -121,3 +121,19 @@ What stays open
   662 fF and raise the front end's worst margin (ff_hot_lv, MIMs low) from -5.16 to
   -4.40 dB. It was kept, because the front end's match and noise were verified around the
   drawn lat180, and ``size180 --keep`` records its figures on the new switch tables.
+
+Failures found on the way
+-------------------------
+
+- ``clupas/lattice.py`` defined ``CROSSINGS`` twice. The second one, the two crossings that
+  lat180's objective takes, shadowed the pair's five, so the pair's record kept switch
+  tables for two crossings only and every test that reads the recorded cases failed. Fix:
+  lat180's list is ``CROSSINGS_180``.
+- The LNA and interstage two-ports in ``tests/cases`` dated from before the LNA's feedback
+  resistor went from 257 to 232 ohm, so ``test_lat180_front_end_at_tt`` agreed with the
+  record only because the record was as old. Fix: both files copied again from
+  ``build/design`` (``amp_stability`` at tt), and lat180's figures recorded on them with
+  ``size180 --keep``.
+- The cell Touchstones in ``tests/cases`` came from the schematic cores, which now differ
+  from the per-finger switch model. Fix: they are the core bench's output on the extracted
+  cores, and the test holds them against the drawn model, as the core bench does.
