@@ -9,9 +9,10 @@ vdd vdd 0 {vdd}
 * with the chain's input coil across its pins, which the chain holds outside the LNA cell
 * because the coil is a lumped model
 .include $ROOT/spice/coil.sp
+.include $ROOT/spice/input_coil.sp
 iref_lna 0 iref_lna 100u
 xbias_lna iref_lna vdd 0 nb_lna vcas_lna bias
-xcoil lna_inp lna_inn coil l=8.82n
+xcoil lna_inp lna_inn input_coil
 xlna lna_inp lna_inn lna_outp lna_outn vdd 0 nb_lna vcas_lna lna
 v1 lna_inp 0 dc 0 ac 1 portnum=1 z0=50
 v2 lna_inn 0 dc 0 ac 1 portnum=2 z0=50

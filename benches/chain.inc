@@ -1,5 +1,6 @@
 * CHAIN AND SUPPLIES
 .include $ROOT/spice/coil.sp
+.include $ROOT/spice/input_coil.sp
 .include $ROOT/spice/lat180.sp
 .include $ROOT/spice/lat90.sp
 .include $ROOT/spice/lat45.sp

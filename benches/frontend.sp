@@ -3,6 +3,7 @@ CLUPAS front end (lna, lat180, isamp), S-parameters both ways and noise figure
 * the interstage amplifier. B2 is taken in both states, since the 180 degree cell must not
 * move the interstage output.
 .include $ROOT/spice/coil.sp
+.include $ROOT/spice/input_coil.sp
 .include $ROOT/spice/lat180.sp
 .param b2=0
 
@@ -12,7 +13,7 @@ xbias iref vdd 0 nb vcas bias
 
 * INPUT COIL
 * The chain's input coil, which sits outside the LNA cell because it is a lumped model
-xcoil inp inn coil l=8.82n
+xcoil inp inn input_coil
 
 xlna inp inn lna_p lna_n vdd 0 nb vcas lna
 xlat180 lna_p lna_n mid_p mid_n b2 vdd 0 lat180
@@ -39,7 +40,7 @@ enoise_p nsource_p 0 nsource 0 0.5
 enoise_n nsource_n 0 nsource 0 -0.5
 rnoise_p nsource_p ninp 50 temp=-10.15
 rnoise_n nsource_n ninn 50 temp=-10.15
-xncoil ninp ninn coil l=8.82n
+xncoil ninp ninn input_coil
 xnlna ninp ninn nlna_p nlna_n vdd 0 nnb nvcas lna
 rnb2 b2_drive nb2 1k
 xnlat180 nlna_p nlna_n nmid_p nmid_n nb2 vdd 0 lat180

@@ -42,7 +42,8 @@ if abs(sum(terms.values()).sum() / total.sum() - 1) > 0.01:
 
 source = terms["_rsp"] + terms["_rsn"]
 # the input coil's loss counts with the LNA, since the chain holds it in front of the LNA
-own = sum(value for name, value in terms.items() if ".xlna." in name or name == "_r.xcoil.rcoil")
+own = sum(value for name, value in terms.items()
+          if ".xlna." in name or name == "_r.xcoil.xcoil.rcoil")
 frequency = vectors["frequency"]
 
 nf_db = 10 * np.log10((source + own) / source)

@@ -1,5 +1,6 @@
 LNA design bench: 100 ohm differential source, lat180 and interstage amplifier load
 .include $ROOT/spice/coil.sp
+.include $ROOT/spice/input_coil.sp
 .include $ROOT/spice/lat180_core.sp
 .include $ROOT/spice/lat180.sp
 .include $ROOT/spice/isamp.sp
@@ -23,7 +24,7 @@ rsp src_p inp 50 temp=-10.15
 rsn src_n inn 50 temp=-10.15
 
 * the chain's input coil, outside the LNA cell
-xcoil inp inn coil l=8.82n
+xcoil inp inn input_coil
 xlna inp inn outp outn vdd 0 nb vcas lna
 
 * LOAD

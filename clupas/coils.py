@@ -50,3 +50,94 @@ def coil_area(inductance):
     if not areas:
         raise ValueError(f"no hollow spiral of {inductance * 1e9:.2f} nH")
     return min(areas)
+
+
+# PI MODEL
+# Physical spiral model of Yue and Wong ("Physical modeling of spiral inductors on silicon",
+# sections II and III): the trace's skin-effect resistance, half the trace's oxide capacitance
+# to the substrate at each end, and the underpass overlap across the coil. The kit's metal-5
+# area capacitance stands for the whole oxide stack, and the substrate under it is taken as
+# grounded, so its resistance and capacitance are left out.
+Q = 12.0
+Q_FREQ = 3e9
+SHEET_M5 = 0.029  # ohm per square at typical
+THICKNESS_M5 = 1.26e-6  # m
+CAP_M5_SUBSTRATE = 6.32e-18  # F per um2
+CAP_M5_M4 = 68.33e-18  # F per um2, the underpass on metal 4
+TRACES = (10.0, 12.0, 14.0, 16.0, 18.0, 20.0, 23.0, 26.0, 30.0)  # um
+
+
+def trace_length(outer, turns, trace=TRACE, space=SPACE):
+    """Length (um) of a square spiral's trace, four sides a turn at the mean diameter."""
+    inner = outer - 2 * turns * trace - 2 * (turns - 1) * space
+    return 4 * turns * (outer + inner) / 2
+
+
+def skin_resistance(length, trace, freq=Q_FREQ):
+    """Series resistance (ohm) of a metal-5 trace at freq, current within a skin depth."""
+    resistivity = SHEET_M5 * THICKNESS_M5
+    depth = math.sqrt(resistivity / (math.pi * freq * MU0))
+    effective = depth * (1 - math.exp(-THICKNESS_M5 / depth))
+    return resistivity * length * 1e-6 / (trace * 1e-6 * effective)
+
+
+def q_resistance(inductance, q=Q, freq=Q_FREQ):
+    """Series resistance that gives the coil its Q at freq, as the specification sets it."""
+    return 2 * math.pi * freq * inductance / q
+
+
+def spiral(inductance, trace=TRACE, space=SPACE, turns=None):
+    """Geometry of the hollow spiral with the least oxide capacitance, or of the turns given."""
+    choices = []
+    for count in (turns,) if turns else TURNS:
+        try:
+            outer = outer_diameter(inductance, count, trace, space)
+        except ValueError:
+            continue
+        inner = outer - 2 * count * trace - 2 * (count - 1) * space
+        if inner < FILL_MIN * outer:
+            continue
+        length = trace_length(outer, count, trace, space)
+        choices.append({"turns": count, "trace_um": trace, "space_um": space,
+                        "outer_um": outer, "inner_um": inner, "length_um": length})
+    if not choices:
+        raise ValueError(f"no hollow spiral of {inductance * 1e9:.2f} nH with a {trace} um trace")
+    return min(choices, key=lambda geometry: geometry["length_um"] * geometry["trace_um"])
+
+
+def narrowest_trace(inductance, q=Q):
+    """The narrowest trace of TRACES whose spiral reaches Q at 3 GHz by its own resistance.
+
+    A small coil on metal 5 reaches Q 12 with no trace listed, and then takes the widest,
+    which comes nearest."""
+    for trace in TRACES:
+        try:
+            geometry = spiral(inductance, trace)
+        except ValueError:
+            continue
+        if skin_resistance(geometry["length_um"], trace) <= q_resistance(inductance, q):
+            return trace
+    return TRACES[-1]
+
+
+def pi_model(inductance, trace=None, q=Q):
+    """L, R, C across and C to ground at each end of a coil, from its planned spiral.
+
+    R gives exactly the coil's Q at 3 GHz. The trace, if not given, is the narrowest that
+    reaches that Q by its own skin-effect resistance, and q_reached says whether it does."""
+    trace = trace or narrowest_trace(inductance, q)
+    geometry = spiral(inductance, trace)
+    length, turns = geometry["length_um"], geometry["turns"]
+    trace_resistance = skin_resistance(length, trace)
+    return dict(geometry,
+                l_h=inductance,
+                r_ohm=q_resistance(inductance, q),
+                trace_r_ohm=trace_resistance,
+                q_reached=trace_resistance <= q_resistance(inductance, q),
+                c_ground_f=0.5 * length * trace * CAP_M5_SUBSTRATE,
+                c_across_f=turns * trace ** 2 * CAP_M5_M4)
+
+
+def self_resonance(pi):
+    """Self-resonance (Hz) with one end grounded: L against the capacitance at the other end."""
+    return 1 / (2 * math.pi * math.sqrt(pi["l_h"] * (pi["c_ground_f"] + pi["c_across_f"])))

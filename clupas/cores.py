@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from clupas import lattice, network
+from clupas import coils, lattice, network
 
 SIZES = Path("clupas/lattice_sizes.json")
 SPICE = Path("spice")
@@ -223,20 +223,48 @@ def core_text(cell, record):
     return "\n".join(lines)
 
 
+# COILS
+def coil_line(name, node_a, node_b, inductance_nh, trace=None, reason=None):
+    pi = coils.pi_model(inductance_nh * 1e-9, trace)
+    line = (f"{name} {node_a} {node_b} coil l={number(inductance_nh, 3)}n "
+            f"r={number(pi['r_ohm'], 3)} cs={femto(pi['c_across_f'])} cg={femto(pi['c_ground_f'])}")
+    return line + (f" ; {reason}" if reason else "")
+
+
+def spiral_reason(inductance_nh, trace=None):
+    pi = coils.pi_model(inductance_nh * 1e-9, trace)
+    text = (f"{pi['turns']} turns of {number(pi['trace_um'], 1)} um metal 5, "
+            f"{pi['outer_um']:.0f} um across")
+    return text if pi["q_reached"] else text + ", short of Q 12 by its own loss"
+
+
+def input_coil_text(record):
+    inductance = record["l_nh"]
+    return "\n".join([
+        HEADER,
+        ".subckt input_coil A B",
+        coil_line("xcoil", "A", "B", inductance, record.get("trace_um"),
+                  f"tunes the LNA input, {spiral_reason(inductance, record.get('trace_um'))}"),
+        ".ends input_coil", ""])
+
+
 # WRAPPER
 def wrapper_text(cell, record):
     reason = REASONS[cell]
-    lx, ly = number(record["lx_nh"], 3), number(record["ly_nh"], 3)
+    lx, ly = record["lx_nh"], record["ly_nh"]
+    lx_trace, ly_trace = record.get("lx_trace_um"), record.get("ly_trace_um")
     lines = [
         HEADER,
         f".subckt {cell} AP AN BP BN B VDD VSS",
         f"xcore AP AN BP BN B VDD VSS {cell}_core",
         "",
         "* COILS",
-        f"xlx_p AP BP coil l={lx}n ; series arms, {reason}",
-        f"xlx_n AN BN coil l={lx}n",
-        f"xly_p AP BN coil l={ly}n ; cross arms, {reason}",
-        f"xly_n AN BP coil l={ly}n",
+        coil_line("xlx_p", "AP", "BP", lx, lx_trace,
+                  f"series arms, {reason}, {spiral_reason(lx, lx_trace)}"),
+        coil_line("xlx_n", "AN", "BN", lx, lx_trace),
+        coil_line("xly_p", "AP", "BN", ly, ly_trace,
+                  f"cross arms, {reason}, {spiral_reason(ly, ly_trace)}"),
+        coil_line("xly_n", "AN", "BP", ly, ly_trace),
         "",
         "* WIRE LOADS",
         "* routing from the core's pads to the coils, outside the drawn core",
@@ -249,7 +277,7 @@ def wrapper_text(cell, record):
 
 def generated(sizes_path=SIZES):
     data = json.loads(Path(sizes_path).read_text())
-    files = {}
+    files = {SPICE / "input_coil.sp": input_coil_text(data["input_coil"])}
     for cell in CELLS:
         record = data["cells"][cell]
         files[SPICE / f"{cell}_core.sp"] = core_text(cell, record)

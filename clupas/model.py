@@ -9,13 +9,13 @@ from clupas import measure
 from clupas.lattice import (
     SIZES, check_switch, from_units, read_drawn, read_straps, switch_from_record)
 from clupas.network import (
-    COIL_Q, R0_PAIR, STATE_A, STATE_B, abcd_from_s, abcd_from_y, coil_impedance, coupling_abcd,
+    COIL_Q, R0_PAIR, STATE_A, STATE_B, abcd_from_s, abcd_from_y, coil_shunt_admittance, coupling_abcd,
     differential_y, lattice_admittance, s_from_abcd, switch_on_grid, y_from_abcd)
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0  # K
 R0 = R0_PAIR  # differential, at both ports and between blocks
-INPUT_COIL = 8.82e-9  # across RFINP and RFINN in spice/clupas.sp
+INPUT_COIL = json.loads(SIZES.read_text())["input_coil"]["l_nh"] * 1e-9  # spice/input_coil.sp
 CELLS = ("lat180", "lat90", "lat45")  # set by B2, B1 and B0
 CODES = 8
 
@@ -160,7 +160,7 @@ def amplifier_block(amplifier, freq, gain_db=0.0):
 
 
 def input_coil_block(corner, freq):
-    y = 1 / coil_impedance(INPUT_COIL * corner.coil_scale, freq, q=corner.coil_q)
+    y = coil_shunt_admittance(INPUT_COIL * corner.coil_scale, freq, q=corner.coil_q)
     abcd = np.zeros(freq.shape + (2, 2), dtype=complex)
     abcd[:, 0, 0] = abcd[:, 1, 1] = 1
     abcd[:, 1, 0] = y

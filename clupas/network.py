@@ -1,7 +1,10 @@
 import bisect
+import functools
 import math
 
 import numpy as np
+
+from clupas import coils
 
 # PORTS
 R0_PAIR = 100.0  # differential
@@ -208,6 +211,29 @@ def coil_impedance(inductance, freq, lossy=True, q=COIL_Q):
     return resistance + 2j * math.pi * freq * inductance
 
 
+@functools.lru_cache(maxsize=4096)
+def coil_capacitances(inductance, trace=None):
+    """C across and C to ground at each end of the coil's planned spiral, F."""
+    pi = coils.pi_model(inductance, trace)
+    return pi["c_across_f"], pi["c_ground_f"]
+
+
+def stamp_coil(stamp, a, b, inductance, freq, lossy=True, q=COIL_Q, trace=None):
+    """The pi coil between nodes a and b; a lossless coil has no capacitance either."""
+    jw = 2j * math.pi * np.asarray(freq, dtype=float)
+    across, ground = coil_capacitances(inductance, trace) if lossy else (0.0, 0.0)
+    stamp(a, b, 1 / coil_impedance(inductance, freq, lossy, q) + jw * across)
+    stamp(a, None, jw * ground)
+    stamp(b, None, jw * ground)
+
+
+def coil_shunt_admittance(inductance, freq, q=COIL_Q, trace=None):
+    """Differential admittance of a pi coil across a balanced line."""
+    jw = 2j * math.pi * np.asarray(freq, dtype=float)
+    across, ground = coil_capacitances(inductance, trace)
+    return 1 / coil_impedance(inductance, freq, q=q) + jw * (across + ground / 2)
+
+
 # TWO-PORT ARITHMETIC
 def s_from_y(y, r0):
     eye = np.eye(y.shape[-1])
@@ -321,8 +347,8 @@ def lattice_admittance(sizes, state, freq, switch, density=DENSITY_TYPICAL, para
             mim, cd = mim_at(sizes["c" + tag], density), mim_at(sizes["cd"], density)
         else:
             mim, cd = sizes["c" + tag], sizes["cd"]
-        stamp(port_switch, port_mim,
-              1 / coil_impedance(sizes["l" + tag], freq, parasitics, coil_q))
+        stamp_coil(stamp, port_switch, port_mim, sizes["l" + tag], freq, parasitics, coil_q,
+                   sizes.get("l" + tag + "_trace"))
 
         # inner node: switch source, CD, MIM bottom plate
         y_mim = jw * mim
@@ -435,7 +461,8 @@ def drawn_admittance(sizes, state, freq, switch, density, drawn, straps=None, co
         tag = "x" if kind == "series" else "y"
         features = sized_arm_features(sizes, kind)
         on = (state == STATE_B) == (kind == "series")
-        stamp(port_switch, port_mim, 1 / coil_impedance(sizes["l" + tag], freq, q=coil_q))
+        stamp_coil(stamp, port_switch, port_mim, sizes["l" + tag], freq, q=coil_q,
+                   trace=sizes.get("l" + tag + "_trace"))
         p, node = row_a[port_switch], inner[arm]
 
         y_mim = jw * (mim_at(sizes["c" + tag], density)

@@ -6,7 +6,7 @@ xbias IREF VDD VSS nb vcas bias
 * FRONT END
 * The input coil tunes out the LNA's input capacitance. It sits here, not in the LNA cell,
 * because the coils are lumped models outside every drawn cell.
-xcoil RFINP RFINN coil l=8.82n
+xcoil RFINP RFINN input_coil
 xlna RFINP RFINN lna_p lna_n VDD VSS nb vcas lna
 xlat180 lna_p lna_n mid_p mid_n B2 VDD VSS lat180
 xisamp mid_p mid_n isa_p isa_n VDD VSS nb isamp

@@ -1,5 +1,9 @@
-.subckt coil A B l=1n
-* series loss for Q = 12 at 3 GHz, constant over frequency
+.subckt coil A B l=1n r=0.1 cs=0 cg=0
+* pi model of the planned spiral: series loss for Q = 12 at 3 GHz, the underpass across
+* the coil and half the trace's oxide capacitance to the substrate (node 0) at each end
 lcoil A mid {l}
-rcoil mid B {2*3.14159265*3e9*l/12}
+rcoil mid B {r}
+cacross A B {cs}
+cground_a A 0 {cg}
+cground_b B 0 {cg}
 .ends coil

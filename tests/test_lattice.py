@@ -630,13 +630,10 @@ def test_ground_resistor_is_per_cell(recorded):
 
 
 def test_input_coil_is_the_same_everywhere():
-    values = set()
     for path in ("spice/clupas.sp", "benches/amp_stability.sp", "benches/lna.sp",
                  "benches/frontend.sp"):
-        found = re.findall(r"^x\w*coil \S+ \S+ coil l=(\S+)", (ROOT / path).read_text(), re.M)
-        assert found, f"{path} has no input coil"
-        values.update(found)
-    assert len(values) == 1
+        found = re.findall(r"^x\w*coil \S+ \S+ (\S+)$", (ROOT / path).read_text(), re.M)
+        assert found and set(found) == {"input_coil"}, f"{path} has no input coil"
 
 
 def test_generated_cells_match_sizes():

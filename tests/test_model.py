@@ -122,7 +122,7 @@ def test_ideal_lattices_match_analytic_cascade():
 
     jw = 2j * math.pi * BAND
     coil = model.INPUT_COIL
-    first = network.abcd_shunt(1 / (2 * math.pi * 3e9 * coil / 12 + jw * coil))
+    first = network.abcd_shunt(network.coil_shunt_admittance(coil, BAND))
     coupling_cap = 4 * 2.0 * (35.2 + 0.15) ** 2 * 1e-15
     last = network.cascade(network.abcd_shunt(jw * 0.03 * 10e-12 / 2),
                            network.abcd_series(2 / (jw * coupling_cap)))
@@ -182,7 +182,7 @@ def test_amplifier_noise_follows_its_source_admittance():
     f_min, rn, gamma_opt = 10 ** (2.0 / 10), 20.0, 0.3 * np.exp(1j * math.radians(40))
     lna = amplifier(BAND, s21=4.0, nfmin_db=2.0, rn_ohm=rn, gamma_opt=gamma_opt)
     corner = ideal_corner(BAND, lna, coil_q=math.inf)
-    y_source = 1 / 100 + 1 / (2j * math.pi * BAND * model.INPUT_COIL)
+    y_source = 1 / 100 + network.coil_shunt_admittance(model.INPUT_COIL, BAND, q=math.inf)
     y_opt = (1 - gamma_opt) / (1 + gamma_opt) / 100
     expected = f_min + rn / y_source.real * np.abs(y_source - y_opt) ** 2
     nf_db = model.chain(corner)["nf_db"]
@@ -193,7 +193,7 @@ def test_amplifier_noise_follows_its_source_admittance():
 def test_input_coil_loss_adds_its_conductance():
     # a shunt conductance G at T across a source R at T0 gives F = 1 + G R T / T0
     corner = ideal_corner(BAND, kelvin=358.15)
-    y = 1 / (2 * math.pi * 3e9 * model.INPUT_COIL / 12 + 2j * math.pi * BAND * model.INPUT_COIL)
+    y = network.coil_shunt_admittance(model.INPUT_COIL, BAND)
     expected = 1 + y.real * 100 * 358.15 / model.T0
     assert np.max(np.abs(model.chain(corner)["nf_db"] - 10 * np.log10(expected))) < 1e-9
 
@@ -291,8 +291,8 @@ def test_knobs_act_on_what_they_name(recorded_corner):
 
 
 def test_input_coil_is_the_chains():
-    found = re.findall(r"^xcoil RFINP RFINN coil l=(\S+)n$",
-                       (ROOT / "spice" / "clupas.sp").read_text(), re.M)
+    found = re.findall(r"^xcoil A B coil l=(\S+)n ",
+                       (ROOT / "spice" / "input_coil.sp").read_text(), re.M)
     assert [float(value) * 1e-9 for value in found] == [pytest.approx(model.INPUT_COIL)]
 
 
