@@ -29,8 +29,9 @@ $(VENV)/installed: pyproject.toml
 
 # CHAIN AT TYPICAL
 # each bench at tt, then the rows that signoff printed for it, in one table; a missed row
-# (exit 1) is a result, while a bench that can't run or a row left unmeasured fails
-chain: $(VENV)/installed
+# (exit 1) is a result, while a bench that can't run or a row left unmeasured fails; the
+# chain simulates the drawn cores' extraction, so the layout comes first
+chain: layout
 	@status=0; for bench in $(CHAIN_BENCHES); do \
 	  $(SIM) $$bench --corner tt || { code=$$?; [ $$code -eq 1 ] || status=$$code; }; done; \
 	{ echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; \
@@ -137,29 +138,39 @@ plots: layout
 
 # CROSSINGS
 # each block's shortest bench once at CI's corners and at the crossings; a missed row
-# (exit 1) is a result, and the table keeps signoff's own figures and verdicts
+# (exit 1) is a result, and the table keeps signoff's own figures and verdicts. A bench runs
+# its corners one after another in its own run folder, and up to CROSSING_JOBS benches run
+# side by side.
+CROSSING_JOBS ?= 4
+
 crossings: $(VENV)/installed
-	@rm -rf build/crossings; mkdir -p build/crossings; status=0; \
+	@rm -rf build/crossings; mkdir -p build/crossings
+	@$(MAKE) --no-print-directory -k -j $(CROSSING_JOBS) \
+	  $(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).runs); status=$$?; \
+	{ echo "| Bench | Corner | Run |"; echo "|---|---|---|"; \
+	  for bench in $(CROSSING_BENCHES); do cat build/crossings/$$bench.runs; done; echo; \
+	  echo "| Bench | Corner | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; \
+	  echo "|---|---|---|---|---|---|---|---|---|---|"; \
+	  for bench in $(CROSSING_BENCHES); do cat build/crossings/$$bench.rows; done; \
+	} > build/crossings.md; \
+	echo "crossings: build/crossings.md"; exit $$status
+
+build/crossings/%.runs:
+	@status=0; : > build/crossings/$*.rows; : > $@.part; \
 	for corner in $(CORNERS) $(CROSSINGS); do \
 	  case " $(CROSSINGS) " in *" $$corner "*) name=crossings; sim="$(CROSSING_SIM)";; \
 	    *) name=clupas; sim="$(SIM)";; esac; \
-	  for bench in $(CROSSING_BENCHES); do \
-	    $$sim $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.log 2>&1; \
-	    code=$$?; table=build/signoff/$$name.sim.$$bench/spec/table.md; \
-	    case $$code in 0) verdict="ran";; 1) verdict="ran, a row missed";; \
-	      *) verdict="did not run (exit $$code)"; status=2;; esac; \
-	    if [ -f $$table ] && grep -q "not measured" $$table; then \
-	      verdict="did not run, a row not measured"; status=2; fi; \
-	    echo "$$bench $$corner: $$verdict"; \
-	    echo "| $$bench | $$corner | $$verdict |" >> build/crossings/runs.md; \
-	    if [ $$code -le 1 ] && [ -f $$table ]; then \
-	      tail -n +3 $$table | sed "s/^/| $$bench | $$corner /" >> build/crossings/rows.md; fi; \
-	  done; done; \
-	{ echo "| Bench | Corner | Run |"; echo "|---|---|---|"; cat build/crossings/runs.md; echo; \
-	  echo "| Bench | Corner | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; \
-	  echo "|---|---|---|---|---|---|---|---|---|---|"; cat build/crossings/rows.md; \
-	} > build/crossings.md; \
-	echo "crossings: build/crossings.md"; exit $$status
+	  $$sim $* --corner $$corner --samples 0 > build/crossings/$*.$$corner.log 2>&1; \
+	  code=$$?; table=build/signoff/$$name.sim.$*/spec/table.md; \
+	  case $$code in 0) verdict="ran";; 1) verdict="ran, a row missed";; \
+	    *) verdict="did not run (exit $$code)"; status=2;; esac; \
+	  if [ -f $$table ] && grep -q "not measured" $$table; then \
+	    verdict="did not run, a row not measured"; status=2; fi; \
+	  echo "$* $$corner: $$verdict"; \
+	  echo "| $* | $$corner | $$verdict |" >> $@.part; \
+	  if [ $$code -le 1 ] && [ -f $$table ]; then \
+	    tail -n +3 $$table | sed "s/^/| $* | $$corner /" >> build/crossings/$*.rows; fi; \
+	done; mv $@.part $@; exit $$status
 
 # TESTS
 test: $(VENV)/installed

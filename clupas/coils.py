@@ -141,3 +141,54 @@ def pi_model(inductance, trace=None, q=Q):
 def self_resonance(pi):
     """Self-resonance (Hz) with one end grounded: L against the capacitance at the other end."""
     return 1 / (2 * math.pi * math.sqrt(pi["l_h"] * (pi["c_ground_f"] + pi["c_across_f"])))
+
+
+def grounded_q(pi, freq=Q_FREQ):
+    """Q at freq of the pi with one end grounded, as a one-port at the other end."""
+    w = 2 * math.pi * freq
+    admittance = (1 / complex(pi["r_ohm"], w * pi["l_h"])
+                  + 1j * w * (pi["c_across_f"] + pi["c_ground_f"]))
+    return -admittance.imag / admittance.real
+
+
+# COIL POSITIONS
+POSITIONS = (("input", "input coil, across RFINP and RFINN", None),
+             ("lat180", "lat180 arms (four, all equal)", ("lx", "ly")),
+             ("lat90", "lat90 series arms (two) and cross arms (two)", ("lx", "ly")),
+             ("lat45", "lat45 series arms (two) and cross arms (two)", ("lx", "ly")))
+
+
+def positions(data):
+    """Each coil position of the sizes file: name, inductance (H) and trace (um or None)."""
+    rows = [("input coil", data["input_coil"]["l_nh"] * 1e-9, data["input_coil"].get("trace_um"))]
+    for cell in ("lat180", "lat90", "lat45"):
+        record = data["cells"][cell]
+        kinds = (("arms", "lx"),) if record["lx_nh"] == record["ly_nh"] else (
+            ("series arms", "lx"), ("cross arms", "ly"))
+        for label, key in kinds:
+            rows.append((f"{cell} {label}", record[key + "_nh"] * 1e-9,
+                         record.get(key + "_trace_um")))
+    return rows
+
+
+def table(data):
+    lines = ["| Position | L | Spiral | R | Q at 3 GHz, series | Q at 3 GHz, one end grounded "
+             "| C to ground, each end | C across | Self-resonance, one end grounded |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for name, inductance, trace in positions(data):
+        pi = pi_model(inductance, trace)
+        spiral_text = (f"{pi['turns']} turns, {pi['trace_um']:g} um, {pi['outer_um']:.0f} um"
+                       + ("" if pi["q_reached"] else ", Q 12 not reached by metal 5"))
+        lines.append(
+            f"| {name} | {inductance * 1e9:.3f} nH | {spiral_text} | {pi['r_ohm']:.2f} ohm "
+            f"| {Q:g} | {grounded_q(pi):.1f} | {pi['c_ground_f'] * 1e15:.0f} fF "
+            f"| {pi['c_across_f'] * 1e15:.0f} fF | {self_resonance(pi) / 1e9:.2f} GHz |")
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    import json
+    import sys
+
+    print(table(json.loads(open(sys.argv[1] if len(sys.argv) > 1
+                                else "clupas/lattice_sizes.json").read())))

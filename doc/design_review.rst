@@ -286,3 +286,136 @@ tt (``notes/model-of-errors-and-noise.rst``).
      - The model refuses frequencies outside the switch tables and the amplifiers' data.
        The ``model`` bench sweeps the switch and both amplifiers from 0.5 to 6 GHz.
      - ``test_chain_needs_amplifiers_and_switch_tables_over_its_band``.
+
+Review after the drawn chain
+----------------------------
+
+The drawn and signed-off chain was reviewed against what the sign-off could not see: the
+coils' own capacitance, the straps that a capacitance-only extraction drops, the common mode
+below the band and what lies outside the IP. A second reviewer then checked the revised plan
+by hand with the project's own estimators. R22, R25, R28, R29, R30 and R35 belong to the
+front end's next round of work, and the table says so where their test is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - With each arm's strap R and L from the layout's estimate in series with its switch,
+       the chain read 7.64 degrees at tt and 7.26 at ss_hot against the 6 degree row. The
+       synthesis weighed the straps at a tenth, and the extraction never saw them.
+     - serious
+     - Both ends of every branch are pins of the core, and each branch's whole strap is a
+       lumped R and L at its pins in the wrapper, so every chain bench simulates it. The
+       synthesis and the model read the same values from the sizes file.
+     - COVERED_R21
+   * - R22
+     - The LNA's common-mode input resistance is negative from about 2.5 to 25 MHz (mu of
+       the common mode -1.05 from 1 MHz), and with 220 nH of common-mode inductance in each
+       input line the chain oscillates at 24 MHz at ss_hot.
+     - serious
+     - Stability from 1 MHz in both modes and a damped common mode at low frequency.
+     - Built by the front end's next round: project rows on mu from 1 MHz for each
+       amplifier and the chain, and the startup bench with 0.1 and 1 uH of common-mode
+       inductance. Not built yet.
+   * - R23
+     - The chain's output return loss is 2.2 to 3.5 dB, and into 150 ohm the RMS phase
+       error is 8.82 degrees at ss_hot.
+     - serious
+     - The output return loss is a figure of the sparam bench and stands in the datasheet.
+       The interstage output stage is a variable of the pair's design.
+     - COVERED_R23
+   * - R24
+     - 10 fF across each coil and 20 fF to ground at each end took the chain to 7.30
+       degrees, 1.58 dB and 8.78 dB input return loss at ss_hot.
+     - serious
+     - Every coil is a pi model of its planned spiral in every bench that signs off, in the
+       synthesis and in the model.
+     - Every chain row with the pi coils; ``test_pi_model_known_answer``,
+       ``test_pi_model_matches_the_area_fit_at_10_um``; the core bench against the
+       synthesis (rows ``synthesis_phase``, ``synthesis_gain``).
+   * - R25
+     - 100 fF on each RFIN pin gives 10.15 dB input return loss at ss_hot, and 150 fF
+       9.59 dB.
+     - serious
+     - The datasheet states the port capacitance each port tolerates, from a model record
+       over 0 to 200 fF.
+     - Built by the front end's next round: the port-capacitance record in
+       ``records.rst``. Not built yet.
+   * - R26
+     - The node between each switch and its MIM had no DC path. lat45's cross node sat at
+       -0.11 V 3 us after a code change at ss_hot, and a code reached statically and by
+       switching differed by 0.33 degrees.
+     - minor
+     - Every switch node returns to VSS through a kit poly resistor sized for about 10 ns
+       against the node's capacitance.
+     - COVERED_R26
+   * - R27
+     - The chain's mu of 1.006 at the sweep's ends is 1/|S22| of the passive output, not
+       an amplifier's margin.
+     - minor
+     - None in the circuit. The datasheet says what sets it.
+     - The amplifiers' own mu rows (``lna_stability``, ``isamp_stability``).
+   * - R28
+     - A DC load behind the output MIMs can't show in a linear S-parameter run, so the
+       biased-load rows equal the unbiased ones by construction.
+     - minor
+     - The biased load is judged on the lattice nodes' DC voltage in a transient.
+     - Built by the front end's next round. Not built yet; the ``sparam_cmload`` rows
+       stand until then.
+   * - R29
+     - VCAS is generated and used by no device.
+     - minor
+     - VCAS goes from the bias block, the LNA's ports and the benches.
+     - Built by the front end's next round; row ``supply_power``.
+   * - R30
+     - ff at 1.71 V and 85 C with resistors and MIMs low misses S21 and NF, behind a PASS,
+       because it is not a CI corner.
+     - minor
+     - The front end is designed for it, and it joins CI as a fifth corner once met.
+     - ``make crossings`` (``crossings.rst``) now; the fifth corner is built by the front
+       end's next round.
+   * - R31
+     - An 8.5 nH spiral of 10 um metal 5 carries about 130 fF to ground per end from its
+       area and 27 fF across, and reaches Q 13.5 from its DC resistance only, so Q 12 needs
+       more metal and more capacitance.
+     - serious
+     - The pi model takes Yue and Wong's skin-effect resistance and widens the trace until
+       the spiral reaches Q 12 at 3 GHz by itself, then takes that spiral's capacitances.
+       Coils that reach no Q 12 on metal 5 take the widest trace and say so.
+     - ``test_skin_resistance_known_answer``, ``test_trace_widens_until_q_12_is_reached``;
+       every chain row with the pi coils.
+   * - R32
+     - Most of lat45's 56 pH series strap lies inside the core, and an inner-strap bound of
+       6 pH is out of reach and could not be certified by an estimate without mutual terms.
+     - serious
+     - Each branch's whole strap sits at its pins in the wrapper. w^2 L C is reported per
+       branch as a layout aim and gates nothing.
+     - COVERED_R32
+   * - R33
+     - The input coil's own capacitance adds at least 94 fF differential to the 0.36 pF it
+       tunes, past what one shunt resonator can match to 11 dB over the octave.
+     - serious
+     - The input coil carries its capacitance in the chain, and the input coil, the LNA's
+       input capacitance and a second matching element are front-end variables.
+     - Row ``input_return_loss`` with the pi coils; COVERED_R33
+   * - R34
+     - The pair's own search without straps read 6.3 to 7.3 degrees at its worst cases, and
+       a met row would break once the straps landed.
+     - serious
+     - Target 5.5 degrees at every CI corner with the straps. The error split and the
+       search are done in the model first, and the straps land with the pair.
+     - COVERED_R34
+   * - R35
+     - Leads of 300 to 600 um between blocks are 0.24 to 0.49 nH, and 1 to 3 % coupling
+       between coils is 30 to 90 pH, in a pair that is not constant-resistance at its ports.
+     - serious
+     - The leads are the user's floor plan. The model records the rows against a series
+       inductance between blocks, and the datasheet states what the IP tolerates.
+     - Built by the front end's next round: the lead record in ``records.rst``. Not built
+       yet.
