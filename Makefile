@@ -61,7 +61,7 @@ pair-inputs: $(VENV)/installed
 
 # the pair is judged with the drawn model, fitted to the extraction of the cores before it
 sizes: design
-	$(PYTHON) -m clupas.lattice size180
+	$(PYTHON) -m clupas.size180
 	$(PYTHON) -m clupas.cores
 	$(MAKE) --no-print-directory drawn pair-inputs
 	$(PYTHON) -m clupas.lattice pair --drawn

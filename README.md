@@ -99,7 +99,7 @@ The coils are lumped models and are not drawn.
 The front end is a current-reuse shunt-feedback LNA behind an 8.82 nH input coil, lat180 and
 the interstage amplifier's input, sized together at every corner and at the crossings
 `ff_hot_lv` and `ss_hot_plow` (`design/frontend_search/search.py`, then
-`python3 -m clupas.lattice size180`). Its three designs are recorded in
+`python3 -m clupas.size180`). Its three designs are recorded in
 `doc/notes/frontend-first-design.rst`, `frontend-second-design.rst` and
 `frontend-third-design.rst`. The pair is synthesised against a model of the drawn cores
 fitted to their extraction, with the switches characterised one device a finger as the
