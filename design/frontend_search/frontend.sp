@@ -13,13 +13,13 @@ ebalun_p source_p 0 source 0 0.5
 ebalun_n source_n 0 source 0 -0.5
 rsource_p source_p inp 50 temp=-10.15
 rsource_n source_n inn 50 temp=-10.15
-xcoil inp inn coil l={lcoil}
+xcoil inp inn coil l={lcoil} r={rcoil} cs={cscoil} cg={cgcoil}
 xlna inp inn lo_p lo_n vdd 0 nb lnax %LNA%
 xlat lo_p lo_n mid_p mid_n vdd_i 0 latx %LAT%
 xisa mid_p mid_n outp outn vdd_i 0 nb isampx %ISA%
 rload_p outp 0 50 noisy=0
 rload_n outn 0 50 noisy=0
-.param lcoil=%LCOIL%
+.param %COIL%
 .control
 op
 let lna_mw = -1000*i(vdd)*v(vdd)

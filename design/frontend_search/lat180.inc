@@ -1,9 +1,9 @@
 * lat180 in code 0 with its sizes as parameters, for the front-end search only
-.subckt latx AP AN BP BN VDD VSS lind=14n cap=2.7 wsw=72 rgnd=20k
-xlx_p AP BP coil l={lind}
-xlx_n AN BN coil l={lind}
-xly_p AP BN coil l={lind}
-xly_n AN BP coil l={lind}
+.subckt latx AP AN BP BN VDD VSS lind=14n rind=0.1 csind=0 cgind=0 cap=2.7 wsw=72 rgnd=20k
+xlx_p AP BP coil l={lind} r={rind} cs={csind} cg={cgind}
+xlx_n AN BN coil l={lind} r={rind} cs={csind} cg={cgind}
+xly_p AP BN coil l={lind} r={rind} cs={csind} cg={cgind}
+xly_n AN BP coil l={lind} r={rind} cs={csind} cg={cgind}
 xsw_sp AP VSS inner_sp VSS sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 nf={max(1,floor(wsw/5+0.5))} ad={wsw/2*0.29} as={wsw/2*0.29} pd=10 ps=10
 xsw_sn AN VSS inner_sn VSS sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 nf={max(1,floor(wsw/5+0.5))} ad={wsw/2*0.29} as={wsw/2*0.29} pd=10 ps=10
 xsw_cp AP gon inner_cp VSS sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 nf={max(1,floor(wsw/5+0.5))} ad={wsw/2*0.29} as={wsw/2*0.29} pd=10 ps=10

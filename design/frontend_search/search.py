@@ -9,6 +9,8 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
+from clupas import coils
+
 HERE = Path("design/frontend_search")
 OUT = Path("build/frontend_search")
 CONFIG = HERE / "search.toml"
@@ -19,15 +21,15 @@ CI_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 VARIABLES = (
     ("wn", 250, 80, 262), ("wp", 380, 80, 700), ("iside", 5.5e-3, 3e-3, 5.5e-3),
     ("cn", 3.58, 0.8, 6), ("rf", 248, 100, 900), ("rl", 804, 150, 3000),
-    ("cout", 2.74, 1, 10), ("lcoil", 8.76e-9, 2e-9, 20e-9), ("lind", 7.63e-9, 4e-9, 20e-9),
+    ("cout", 2.74, 1, 10), ("lcoil", 8.76e-9, 2e-9, 20e-9), ("lind", 7.63e-9, 2e-9, 20e-9),
     ("cap", 0.722, 0.2, 6), ("wsw", 44.3, 20, 300), ("icn", 2.71, 0.8, 10),
     ("rb", 416, 100, 3000), ("rcasp", 0.5, 0.3, 0.55),
 )
 
 # TARGETS
-GAIN_2G = 12.0  # dB, front end into 100 ohm
-GAIN_4G = 8.0
-NOISE_MAX = 5.5  # dB
+GAIN_2G = 13.5  # dB, front end into 100 ohm
+GAIN_4G = 9.5
+NOISE_MAX = 5.2  # dB
 SDD11_MAX = -11.5  # dB
 HEADROOM_MIN = 55.0  # mV, LNA stack
 ISAMP_HEADROOM_MIN = 60.0  # mV, interstage stack, CI corners only
@@ -45,9 +47,18 @@ def circuits(values):
                rcasp=round(values["rcasp"], 3))
     lattice = dict(lind=f"{values['lind'] * 1e9:.3f}n", cap=round(values["cap"], 3),
                    wsw=round(values["wsw"], 1), rgnd="20k")
+    lattice.update(pi_parameters(values["lind"], "ind"))
     isamp = dict(cn=round(values["icn"], 3), cp=round(values["icn"] / 2, 3),
                  rb=round(values["rb"], 1), ki=1.0)
-    return lna, lattice, isamp, f"{values['lcoil'] * 1e9:.3f}n"
+    return lna, lattice, isamp, pi_parameters(values["lcoil"], "coil")
+
+
+def pi_parameters(inductance, suffix):
+    # the coil as the chain has it, with its spiral's capacitance
+    pi = coils.pi_model(round(inductance * 1e12) * 1e-12)
+    return {f"l{suffix}": f"{pi['l_h'] * 1e9:.3f}n", f"r{suffix}": round(pi["r_ohm"], 3),
+            f"cs{suffix}": f"{pi['c_across_f'] * 1e15:.1f}f",
+            f"cg{suffix}": f"{pi['c_ground_f'] * 1e15:.1f}f"}
 
 
 def simulate(bench, corner, parts):
@@ -55,7 +66,8 @@ def simulate(bench, corner, parts):
     text = (HERE / "frontend.sp").read_text()
     for key, part in (("%LNA%", lna), ("%LAT%", lattice), ("%ISA%", isamp)):
         text = text.replace(key, " ".join(f"{name}={value}" for name, value in part.items()))
-    (OUT / f"{bench}.sp").write_text(text.replace("%LCOIL%", coil))
+    coil = " ".join(f"{name}={value}" for name, value in coil.items())
+    (OUT / f"{bench}.sp").write_text(text.replace("%COIL%", coil))
     run = subprocess.run(["signoff", "sim", str(CONFIG), bench, "--corner", corner],
                          capture_output=True, text=True)
     line = re.search(rf"^{bench} {corner}: (.*)$", run.stdout, re.M)
