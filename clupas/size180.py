@@ -168,7 +168,8 @@ def size_180_record(arguments, command):
         command = f"{data['made_by']['lat180']}, then {command}"
     else:
         sizes = rounded(size_180(cases))
-    data["switches"] = switches_record(arguments)
+    # the pair's record, quantised and with the crossings, stays where there is one
+    data["switches"] = {**switches_record(arguments), **data["switches"]}
     data["made_by"]["lat180"] = command
     record = cell_record(sizes)
     typical = next(case for case in cases if case["corner"] == "tt")
