@@ -56,8 +56,8 @@ xcpref pref VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * LOAD
 * The stack's current never flows in the load, which only sets the gain with the lattice
 * in parallel. Its centre ocm is a virtual ground for the differential signal.
-xrl_p drain_p ocm VSS sky130_fd_pr__res_high_po w=5.73 l=7.44 ; 495 ohm, front-end search
-xrl_n drain_n ocm VSS sky130_fd_pr__res_high_po w=5.73 l=7.44
+xrl_p drain_p ocm VSS sky130_fd_pr__res_high_po w=5.73 l=18.15 ; 1.1 kOhm, front-end search
+xrl_n drain_n ocm VSS sky130_fd_pr__res_high_po w=5.73 l=18.15
 * 15 pF at the centre lowers the common-mode load at a few hundred MHz, where the
 * coupled ports are nearly lossless and a 5 pF centre left mu of the common mode at 0.995
 xcocm1 ocm VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -65,26 +65,26 @@ xcocm2 ocm VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcocm3 ocm VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * SHUNT FEEDBACK
-* 232 ohm from each drain to its own pin, in two halves with a MIM between them for DC.
+* 243 ohm from each drain to its own pin, in two halves with a MIM between them for DC.
 * The bottom plate sits in the middle, where it loads neither the pin nor the drain.
-xrf1_p1 drain_p fb_p VSS sky130_fd_pr__res_high_po w=5.73 l=2.8 ; two 232 ohm in parallel, front-end search, lowered from 257 ohm for the match with the extracted lat180 at ss_hot
-xrf1_p2 drain_p fb_p VSS sky130_fd_pr__res_high_po w=5.73 l=2.8
+xrf1_p1 drain_p fb_p VSS sky130_fd_pr__res_high_po w=5.73 l=3 ; two 243 ohm in parallel, front-end search with the coils' capacitance
+xrf1_p2 drain_p fb_p VSS sky130_fd_pr__res_high_po w=5.73 l=3
 xcf_p fb_p fbg_p sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 ; 2 pF
-xrf2_p1 fbg_p INP VSS sky130_fd_pr__res_high_po w=5.73 l=2.8
-xrf2_p2 fbg_p INP VSS sky130_fd_pr__res_high_po w=5.73 l=2.8
-xrf1_n1 drain_n fb_n VSS sky130_fd_pr__res_high_po w=5.73 l=2.8
-xrf1_n2 drain_n fb_n VSS sky130_fd_pr__res_high_po w=5.73 l=2.8
+xrf2_p1 fbg_p INP VSS sky130_fd_pr__res_high_po w=5.73 l=3
+xrf2_p2 fbg_p INP VSS sky130_fd_pr__res_high_po w=5.73 l=3
+xrf1_n1 drain_n fb_n VSS sky130_fd_pr__res_high_po w=5.73 l=3
+xrf1_n2 drain_n fb_n VSS sky130_fd_pr__res_high_po w=5.73 l=3
 xcf_n fb_n fbg_n sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xrf2_n1 fbg_n INN VSS sky130_fd_pr__res_high_po w=5.73 l=2.8
-xrf2_n2 fbg_n INN VSS sky130_fd_pr__res_high_po w=5.73 l=2.8
+xrf2_n1 fbg_n INN VSS sky130_fd_pr__res_high_po w=5.73 l=3
+xrf2_n2 fbg_n INN VSS sky130_fd_pr__res_high_po w=5.73 l=3
 cw_cf_p fb_p VSS 60f ; bottom plate
 cw_cf_n fb_n VSS 60f
 
 * OUTPUT COUPLING
-xcout_p drain_p OUTP sky130_fd_pr__cap_mim_m3_1 w=36.88 l=36.88 ; 2.7 pF, front-end search
-xcout_n drain_n OUTN sky130_fd_pr__cap_mim_m3_1 w=36.88 l=36.88
-cw_cout_p OUTP VSS 82f ; bottom plate, on the lattice side
-cw_cout_n OUTN VSS 82f
+xcout_p drain_p OUTP sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2 ; 1.39 pF, front-end search
+xcout_n drain_n OUTN sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2
+cw_cout_p OUTP VSS 42f ; bottom plate, on the lattice side
+cw_cout_n OUTN VSS 42f
 
 * PORT DC RETURNS
 * With both ports AC-coupled the LNA alone is almost lossless well below the band, and
