@@ -2,18 +2,18 @@
 
 * INPUT COUPLING AND TERMINATION
 * The NMOS and PMOS gates sit at separate DC levels, so each has its own MIM. Their two
-* bias resistors in parallel terminate lat180 in about 1.1 kOhm differential.
+* bias resistors in parallel terminate lat180 in about 1 kOhm differential.
 * The NMOS MIM is kept twice the PMOS one. The common-mode loop drives the PMOS gate
 * against the NMOS gate's signal, and with a smaller ratio the common-mode input
 * resistance goes negative below 40 MHz.
-xcinn_p ngate_p INP sky130_fd_pr__cap_mim_m3_1 w=38.15 l=38.15 ; 2.93 pF, front-end search, its bottom plate loads lat180
-xcinn_n ngate_n INN sky130_fd_pr__cap_mim_m3_1 w=38.15 l=38.15
-xcinp_p pgate_p INP sky130_fd_pr__cap_mim_m3_1 w=26.93 l=26.93 ; 1.47 pF
-xcinp_n pgate_n INN sky130_fd_pr__cap_mim_m3_1 w=26.93 l=26.93
-xrbias_p nbias ngate_p VSS sky130_fd_pr__res_high_po w=5.73 l=18.35 ; 1.11 kOhm, front-end search, half the termination
-xrbias_n nbias ngate_n VSS sky130_fd_pr__res_high_po w=5.73 l=18.35
-xrfb_p ocm pgate_p VSS sky130_fd_pr__res_high_po w=5.73 l=18.35 ; 1.11 kOhm, other half
-xrfb_n ocm pgate_n VSS sky130_fd_pr__res_high_po w=5.73 l=18.35
+xcinn_p ngate_p INP sky130_fd_pr__cap_mim_m3_1 w=38.96 l=38.96 ; 3.06 pF, front-end search, its bottom plate loads lat180
+xcinn_n ngate_n INN sky130_fd_pr__cap_mim_m3_1 w=38.96 l=38.96
+xcinp_p pgate_p INP sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 ; 1.53 pF
+xcinp_n pgate_n INN sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+xrbias_p nbias ngate_p VSS sky130_fd_pr__res_high_po w=5.73 l=16.04 ; 983 ohm, front-end search, half the termination
+xrbias_n nbias ngate_n VSS sky130_fd_pr__res_high_po w=5.73 l=16.04
+xrfb_p ocm pgate_p VSS sky130_fd_pr__res_high_po w=5.73 l=16.04 ; 983 ohm, other half
+xrfb_n ocm pgate_n VSS sky130_fd_pr__res_high_po w=5.73 l=16.04
 
 * CURRENT-REUSE STACK
 xmp_p pcas_p pgate_p VDD VDD sky130_fd_pr__pfet_01v8 w=420 l=0.15 nf=30 ad=60.9 as=64.96 pd=428.7 ps=457.3 ; gm/Id 10, wider only adds input capacitance
@@ -59,8 +59,8 @@ xcpmirror pmirror VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * WIRE LOADS
 * bottom plates of the coupling MIMs, 3 % of each, on the port side
-cw_inp INP VSS 132f
-cw_inn INN VSS 132f
+cw_inp INP VSS 138f
+cw_inn INN VSS 138f
 cw_outp OUTP VSS 180f
 cw_outn OUTN VSS 180f
 cw_drain_p drain_p VSS 20f
