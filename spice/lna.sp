@@ -58,11 +58,10 @@ xcpref pref VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * in parallel. Its centre ocm is a virtual ground for the differential signal.
 xrl_p drain_p ocm VSS sky130_fd_pr__res_high_po w=5.73 l=19.19 ; 1.16 kOhm, front-end search
 xrl_n drain_n ocm VSS sky130_fd_pr__res_high_po w=5.73 l=19.19
-* 15 pF at the centre lowers the common-mode load at a few hundred MHz, where the
-* coupled ports are nearly lossless and a 5 pF centre left mu of the common mode at 0.995
-xcocm1 ocm VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcocm2 ocm VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcocm3 ocm VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 5 pF at the centre keeps the common-mode pole of the 1.16 kOhm loads near 55 MHz. With
+* 15 pF the pole fell to 18 MHz and the chain oscillated there in common mode at ss_hot and
+* ss_cold, against the interstage input's negative common-mode resistance below 40 MHz.
+xcocm ocm VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * SHUNT FEEDBACK
 * 182 ohm from each drain to its own pin, in two halves with a MIM between them for DC.
