@@ -56,7 +56,8 @@ Other figures from the same commands:
 - ``lna``: gm/Id of the NMOS pair at most 12.9 (ss_cold), headroom at least 119 mV.
 - ``startup``: 25.6 mW at tt, settling in 0.72 us at tt and 0.24 us at ff_cold. At ss_hot
   and ss_cold the bench gives no figure, because the LNA's drains still move in the last
-  0.5 us, so the start-up and power rows are not measured there.
+  0.5 us, so the start-up and power rows are not measured there. The drains oscillate in
+  common mode, as found on the second design (``frontend-pi-coils-second-design.rst``).
 - The chain's RMS phase error (24 to 26 deg) belongs to the pair, which is not yet designed
   with the pi coils.
 
