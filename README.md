@@ -16,7 +16,7 @@ chain bench. The other blocks are still simulated as schematics.
 ## Block diagram
 
 ```
-             8.82 nH
+             6.1 nH
 RFIN_P/N --+--+-----+   +--------+   +-------+   +-------+   +-------+   10 pF
            )  | lna |-->| lat180 |-->| isamp |-->| lat90 |-->| lat45 |--||--> RFOUT_P/N
            +--+-----+   +--------+   +-------+   +-------+   +-------+
@@ -96,12 +96,14 @@ PDK's KLayout DRC deck, Magic's full rules and LVS in the same run:
 
 The coils are lumped models and are not drawn.
 
-The front end is a current-reuse shunt-feedback LNA behind an 8.82 nH input coil, lat180 and
-the interstage amplifier's input, sized together at every corner and at the crossings
-`ff_hot_lv` and `ss_hot_plow` (`design/frontend_search/search.py`, then
-`python3 -m clupas.size180`). Its three designs are recorded in
+The front end is a current-reuse shunt-feedback LNA behind a 6.1 nH input coil, lat180 and
+the interstage amplifier's input, sized together at the four corners with every coil as its
+spiral's pi model (`design/frontend_search/search.py`, then `python3 -m clupas.size180
+--keep`). Its three designs before the pi coils are recorded in
 `doc/notes/frontend-first-design.rst`, `frontend-second-design.rst` and
-`frontend-third-design.rst`. The pair is synthesised against a model of the drawn cores
+`frontend-third-design.rst`, and the three with them in `frontend-pi-coils-first-design.rst`
+and the two notes after it. With the pi coils the front end misses its gain, noise and match
+targets, and a topology change is proposed in `doc/notes/frontend-topology-proposal.rst`. The pair is synthesised against a model of the drawn cores
 fitted to their extraction, with the switches characterised one device a finger as the
 extraction gives them (`doc/notes/switch-characterisation.rst`,
 `doc/notes/pair-with-finger-switches.rst`). With the layout's strap estimates, which the

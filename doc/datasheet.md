@@ -14,7 +14,7 @@ each lattice core, so it has no RTL, no logic testbench and no digital flow.
 ## Block diagram
 
 ```
-             8.82 nH
+             6.1 nH
 RFIN_P/N --+--+-----+   +--------+   +-------+   +-------+   +-------+   10 pF
            )  | lna |-->| lat180 |-->| isamp |-->| lat90 |-->| lat45 |--||--> RFOUT_P/N
            +--+-----+   +--------+   +-------+   +-------+   +-------+
@@ -36,7 +36,7 @@ Code k = 4 B2 + 2 B1 + B0 advances the output phase by k x 45 degrees from code 
 | VDD | supply | 1.8 V nominal |
 | VSS | ground | substrate and signal ground |
 
-The input coil (8.82 nH across RFINP and RFINN) and the twelve lattice coils are lumped models
+The input coil (6.1 nH across RFINP and RFINN) and the twelve lattice coils are lumped models
 with a Q of 12 at 3 GHz. They are part of the IP's characterisation but are not drawn, and
 the user places them (see Area).
 
