@@ -18,7 +18,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLBACKEND := Agg
 
-.PHONY: all chain design pair-inputs sizes sizes-check cores drawn crossings layout images plots model-blocks coil-q sweep yield test signoff clean
+.PHONY: all chain design pair-inputs sizes sizes-check cores drawn crossings layout images plots model-blocks split coil-q sweep yield test signoff clean
 
 all: chain
 
@@ -104,14 +104,18 @@ images: layout
 	  $(RENDER_PYTHON) layout/render.py build/layout/$${cell}_core/$${cell}_core.gds doc/layout_$${cell}_core.png; done
 
 # MODEL RECORDS
-# the model bench leaves each corner's block files in build/model/CORNER; the records run the
-# model on them at tt and at the worst corner, and a missed row there (exit 1) is a result
+# the model bench leaves each corner's block files in build/model/CORNER, at every CI corner;
+# the records run the model at tt and at the worst corner, and a missed row (exit 1) is a result
 MODEL_CORNERS := tt ss_hot
 RUN_NAME = commit $$(git rev-parse --short HEAD)
 
 model-blocks: layout
-	@set -e; for corner in $(MODEL_CORNERS); do \
+	@set -e; for corner in $(CORNERS); do \
 	  $(SIM) model --corner $$corner --samples 0 > /dev/null || [ $$? -eq 1 ]; done
+
+# each CI corner's chain error taken apart into its causes, on the block files
+split: model-blocks
+	$(PYTHON) -m clupas.split
 
 coil-q: model-blocks
 	$(PYTHON) -m clupas.records coil-q --corners $(MODEL_CORNERS) --run "$(RUN_NAME)"

@@ -439,6 +439,9 @@ def from_units(record):
     sizes["w_cross"] = record["w_cross_um"]
     if "ground_res_kohm" in record:
         sizes["ground_res"] = record["ground_res_kohm"] * 1e3
+    for name in ("lx_trace", "ly_trace"):
+        if name + "_um" in record:
+            sizes[name] = record[name + "_um"]
     return sizes
 
 

@@ -9,8 +9,9 @@ from clupas import measure
 from clupas.lattice import (
     SIZES, check_switch, from_units, read_drawn, read_straps, switch_from_record)
 from clupas.network import (
-    COIL_Q, R0_PAIR, STATE_A, STATE_B, abcd_from_s, abcd_from_y, coil_shunt_admittance, coupling_abcd,
-    differential_y, lattice_admittance, s_from_abcd, switch_on_grid, y_from_abcd)
+    COIL_Q, DENSITY_TYPICAL, IDEAL_SWITCH, R0_PAIR, STATE_A, STATE_B, abcd_from_s, abcd_from_y,
+    coil_shunt_admittance, coupling_abcd, differential_y, lattice_admittance, s_from_abcd,
+    switch_on_grid, y_from_abcd)
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0  # K
@@ -87,10 +88,21 @@ class Corner:
     ron_scale: float = 1.0  # divides the switches' on-state conductance
     amplifier_gain_db: float = 0.0  # added to both amplifiers' S21
     straps: bool = False
+    strap_inductance_scale: float = 1.0
     input_coil: bool = True  # off where the LNA's S-parameters already hold it
     output_coupling: bool = True
     ideal_lattices: bool = False  # lossless coils, exact MIMs, no wire loads or DC return
     name: str = ""
+
+    # causes of error, each taken out of the named cells alone
+    ideal_cells: tuple = ()  # as ideal_lattices
+    lossless_coil_cells: tuple = ()  # coils of infinite Q, capacitances kept
+    bare_coil_cells: tuple = ()  # coils without their pi capacitances
+    ideal_switch_cells: tuple = ()  # a short when on, open when off, no drawn core around them
+    typical_mim_cells: tuple = ()  # MIMs at the typical density whatever the corner
+    unstrapped_cells: tuple = ()  # no straps even where straps is set
+    ideal_input_coil: bool = False  # lossless, without its capacitances
+    matched_isamp_output: bool = False  # isamp's S22 taken as zero, a 100 ohm source
 
 
 # NOISE CORRELATION MATRICES
@@ -152,15 +164,19 @@ def noise_figure_db(noise, source_ohm=R0):
 
 
 # BLOCKS
-def amplifier_block(amplifier, freq, gain_db=0.0):
+def amplifier_block(amplifier, freq, gain_db=0.0, matched_output=False):
     amplifier = amplifier.at(freq)
     s = amplifier.s.copy()
     s[:, 1, 0] *= 10 ** (gain_db / 20)
+    if matched_output:
+        s[:, 1, 1] = 0
     return abcd_from_s(s, R0), amplifier_noise(amplifier)
 
 
 def input_coil_block(corner, freq):
-    y = coil_shunt_admittance(INPUT_COIL * corner.coil_scale, freq, q=corner.coil_q)
+    ideal = corner.ideal_input_coil
+    y = coil_shunt_admittance(INPUT_COIL * corner.coil_scale, freq,
+                              q=math.inf if ideal else corner.coil_q, capacitance=not ideal)
     abcd = np.zeros(freq.shape + (2, 2), dtype=complex)
     abcd[:, 0, 0] = abcd[:, 1, 1] = 1
     abcd[:, 1, 0] = y
@@ -191,14 +207,31 @@ def lattice_kind(corner):
     return "drawn" if "drawn" in corner.sizes else "schematic"
 
 
+def cell_straps(data, cells=CELLS, where="sizes file"):
+    """Each cell's strap record, its own "straps" key first, else the file's "straps" record."""
+    record = {cell: data["cells"][cell]["straps"] for cell in cells
+              if "straps" in data["cells"].get(cell, {})}
+    older = [cell for cell in cells if cell not in record]
+    if older:
+        if "straps" not in data:
+            raise SystemExit(f"model: the {where} holds no straps for {', '.join(older)}")
+        record.update({cell: data["straps"].get(cell) for cell in older})
+    return read_straps({"straps": record}, where, cells)
+
+
+def scaled_straps(straps, inductance_scale):
+    return {kind: dict(strap, l_nh=strap["l_nh"] * inductance_scale)
+            for kind, strap in straps.items()}
+
+
 def lattice_blocks(corner, freq):
     """Each cell's (abcd, noise) in states A and B."""
     kind = lattice_kind(corner)
     drawn = read_drawn(corner.sizes) if kind == "drawn" else None
     straps = dict.fromkeys(CELLS)
     if corner.straps:
-        straps = read_straps({"straps": drawn["straps"]} if drawn else corner.sizes,
-                             cells=CELLS)
+        straps = {cell: scaled_straps(strap, corner.strap_inductance_scale)
+                  for cell, strap in cell_straps(corner.sizes).items()}
     switch = scaled_switch(corner.switch, corner.ron_scale, freq)
     density = corner.density * corner.density_scale
     blocks = {}
@@ -206,11 +239,22 @@ def lattice_blocks(corner, freq):
         sizes = from_units(corner.sizes["cells"][cell])
         sizes["lx"] *= corner.coil_scale
         sizes["ly"] *= corner.coil_scale
+        ideal = kind == "ideal" or cell in corner.ideal_cells
+        ideal_switch = cell in corner.ideal_switch_cells or cell in corner.ideal_cells
+        options = {
+            "parasitics": not ideal,
+            "straps": None if ideal or cell in corner.unstrapped_cells else straps[cell],
+            # the drawn model needs the simulated switch, so an ideal one sits in the schematic
+            "drawn": None if ideal or ideal_switch else drawn,
+            "coil_q": math.inf if cell in corner.lossless_coil_cells else corner.coil_q,
+            "coil_capacitance": cell not in corner.bare_coil_cells,
+        }
+        cell_switch = IDEAL_SWITCH if ideal_switch else switch
+        cell_density = DENSITY_TYPICAL if cell in corner.typical_mim_cells else density
         blocks[cell] = []
         for state in (STATE_A, STATE_B):
-            y = differential_y(lattice_admittance(
-                sizes, state, freq, switch, density, parasitics=kind != "ideal",
-                straps=straps[cell], drawn=drawn, coil_q=corner.coil_q))
+            y = differential_y(lattice_admittance(sizes, state, freq, cell_switch, cell_density,
+                                                  **options))
             blocks[cell].append((abcd_from_y(y), passive_noise(y, corner.kelvin)))
     return blocks
 
@@ -222,7 +266,8 @@ def chain(corner):
     if freq.ndim != 1 or freq.size < 1 or np.any(np.diff(freq) <= 0):
         raise ValueError("the corner's frequencies must rise")
     lna = amplifier_block(corner.lna, freq, corner.amplifier_gain_db)
-    isamp = amplifier_block(corner.isamp, freq, corner.amplifier_gain_db)
+    isamp = amplifier_block(corner.isamp, freq, corner.amplifier_gain_db,
+                            corner.matched_isamp_output)
     cells = lattice_blocks(corner, freq)
     first = [input_coil_block(corner, freq)] if corner.input_coil else []
     last = [coupling_block(corner, freq)] if corner.output_coupling else []

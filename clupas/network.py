@@ -218,19 +218,20 @@ def coil_capacitances(inductance, trace=None):
     return pi["c_across_f"], pi["c_ground_f"]
 
 
-def stamp_coil(stamp, a, b, inductance, freq, lossy=True, q=COIL_Q, trace=None):
+def stamp_coil(stamp, a, b, inductance, freq, lossy=True, q=COIL_Q, trace=None,
+               capacitance=True):
     """The pi coil between nodes a and b; a lossless coil has no capacitance either."""
     jw = 2j * math.pi * np.asarray(freq, dtype=float)
-    across, ground = coil_capacitances(inductance, trace) if lossy else (0.0, 0.0)
+    across, ground = coil_capacitances(inductance, trace) if lossy and capacitance else (0.0, 0.0)
     stamp(a, b, 1 / coil_impedance(inductance, freq, lossy, q) + jw * across)
     stamp(a, None, jw * ground)
     stamp(b, None, jw * ground)
 
 
-def coil_shunt_admittance(inductance, freq, q=COIL_Q, trace=None):
+def coil_shunt_admittance(inductance, freq, q=COIL_Q, trace=None, capacitance=True):
     """Differential admittance of a pi coil across a balanced line."""
     jw = 2j * math.pi * np.asarray(freq, dtype=float)
-    across, ground = coil_capacitances(inductance, trace)
+    across, ground = coil_capacitances(inductance, trace) if capacitance else (0.0, 0.0)
     return 1 / coil_impedance(inductance, freq, q=q) + jw * (across + ground / 2)
 
 
@@ -313,7 +314,7 @@ def stamper(y):
 
 
 def lattice_admittance(sizes, state, freq, switch, density=DENSITY_TYPICAL, parasitics=True,
-                       straps=None, drawn=None, coil_q=COIL_Q):
+                       straps=None, drawn=None, coil_q=COIL_Q, coil_capacitance=True):
     """Nodal admittance of AP AN BP BN: coils, switches, MIMs and wire loads.
 
     Each arm is the coil across (switch, inner node, MIM, strap). The inner node is
@@ -323,7 +324,8 @@ def lattice_admittance(sizes, state, freq, switch, density=DENSITY_TYPICAL, para
     plates with the drawn core's parasitics.
     """
     if drawn is not None:
-        return drawn_admittance(sizes, state, freq, switch, density, drawn, straps, coil_q)
+        return drawn_admittance(sizes, state, freq, switch, density, drawn, straps, coil_q,
+                                coil_capacitance)
     freq = np.asarray(freq, dtype=float)
     jw = 2j * math.pi * freq
     y = np.zeros((freq.size, 4, 4), dtype=complex)
@@ -348,7 +350,7 @@ def lattice_admittance(sizes, state, freq, switch, density=DENSITY_TYPICAL, para
         else:
             mim, cd = sizes["c" + tag], sizes["cd"]
         stamp_coil(stamp, port_switch, port_mim, sizes["l" + tag], freq, parasitics, coil_q,
-                   sizes.get("l" + tag + "_trace"))
+                   sizes.get("l" + tag + "_trace"), coil_capacitance)
 
         # inner node: switch source, CD, MIM bottom plate
         y_mim = jw * mim
@@ -422,7 +424,8 @@ def sized_arm_features(sizes, kind):
     return arm_features(count * side * side, 4 * count * side, sizes["w_" + kind], kind)
 
 
-def drawn_admittance(sizes, state, freq, switch, density, drawn, straps=None, coil_q=COIL_Q):
+def drawn_admittance(sizes, state, freq, switch, density, drawn, straps=None, coil_q=COIL_Q,
+                     coil_capacitance=True):
     """Nodal admittance of AP AN BP BN for a drawn core and its coils.
 
     Nodes beyond the four pads: the A feed's far end on each side (the switch row),
@@ -462,7 +465,7 @@ def drawn_admittance(sizes, state, freq, switch, density, drawn, straps=None, co
         features = sized_arm_features(sizes, kind)
         on = (state == STATE_B) == (kind == "series")
         stamp_coil(stamp, port_switch, port_mim, sizes["l" + tag], freq, q=coil_q,
-                   trace=sizes.get("l" + tag + "_trace"))
+                   trace=sizes.get("l" + tag + "_trace"), capacitance=coil_capacitance)
         p, node = row_a[port_switch], inner[arm]
 
         y_mim = jw * (mim_at(sizes["c" + tag], density)

@@ -290,6 +290,66 @@ def test_knobs_act_on_what_they_name(recorded_corner):
     assert lossless["s21_min_db"] > model.chain(corner)["figures"]["s21_min_db"] + 0.1
 
 
+def test_cause_knobs_act_on_their_cells_only(recorded_corner):
+    corner = dataclasses.replace(recorded_corner, straps=True)
+    plain = model.lattice_blocks(corner, BAND)
+    for knob in ("ideal_cells", "lossless_coil_cells", "bare_coil_cells", "ideal_switch_cells",
+                 "unstrapped_cells"):
+        turned = model.lattice_blocks(dataclasses.replace(corner, **{knob: ("lat90",)}), BAND)
+        for cell in model.CELLS:
+            moved = max(np.max(np.abs(turned[cell][state][0] - plain[cell][state][0]))
+                        for state in (0, 1))
+            assert (moved > 1e-3) == (cell == "lat90"), (knob, cell)
+    # at the typical density only the drawn MIMs' rounding could move
+    hot = dataclasses.replace(corner, density=network.DENSITY_HIGH)
+    typical = model.lattice_blocks(dataclasses.replace(hot, typical_mim_cells=model.CELLS), BAND)
+    for cell in model.CELLS:
+        assert np.max(np.abs(typical[cell][1][0] - plain[cell][1][0])) < 1e-12, cell
+
+
+def test_matched_isamp_output_is_an_isamp_without_reflection(recorded_corner):
+    isamp = recorded_corner.isamp
+    s = isamp.s.copy()
+    s[:, 1, 1] = 0
+    matched = model.chain(dataclasses.replace(recorded_corner, matched_isamp_output=True))["s"]
+    by_hand = model.chain(dataclasses.replace(recorded_corner,
+                                              isamp=dataclasses.replace(isamp, s=s)))["s"]
+    assert np.max(np.abs(matched - by_hand)) < 1e-12
+    assert np.max(np.abs(matched - model.chain(recorded_corner)["s"])) > 1e-3
+
+
+def test_ideal_input_coil_is_a_lossless_inductance(recorded_corner):
+    corner = dataclasses.replace(recorded_corner, input_coil=True, ideal_input_coil=True)
+    abcd, noise = model.input_coil_block(corner, BAND)
+    expected = 1 / (2j * math.pi * BAND * model.INPUT_COIL)
+    assert np.max(np.abs(abcd[:, 1, 0] / expected - 1)) < 1e-12
+    assert np.max(np.abs(noise)) == 0
+
+
+def test_cell_straps_take_the_cell_record_first():
+    cell = {"series": {"r_ohm": 1.0, "l_nh": 0.05}, "cross": {"r_ohm": 2.0, "l_nh": 0.1}}
+    older = {"series": {"r_ohm": 0.3, "l_nh": 0.02}, "cross": {"r_ohm": 0.2, "l_nh": 0.01}}
+    data = {"cells": {"lat90": {"straps": cell}, "lat45": {}}, "straps": {"lat45": older}}
+    straps = model.cell_straps(data, ("lat90", "lat45"))
+    assert straps["lat90"]["cross"] == cell["cross"]
+    assert straps["lat45"]["series"] == older["series"]
+    with pytest.raises(SystemExit):
+        model.cell_straps({"cells": {"lat90": {}, "lat45": {}}}, ("lat90", "lat45"))
+    with pytest.raises(SystemExit):
+        model.cell_straps({"cells": {"lat90": {}}, "straps": {}}, ("lat90",))
+
+
+def test_strap_inductance_scale_moves_only_the_inductance(recorded_corner):
+    corner = dataclasses.replace(recorded_corner, straps=True)
+    scaled = dataclasses.replace(corner, strap_inductance_scale=1.5)
+    sizes = json.loads(json.dumps(corner.sizes))
+    for cell in model.CELLS:
+        for strap in sizes["cells"][cell]["straps"].values():
+            strap["l_nh"] *= 1.5
+    by_hand = dataclasses.replace(corner, sizes=sizes)
+    assert np.max(np.abs(model.chain(scaled)["s"] - model.chain(by_hand)["s"])) < 1e-12
+
+
 def test_input_coil_is_the_chains():
     found = re.findall(r"^xcoil A B coil l=(\S+)n ",
                        (ROOT / "spice" / "input_coil.sp").read_text(), re.M)
