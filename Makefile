@@ -53,25 +53,27 @@ design: $(VENV)/installed
 	  $(CROSSING_SIM) switch --corner $$corner; \
 	  $(CROSSING_SIM) amp_stability --corner $$corner; done
 
-pair-inputs: $(VENV)/installed
-	@set -e; for corner in $(CORNERS); do \
-	  $(SIM) switch --corner $$corner; $(SIM) frontend --corner $$corner --samples 0; done
+# the model bench's block files at CI's corners and at the crossings, one corner at a time
+pair-inputs: model-blocks
 	@set -e; for corner in $(CROSSINGS); do \
-	  $(CROSSING_SIM) switch --corner $$corner; $(CROSSING_SIM) frontend --corner $$corner --samples 0; done
+	  $(CROSSING_SIM) model --corner $$corner --samples 0 > /dev/null || [ $$? -eq 1 ]; done
 
-# the pair is judged with the drawn model, fitted to the extraction of the cores before it
+# the pair is judged with the drawn model, fitted to the extraction of the cores before it;
+# one thread for numpy, because the thread count moves the search's last digits
+PAIR := OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m clupas.pair
+
 sizes: design
 	$(PYTHON) -m clupas.lattice size180
 	$(PYTHON) -m clupas.cores
 	$(MAKE) --no-print-directory drawn pair-inputs
-	$(PYTHON) -m clupas.lattice pair --drawn
+	$(PAIR)
 	$(PYTHON) -m clupas.cores
 	@set -e; for corner in $(CORNERS); do $(SIM) core --corner $$corner --samples 0; done
 
-# the pair's synthesis from fresh bench output and the committed drawn record must give the
-# committed sizes file again (about 5 minutes on one thread)
+# the pair's search from fresh block files and the committed drawn record must give the
+# committed pair again (about 15 minutes on one thread)
 sizes-check: pair-inputs
-	$(PYTHON) -m clupas.lattice pair --drawn --check
+	$(PAIR) --check
 
 cores: $(VENV)/installed
 	$(PYTHON) -m clupas.cores

@@ -10,10 +10,10 @@ from scipy import optimize
 
 from clupas.measure import code_errors_deg, gain_rms_db, phase_rms_deg, read_touchstone
 from clupas.network import (
-    ASSUMED_SWITCH, BOTTOM_PLATE, CD_MIN, COIL_Q, COUPLING_SIDE, COUPLING_SQUARES, DENSITY_HIGH,
-    DENSITY_LOW, DENSITY_TYPICAL, DRAWN_TERMS, DRAWN_UNITS, FEED, R0_PAIR, STATE_A, STATE_B,
-    SWITCH_KEYS, TABLE_KEYS, abcd_from_s, arm_features, cascade, coupling_abcd, drawn_capacitance,
-    lattice_abcd, lattice_network, s_from_abcd, switch_on_grid)
+    ASSUMED_SWITCH, BOTTOM_PLATE, CD_MIN, COIL_Q, DENSITY_HIGH, DENSITY_LOW, DENSITY_TYPICAL,
+    DRAWN_TERMS, DRAWN_UNITS, FEED, R0_PAIR, STATE_A, STATE_B, SWITCH_KEYS, TABLE_KEYS,
+    abcd_from_s, arm_features, cascade, coupling_abcd, drawn_capacitance, lattice_abcd,
+    lattice_network, s_from_abcd, switch_on_grid)
 
 # BAND AND PORTS
 F0 = math.sqrt(2e9 * 4e9)  # geometric centre of the band
@@ -224,18 +224,6 @@ def search_case(name, corner, density, switch, gamma, **extra):
         **extra}
 
 
-def load_cases(assumed_switch=False, assumed_source=None, switch_directory=None,
-               source_directory=None):
-    cases = []
-    for name, corner, density in CASES:
-        switch, switch_from = load_switch(corner, assumed_switch, switch_directory)
-        # the front end at a MIM crossing is taken at its transistors' corner
-        gamma, source_from = load_source(corner, assumed_source, source_directory)
-        cases.append(search_case(name, corner, density, switch, gamma,
-                                 switch_from=switch_from, source_from=source_from))
-    return cases
-
-
 # 180 DEGREE CELL
 # The cell sits between the LNA's output and the interstage amplifier's input, so it
 # is sized for the front end's gain between the simulated amplifiers, with the
@@ -373,47 +361,9 @@ def ground_res_180():
 
 
 # PAIR OPTIMISER
-PHASE_BUDGET = 5.0  # deg, the pair at every corner and crossing
-GAIN_BUDGET = 1.05  # dB
-LOSS_TARGET = 7.0  # dB, pair worst state at tt
-LOSS_WEIGHT = 0.02  # per dB of loss at tt
-LOSS_PENALTY = 0.5  # per dB beyond the target
 CD_OFFSET = 20.0  # fF, so that CD can reach zero in log space
-CD_STARTS = (0.0, 0.1, 0.3)  # normalised
-DRAWN_STARTS = (0.0,)  # a drawn pair has no CD to start from
-FIRST_EVALUATIONS = 2500  # each start
-POLISH_ROUNDS = 3
-POLISH_EVALUATIONS = 2500  # each round
-BARE = "_without_straps"
-
-# the simplex works on the MIM and switch crossings without straps, where it finds the
-# basin; the refinement then holds every case, with and without straps
-FIRST_CASES = ("tt", "cap_high_slow", "cap_low_fast", "cap_high_fast", "cap_low_slow")
-PRIMARY_CASES = ("tt", "cap_high_slow", "cap_low_fast", "ss_cold")  # CI's corners
-# CI's corners are held against the specification's 6 deg and 1.2 dB less what the chain
-# has read above the synthesis, because the budget can't be reached there
-PRIMARY_PHASE = 5.6  # deg
-PRIMARY_GAIN = 1.12  # dB
-# the steps bench's worst code at 3 GHz against its 11.25 degree row; the chain read 0.3 to
-# 0.55 degrees below this model at tt and ss_hot on the extracted cores
 STEP_TONE = 3e9
-STEP_BUDGET = 10.3  # deg
-EVERY_WEIGHT = 0.1  # on the worst case of all, straps and crossings, beside CI's corners
-REFINE_ITERATIONS = 60
-# the pair of the five-case synthesis, kept as a second fixed start for the refinement,
-# because from the equations the simplex ends in a basin that the refinement can't leave
-SEED_PAIR = (
-    {"lx_nh": 2.193, "ly_nh": 6.213, "cx_ff": 3394.7, "cy_ff": 640.9, "cd_ff": 0.0,
-     "w_series_um": 238.3, "w_cross_um": 32.9},
-    {"lx_nh": 1.123, "ly_nh": 13.094, "cx_ff": 7910.9, "cy_ff": 209.1, "cd_ff": 0.0,
-     "w_series_um": 355.3, "w_cross_um": 291.3},
-)
-REFINE_STEP = 1e-4  # log units, for the finite differences
-LOSS_HIGH_TARGET = 4.05  # dB, pair worst state at tt and 4 GHz
 ELEMENTS = ("lx", "ly", "cx", "cy")
-MARGIN_SHARPNESS = 100.0  # per unit of error over its limit
-POLISH_STEP = 0.03  # log units, about 3 % on each size
-POLISH_ROUND = 1000  # evaluations before a fresh simplex
 
 
 def to_units(sizes):
@@ -452,244 +402,6 @@ def rounded(sizes):
     if sizes["cd"] < CD_MIN:
         sizes["cd"] = 0.0
     return sizes
-
-
-class PairProblem:
-    """The pair's sizes in log space, judged at every case.
-
-    With straps, each case is judged with them and, under the suffix BARE, without
-    them, because the schematic and the extracted cores carry none.
-    """
-
-    def __init__(self, cases, freq=BAND, cost_of=None, straps=None, drawn=None):
-        self.cases = cases
-        self.freq = freq
-        self.straps = straps
-        self.drawn = drawn
-        self.cost_of = objective if cost_of is None else cost_of
-        nominal = [denormalise(design_equations(theta), R0_PAIR) for theta in (90, 45)]
-        lower, upper = [], []
-        for values in nominal:
-            for name in ELEMENTS:
-                unit = 1e9 if name.startswith("l") else 1e15
-                lower.append(math.log(values[name] * unit / 4))
-                # a coil beyond COIL_MAX would resonate on its own near the band
-                most = min(values[name] * 4, COIL_MAX) if name.startswith("l") else values[name] * 4
-                upper.append(math.log(most * unit))
-            # the layout draws no CD MIM, so a drawn pair keeps CD at zero
-            lower += [math.log(CD_OFFSET), math.log(WIDTH_MIN), math.log(WIDTH_MIN)]
-            upper += [math.log(CD_OFFSET + (3000 if drawn is None else 0)),
-                      math.log(WIDTH_MAX), math.log(WIDTH_MAX)]
-        self.bounds = optimize.Bounds(np.array(lower), np.array(upper))
-        self.evaluations = 0
-
-    def pack(self, sizes90, sizes45):
-        x = []
-        for sizes in (sizes90, sizes45):
-            x += [math.log(sizes[name] * (1e9 if name.startswith("l") else 1e15))
-                  for name in ELEMENTS]
-            x += [math.log(sizes["cd"] * 1e15 + CD_OFFSET), math.log(sizes["w_series"]),
-                  math.log(sizes["w_cross"])]
-        return np.clip(np.array(x), self.bounds.lb, self.bounds.ub)
-
-    def unpack(self, x):
-        x = np.clip(x, self.bounds.lb, self.bounds.ub)
-        cells = []
-        for part in (x[:7], x[7:]):
-            sizes = {name: math.exp(value) * (1e-9 if name.startswith("l") else 1e-15)
-                     for name, value in zip(ELEMENTS, part[:4])}
-            sizes["cd"] = max(math.exp(part[4]) - CD_OFFSET, 0.0) * 1e-15
-            sizes["w_series"] = math.exp(part[5])
-            sizes["w_cross"] = math.exp(part[6])
-            cells.append(sizes)
-        return cells
-
-    def evaluate(self, sizes90, sizes45):
-        results = evaluate_pair(sizes90, sizes45, self.cases, self.freq, self.straps, self.drawn)
-        if self.straps is not None:
-            bare = evaluate_pair(sizes90, sizes45, self.cases, self.freq, drawn=self.drawn)
-            results.update({name + BARE: figures for name, figures in bare.items()})
-        return results
-
-    def cost(self, x):
-        self.evaluations += 1
-        return self.cost_of(self.evaluate(*self.unpack(x)))
-
-
-def evaluate_pair(sizes90, sizes45, cases, freq=BAND, straps=None, drawn=None):
-    return {case["name"]: figures(pair_response(
-        sizes90, sizes45, freq, case["switch"], case["density"], case["source_gamma"], straps,
-        drawn), freq) for case in cases}
-
-
-def loss_cost(results):
-    loss = results["tt"]["loss_worst_db"]
-    return LOSS_WEIGHT * loss + LOSS_PENALTY * max(loss - LOSS_TARGET, 0.0)
-
-
-def error_ratios(results, phase=PHASE_BUDGET, gain=GAIN_BUDGET):
-    return np.array([[r["phase_rms_deg"] / phase, r["gain_rms_db"] / gain]
-                     for r in results.values()]).ravel()
-
-
-def step_ratios(results):
-    """The steps figure against its budget at CI's corners, without straps where both are."""
-    return np.array([results.get(name + BARE, results[name])["step_err_deg"] / STEP_BUDGET
-                     for name in PRIMARY_CASES if name in results])
-
-
-def objective(results):
-    return float(max(error_ratios(results).max(), step_ratios(results).max(initial=0.0))) \
-        + loss_cost(results)
-
-
-def margin_objective(results):
-    """Smooth worst case of every phase and gain error against its limit.
-
-    A hard maximum lets the simplex trade one case that sits at its limit for
-    another, so each figure near the worst one is charged as well.
-    """
-    ratios = np.concatenate([error_ratios(results), step_ratios(results)])
-    worst = ratios.max()
-    near = np.log(np.sum(np.exp(MARGIN_SHARPNESS * (ratios - worst)))) / MARGIN_SHARPNESS
-    return float(worst + near) + loss_cost(results)
-
-
-def starting_sizes(cd_norm, width_series=300.0, width_cross=60.0):
-    cells = []
-    for theta in (90, 45):
-        sizes = denormalise(design_equations(theta, cd_norm), R0_PAIR)
-        sizes.update(w_series=width_series, w_cross=width_cross)
-        cells.append(sizes)
-    return cells
-
-
-def optimise_pair(cases, straps=None, starts=CD_STARTS, first_evaluations=FIRST_EVALUATIONS,
-                  polish_rounds=POLISH_ROUNDS, polish_evaluations=POLISH_EVALUATIONS,
-                  refine_iterations=REFINE_ITERATIONS, log=print, drawn=None):
-    first = PairProblem([case for case in cases if case["name"] in FIRST_CASES], drawn=drawn)
-
-    def run(x, evaluations):
-        return optimize.minimize(first.cost, x, method="Nelder-Mead", bounds=first.bounds,
-                                 options={"maxfev": evaluations, "maxiter": evaluations,
-                                          "xatol": 1e-4, "fatol": 1e-6, "adaptive": True})
-
-    best = None
-    for cd_norm in starts:
-        x = first.pack(*starting_sizes(cd_norm))
-        log(f"start cd {cd_norm:g}: cost {first.cost(x):.4f}")
-        result = run(x, first_evaluations)
-        log(f"  after {result.nfev} evaluations: cost {result.fun:.4f}")
-        if best is None or result.fun < best.fun:
-            best = result
-
-    # a fresh simplex round the best point each round
-    for round_index in range(polish_rounds):
-        result = run(best.x, polish_evaluations)
-        log(f"polish {round_index + 1}: cost {result.fun:.4f} after {result.nfev} evaluations")
-        if result.fun < best.fun:
-            best = result
-
-    problem = PairProblem(cases, straps=straps, drawn=drawn)
-    problem.evaluations = first.evaluations
-    refined = [refine_pair(problem, x, refine_iterations, log)
-               for x in (best.x, problem.pack(*(from_units(record) for record in SEED_PAIR)))]
-    x, score = min(refined, key=lambda pair: pair[1])
-    log(f"refined score {score:.4f}")
-    return problem, problem.unpack(x)
-
-
-def refine_pair(problem, x, iterations, log=print):
-    """Least worst case by SLSQP on its epigraph.
-
-    The worst error ratio of CI's corners without straps (t1) and that of every case
-    (t2) are bounded by the ratios, and t1 + EVERY_WEIGHT t2 is minimised with the
-    loss at tt held to its targets. The end is kept only if it scores better than the
-    start, so that an unfinished run never returns worse. Returns the point and its score.
-    """
-    cache = {}
-
-    def ratios(x):
-        key = x.tobytes()
-        if key not in cache:
-            problem.evaluations += 1
-            results = problem.evaluate(*problem.unpack(x))
-            primary = np.concatenate([
-                error_ratios({name: results[name + (BARE if problem.straps else "")]
-                              for name in PRIMARY_CASES if name in results},
-                             PRIMARY_PHASE, PRIMARY_GAIN),
-                step_ratios(results)])
-            typical = [results[name] for name in ("tt", "tt" + BARE) if name in results]
-            loss = {key: max(r[key] for r in typical)
-                    for key in ("loss_worst_low_db", "loss_worst_high_db")}
-            cache.clear()
-            cache[key] = primary, error_ratios(results), loss
-        return cache[key]
-
-    def cost(z):
-        return z[-2] + EVERY_WEIGHT * z[-1]
-
-    def constraints(z):
-        primary, every, typical = ratios(z[:-2])
-        return np.concatenate([z[-2] - primary, z[-1] - every,
-                               [LOSS_TARGET - typical["loss_worst_low_db"],
-                                LOSS_HIGH_TARGET - typical["loss_worst_high_db"]]])
-
-    def score(x):
-        primary, every, typical = ratios(x)
-        loss = max(typical["loss_worst_low_db"] - LOSS_TARGET,
-                   typical["loss_worst_high_db"] - LOSS_HIGH_TARGET, 0.0)
-        return primary.max() + EVERY_WEIGHT * every.max() + LOSS_PENALTY * loss
-
-    start = np.clip(x, problem.bounds.lb, problem.bounds.ub)
-    primary, every, _ = ratios(start)
-    z = np.concatenate([start, [primary.max(), every.max()]])
-    bounds = optimize.Bounds(np.concatenate([problem.bounds.lb, [0, 0]]),
-                             np.concatenate([problem.bounds.ub, [10, 10]]))
-    log(f"refine start: score {score(start):.4f}")
-    if iterations < 1:
-        return start, score(start)
-    result = optimize.minimize(cost, z, method="SLSQP", bounds=bounds,
-                               constraints=[{"type": "ineq", "fun": constraints}],
-                               options={"maxiter": iterations, "eps": REFINE_STEP,
-                                        "ftol": 1e-7})
-    end = np.clip(result.x[:-2], problem.bounds.lb, problem.bounds.ub)
-    log(f"refine after {result.nit} iterations: score {score(end):.4f} ({result.message})")
-    return (end, score(end)) if score(end) < score(start) else (start, score(start))
-
-
-def polish_pair(cases, sizes90, sizes45, evaluations, straps=None, log=print, drawn=None):
-    """Restart the simplex from given sizes, charging the margin at the worst case.
-
-    Rounds of POLISH_ROUND evaluations start from a small simplex round the best
-    point so far. The rounded start is kept unless the rounded result beats it.
-    """
-    problem = PairProblem(cases, cost_of=margin_objective, straps=straps, drawn=drawn)
-    start = problem.pack(rounded(sizes90), rounded(sizes45))
-    best_x, best_cost = start, problem.cost(start)
-    log(f"polish start: cost {best_cost:.4f}")
-    left = evaluations
-    while left > 0:
-        budget = min(POLISH_ROUND, left)
-        simplex = np.vstack([best_x] + [best_x + POLISH_STEP * row
-                                        for row in np.eye(best_x.size)])
-        result = optimize.minimize(problem.cost, best_x, method="Nelder-Mead",
-                                   bounds=problem.bounds,
-                                   options={"maxfev": budget, "maxiter": budget,
-                                            "initial_simplex": simplex, "xatol": 1e-5,
-                                            "fatol": 1e-7, "adaptive": True})
-        left -= budget
-        log(f"  after {result.nfev} evaluations: cost {result.fun:.4f}")
-        if result.fun < best_cost:
-            best_x, best_cost = result.x, result.fun
-
-    polished = [rounded(sizes) for sizes in problem.unpack(best_x)]
-    initial = [rounded(sizes) for sizes in problem.unpack(start)]
-    if margin_objective(problem.evaluate(*polished)) >= margin_objective(
-            problem.evaluate(*initial)):
-        log("polish: rounded result no better than the start, start kept")
-        return problem, initial
-    return problem, polished
 
 
 # RECORD
@@ -997,73 +709,6 @@ def size_180_record(arguments, command):
     return data
 
 
-def pair_record(arguments, command):
-    cases = load_cases(arguments.assumed_switch, arguments.assumed_source, arguments.switch_dir)
-    data = common_record(start_record(arguments.sizes))
-    # the drawn model comes with the layout's straps, the schematic's estimates with their own
-    drawn = read_drawn(data, arguments.sizes) if arguments.drawn else None
-    straps = read_straps({"straps": drawn["straps"]} if drawn else data, arguments.sizes)
-    if arguments.start == "recorded":
-        if "lat90" not in data["cells"] or "lat45" not in data["cells"]:
-            raise SystemExit(f"lattice: {arguments.sizes} holds no pair to start from")
-        previous = data["made_by"]["lat90, lat45"]
-        problem, (sizes90, sizes45) = polish_pair(
-            cases, from_units(data["cells"]["lat90"]), from_units(data["cells"]["lat45"]),
-            arguments.evaluations, straps, drawn=drawn)
-        # the polish is only reproducible after the command that made its start
-        command = f"{previous}, then {command}"
-    else:
-        problem, (sizes90, sizes45) = optimise_pair(
-            cases, straps, starts=CD_STARTS if drawn is None else DRAWN_STARTS, drawn=drawn)
-    sizes90, sizes45 = rounded(sizes90), rounded(sizes45)
-    results = problem.evaluate(sizes90, sizes45)
-    data["made_by"]["lat90, lat45"] = command
-    data["cells"]["lat90"] = cell_record(sizes90)
-    data["cells"]["lat45"] = cell_record(sizes45)
-    data["pair"] = {"objective": objective(results), "evaluations": problem.evaluations,
-                    "phase_budget_deg": PHASE_BUDGET, "gain_budget_db": GAIN_BUDGET,
-                    "coupling": f"{COUPLING_SQUARES} squares of {COUPLING_SIDE} um a side"}
-    if arguments.start == "recorded":
-        data["pair"]["margin_objective"] = margin_objective(results)
-
-    # every corner the core bench runs at, with the pair's own rounded switch tables
-    switches = {}
-    for corner in CORNERS + CROSSINGS:
-        case = next((case for case in cases if case["corner"] == corner), None)
-        if case is None:
-            switch, source = load_switch(corner, arguments.assumed_switch, arguments.switch_dir)
-            switches[corner] = switch_record(quantised_switch(switch), source)
-        else:
-            switches[corner] = switch_record(case["recorded_switch"], case["switch_from"])
-    data["switches"] = switches
-    data["cases"] = {case["name"]: {
-        "switch_corner": case["corner"],
-        "density_ff_per_um2": case["density"],
-        "source_from": case["source_from"],
-        "source_gamma_re": case["source_gamma"].real.tolist(),
-        "source_gamma_im": case["source_gamma"].imag.tolist(),
-        **results[case["name"]],
-        "without_straps": results[case["name"] + BARE],
-    } for case in cases}
-    return data
-
-
-def check_pair(data, committed, where):
-    """Fail unless a fresh synthesis record gives the committed pair, inputs and figures."""
-    parts = [("cells", "lat90"), ("cells", "lat45"), ("straps",), ("cases",), ("switches",)]
-    differing = []
-    for part in parts:
-        fresh, kept = data, committed
-        for key in part:
-            fresh, kept = fresh.get(key), (kept or {}).get(key)
-        if dump_json(fresh) != dump_json(kept):
-            differing.append(" ".join(part))
-    if differing:
-        raise SystemExit(f"lattice: the synthesis differs from {where} in: "
-                         + ", ".join(differing))
-    print(f"lattice: the synthesis gives {where}'s pair again")
-
-
 def report(path):
     data = json.loads(Path(path).read_text())
     for part, command in data["made_by"].items():
@@ -1113,8 +758,7 @@ def main(argv=None):
     cell180.add_argument("--keep", action="store_true",
                          help="keep the recorded lat180 and record its figures on fresh bench "
                               "output")
-    pair = commands.add_parser("pair", help="size lat90 and lat45 into the front end's output")
-    for command in (cell180, pair):
+    for command in (cell180,):
         command.add_argument("--sizes", default=SIZES.as_posix(),
                              help="sizes file, updated in place")
         command.add_argument("--assumed-switch", action="store_true",
@@ -1122,19 +766,6 @@ def main(argv=None):
                                   "file is missing")
         command.add_argument("--switch-dir", metavar="DIR",
                              help=f"folder of switch_CORNER.json (default {DESIGN_DIR.as_posix()})")
-    pair.add_argument("--assumed-source", type=float, metavar="OHMS",
-                      help="resistive differential source where a corner's front end file is missing")
-    pair.add_argument("--start", choices=("equations", "recorded"), default="equations",
-                      help="start from the design equations (default) or polish the sizes "
-                           "file's pair against the margin at the worst case")
-    pair.add_argument("--evaluations", type=int, metavar="N",
-                      help="polish budget in model evaluations, with --start recorded")
-    pair.add_argument("--drawn", action="store_true",
-                      help="judge the pair with the drawn cores' parasitics and the layout's "
-                           "straps from the sizes file's drawn record")
-    pair.add_argument("--check", action="store_true",
-                      help="write nothing, and fail unless the synthesis gives the sizes "
-                           "file's pair again")
     drawn = commands.add_parser(
         "drawn", help="fit the drawn cores' parasitics to their extracted netlists and take "
                       "the layout's strap estimates")
@@ -1146,12 +777,6 @@ def main(argv=None):
     show = commands.add_parser("report", help="print the recorded sizes and figures")
     show.add_argument("--sizes", default=SIZES.as_posix())
     arguments = parser.parse_args(argv)
-    if arguments.command == "pair" and (arguments.start == "recorded") != (
-            arguments.evaluations is not None):
-        parser.error("--start recorded and --evaluations N go together")
-    if arguments.command == "pair" and arguments.evaluations is not None \
-            and arguments.evaluations < 1:
-        parser.error("--evaluations must be positive")
 
     command = "python3 -m clupas.lattice " + " ".join(argv)
     if arguments.command == "size180":
@@ -1161,11 +786,6 @@ def main(argv=None):
         data["drawn"] = calibrate_drawn(arguments.extracted)
         data["drawn"]["straps"] = layout_straps(arguments.straps)
         data["made_by"]["drawn"] = command
-    elif arguments.command == "pair":
-        data = pair_record(arguments, command)
-        if arguments.check:
-            check_pair(data, json.loads(Path(arguments.sizes).read_text()), arguments.sizes)
-            return
     else:
         report(arguments.sizes)
         return

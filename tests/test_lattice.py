@@ -320,64 +320,6 @@ def test_missing_amplifier_file_fails(tmp_path):
 
 # CHOSEN SIZES
 
-@pytest.mark.xfail(reason="listed miss in signoff/pending: the pair misses its budget at some "
-                          "cases", strict=False)
-def test_chosen_sizes_hold_at_mim_corners(recorded, capsys):
-    # every case, with the estimated straps and without them
-    data, sizes = recorded
-    cases = lattice.recorded_cases(data)
-    assert {case["density"] for case in cases} >= {network.DENSITY_LOW, network.DENSITY_HIGH}
-    assert {case["corner"] for case in cases} >= set(lattice.CORNERS + lattice.CROSSINGS)
-    # judged as the synthesis judged it, on the drawn model with the layout's straps if so made
-    drawn = lattice.read_drawn(data) if "--drawn" in data["made_by"]["lat90, lat45"] else None
-    straps = lattice.read_straps({"straps": drawn["straps"]} if drawn else data)
-    problem = lattice.PairProblem(cases, straps=straps, drawn=drawn)
-    results = problem.evaluate(sizes["lat90"], sizes["lat45"])
-    with capsys.disabled():
-        print()
-        for name, figures in results.items():
-            print(f"{name:30} {figures['phase_rms_deg']:.2f} deg {figures['gain_rms_db']:.3f} dB "
-                  f"RMS, worst state {figures['loss_worst_db']:.2f} dB down")
-    for name, case in data["cases"].items():
-        for recorded_figures, figures in ((case, results[name]),
-                                          (case["without_straps"], results[name + lattice.BARE])):
-            for key in ("phase_rms_deg", "gain_rms_db"):
-                assert figures[key] == pytest.approx(recorded_figures[key], abs=1e-6)
-    for figures in results.values():
-        assert figures["phase_rms_deg"] <= lattice.PHASE_BUDGET
-        assert figures["gain_rms_db"] <= lattice.GAIN_BUDGET
-
-
-def pair_results(phase, gain, loss=6.0, step=1.0):
-    return {f"case{index}": {"phase_rms_deg": p, "gain_rms_db": g, "loss_worst_db": loss,
-                             "step_err_deg": 1.0}
-            for index, (p, g) in enumerate(zip(phase, gain))} | {
-        "tt": {"phase_rms_deg": 1.0, "gain_rms_db": 0.1, "loss_worst_db": loss,
-               "step_err_deg": step}}
-
-
-def test_margin_objective_charges_cases_near_the_worst():
-    alone = pair_results((6.0, 3.0), (0.6, 0.6))
-    crowded = pair_results((6.0, 5.97), (0.6, 0.6))
-    assert lattice.objective(alone) == pytest.approx(lattice.objective(crowded))
-    assert lattice.margin_objective(crowded) > lattice.margin_objective(alone)
-    # never below the hard worst case, and above it by at most log(n) / sharpness
-    for results in (alone, crowded):
-        excess = lattice.margin_objective(results) - lattice.objective(results)
-        # two ratios a case and the steps ratio of tt, the one CI corner among them
-        assert 0 <= excess <= math.log(2 * len(results) + 1) / lattice.MARGIN_SHARPNESS + 1e-12
-
-
-def test_objective_charges_the_steps_at_ci_corners_only():
-    quiet = pair_results((3.0, 3.0), (0.6, 0.6))
-    stepped = pair_results((3.0, 3.0), (0.6, 0.6), step=2 * lattice.STEP_BUDGET)
-    assert lattice.objective(stepped) == pytest.approx(lattice.objective(quiet) - 3.0 /
-                                                       lattice.PHASE_BUDGET + 2.0)
-    # a case that is not one of CI's corners carries no steps ratio
-    stepped_elsewhere = quiet | {"case0": quiet["case0"] | {"step_err_deg": 90.0}}
-    assert lattice.objective(stepped_elsewhere) == pytest.approx(lattice.objective(quiet))
-
-
 def test_step_figure_reads_the_steps_bench_tone():
     # codes that step by exactly 45 degrees but for code 3, 4 degrees late at 3 GHz only
     freq = lattice.BAND
@@ -387,35 +329,7 @@ def test_step_figure_reads_the_steps_bench_tone():
     assert lattice.figures(codes, freq)["step_err_deg"] == pytest.approx(4.0)
 
 
-@pytest.mark.parametrize("argv", (["pair", "--evaluations", "10"],
-                                  ["pair", "--start", "recorded"],
-                                  ["pair", "--start", "recorded", "--evaluations", "0"]))
-def test_polish_needs_a_recorded_start_and_a_count(argv, tmp_path):
-    with pytest.raises(SystemExit):
-        lattice.main(argv + ["--sizes", str(tmp_path / "sizes.json")])
-    assert not (tmp_path / "sizes.json").exists()
-
-
-def test_polish_never_returns_worse_than_its_start(recorded):
-    data, sizes = recorded
-    cases = lattice.recorded_cases(data)
-    straps = lattice.read_straps(data)
-    problem, polished = lattice.polish_pair(cases, sizes["lat90"], sizes["lat45"], 6, straps,
-                                            log=lambda text: None)
-    start = lattice.margin_objective(problem.evaluate(sizes["lat90"], sizes["lat45"]))
-    assert lattice.margin_objective(problem.evaluate(*polished)) <= start
-    assert problem.evaluations <= 6 + 2 * len(problem.bounds.lb) + 4
-
-
 # SEARCH INPUTS
-
-def perturbed(case, scale):
-    """A case's recorded inputs with every number moved by scale, relative."""
-    switch = {key: (np.asarray(value) * (1 + scale) if key in network.TABLE_KEYS else value)
-              for key, value in case["recorded_switch"].items()}
-    return lattice.search_case(case["name"], case["corner"], case["density"], switch,
-                               case["source_gamma"] * (1 + scale))
-
 
 def test_recorded_inputs_are_the_search_inputs(recorded):
     # the record holds the rounded inputs exactly, so a search from it sees what made it
@@ -427,23 +341,6 @@ def test_recorded_inputs_are_the_search_inputs(recorded):
         table = data["switches"][case["corner"]]
         for key in network.TABLE_KEYS:
             assert np.array_equal(case["recorded_switch"][key], table[key])
-
-
-def test_search_lands_on_the_same_point_from_perturbed_inputs(recorded):
-    data, _ = recorded
-    cases = lattice.recorded_cases(data)
-    straps = lattice.read_straps(data)
-    ends = []
-    for scale in (1e-9, -1e-9):
-        assert not np.array_equal(cases[0]["source_gamma"] * (1 + scale),
-                                  cases[0]["source_gamma"])
-        moved = [perturbed(case, scale) for case in cases]
-        _, cells = lattice.optimise_pair(moved, straps, starts=(0.0,), first_evaluations=40,
-                                         polish_rounds=1, polish_evaluations=30,
-                                         refine_iterations=2,
-                                         log=lambda text: None)
-        ends.append([lattice.cell_record(lattice.rounded(sizes)) for sizes in cells])
-    assert ends[0] == ends[1]
 
 
 def test_quantised_rounds_on_one_decade_grid():

@@ -1,0 +1,407 @@
+import argparse
+import dataclasses
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from clupas import lattice, measure, model, records
+from clupas.lattice import (
+    SIZES, STEP_TONE, WIDTH_MAX, WIDTH_MIN, cell_record, denormalise, design_equations,
+    dump_json, from_units, rounded, start_record)
+from clupas.network import (
+    COIL_Q, COIL_Q_FREQ, R0_PAIR, STATE_A, STATE_B, abcd_from_y, abcd_series, coupling_abcd,
+    differential_y, lattice_admittance, s_from_abcd)
+
+# CASES
+# CI's corners are held to the targets; the crossings the specification's ranges allow
+# are weighted terms against the limits
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+CROSSINGS = ("ff_hot_lv", "ss_hot_plow", "ss_cold_plow", "ff_hot_phigh", "ff_cold_phigh")
+BLOCKS = records.BLOCKS
+
+# TARGETS
+PHASE_TARGET = 5.5  # deg, every CI corner
+GAIN_TARGET = 1.1  # dB
+CROSSING_PHASE = 6.0
+CROSSING_GAIN = 1.2
+CROSSING_WEIGHT = 0.3
+STEP_BUDGET = 10.3  # deg, worst code against code 0 at the steps bench's tone
+LOSS_TARGET = 7.0  # dB, the pair's worst state in place, every CI corner
+LOSS_PENALTY = 0.5  # per dB beyond it
+SHARPNESS = 60.0  # of the smooth maximum, per unit of ratio
+
+# SEARCH
+COIL_MAX = 20e-9
+ELEMENTS = ("lx", "ly", "cx", "cy", "w_series", "w_cross")
+CELLS = ("lat90", "lat45")
+START_EVALUATIONS = 3000  # each start
+POLISH_EVALUATIONS = 3000  # each round round the best start
+POLISH_ROUNDS = 2
+POLISH_STEP = 0.05  # log units
+THETA = {"lat90": 90, "lat45": 45}
+# the pair signed off before the coils carried their capacitance, a fixed start
+SEED_PAIR = (
+    {"lx_nh": 2.602, "ly_nh": 8.907, "cx_ff": 3394.7, "cy_ff": 640.9, "cd_ff": 0.0,
+     "w_series_um": 112.4, "w_cross_um": 35.5},
+    {"lx_nh": 1.136, "ly_nh": 8.497, "cx_ff": 7910.9, "cy_ff": 209.2, "cd_ff": 0.0,
+     "w_series_um": 362.4, "w_cross_um": 577.1},
+)
+
+
+# TOPOLOGY
+@dataclasses.dataclass(frozen=True)
+class Topology:
+    link_nh: float = 0.0  # series coil in each line between lat90 and lat45
+    link_q: float = COIL_Q
+    r0_90: float = R0_PAIR  # lat90's design impedance for its starts, differential
+
+    def record(self):
+        return dataclasses.asdict(self)
+
+
+# CASE DATA
+@dataclasses.dataclass
+class Case:
+    name: str
+    corner: model.Corner  # in band, straps set
+    front_end: list  # ABCD of input coil, LNA, lat180 and isamp, by B2
+    weight: str  # "corner" or "crossing"
+    switch: dict = None  # on the band's grid
+    drawn: dict = None
+    straps: dict = None  # by cell
+
+    def __post_init__(self):
+        corner = self.corner
+        freq = np.asarray(corner.freq)
+        self.switch = model.scaled_switch(corner.switch, corner.ron_scale, freq)
+        if model.lattice_kind(corner) == "drawn":
+            self.drawn = lattice.read_drawn(corner.sizes)
+        self.straps = {cell: model.scaled_straps(strap, corner.strap_inductance_scale)
+                       for cell, strap in model.cell_straps(corner.sizes, CELLS).items()}
+
+
+def front_end_abcd(corner):
+    """Input coil, LNA, lat180 in each state and isamp, cascaded as the model does."""
+    freq = np.asarray(corner.freq)
+    first = [model.input_coil_block(corner, freq)[0]] if corner.input_coil else []
+    lna = model.amplifier_block(corner.lna, freq, corner.amplifier_gain_db)[0]
+    isamp = model.amplifier_block(corner.isamp, freq, corner.amplifier_gain_db,
+                                  corner.matched_isamp_output)[0]
+    cell = model.lattice_blocks(corner, freq)["lat180"]
+    out = []
+    for bit2 in (0, 1):
+        abcd = lna @ cell[bit2][0] @ isamp
+        out.append(first[0] @ abcd if first else abcd)
+    return out
+
+
+def load_case(name, sizes, blocks=BLOCKS, **knobs):
+    folder = Path(blocks) / name
+    if not folder.is_dir():
+        raise SystemExit(f"pair: {folder} is missing, run the model bench at {name} first")
+    corner = records.in_band(model.load_corner(folder))
+    corner = dataclasses.replace(corner, sizes=sizes, straps=True, **knobs)
+    return Case(name, corner, front_end_abcd(corner),
+                "corner" if name in CORNERS else "crossing")
+
+
+def load_cases(sizes, names=CORNERS + CROSSINGS, blocks=BLOCKS, **knobs):
+    return [load_case(name, sizes, blocks, **knobs) for name in names]
+
+
+# PAIR AND CHAIN
+def link_abcd(topology, freq):
+    if topology.link_nh <= 0:
+        return None
+    inductance = topology.link_nh * 1e-9
+    resistance = 2 * math.pi * COIL_Q_FREQ * inductance / topology.link_q
+    return abcd_series(2 * (resistance + 2j * math.pi * np.asarray(freq) * inductance))
+
+
+def cell_abcd(case, cell, sizes):
+    """ABCD of one cell in states A and B, as the model builds it."""
+    corner = case.corner
+    return [abcd_from_y(differential_y(lattice_admittance(
+        sizes, state, np.asarray(corner.freq), case.switch,
+        corner.density * corner.density_scale, straps=case.straps[cell], drawn=case.drawn,
+        coil_q=corner.coil_q))) for state in (STATE_A, STATE_B)]
+
+
+def chain_s(case, sizes90, sizes45, topology=Topology()):
+    """S of the eight codes between 100 ohm ports, without noise."""
+    freq = np.asarray(case.corner.freq)
+    cell90 = cell_abcd(case, "lat90", sizes90)
+    cell45 = cell_abcd(case, "lat45", sizes45)
+    link = link_abcd(topology, freq)
+    coupling = coupling_abcd(freq, case.corner.density * case.corner.density_scale)
+    s = np.empty((model.CODES, freq.size, 2, 2), dtype=complex)
+    pair = np.empty((model.CODES, freq.size, 2, 2), dtype=complex)
+    for code in range(model.CODES):
+        bit2, bit1, bit0 = code >> 2 & 1, code >> 1 & 1, code & 1
+        middle = cell90[bit1] if link is None else cell90[bit1] @ link
+        pair[code] = middle @ cell45[bit0] @ coupling
+        s[code] = s_from_abcd(case.front_end[bit2] @ pair[code], R0_PAIR)
+    return s
+
+
+def case_figures(case, s):
+    freq = np.asarray(case.corner.freq)
+    s21 = s[..., 1, 0]
+    front = np.array([s_from_abcd(case.front_end[code >> 2 & 1], R0_PAIR)[:, 1, 0]
+                      for code in range(model.CODES)])
+    tone = int(np.argmin(np.abs(freq - STEP_TONE)))
+    return {
+        "phase_rms_deg": float(measure.phase_rms_deg(s21).max()),
+        "gain_rms_db": float(measure.gain_rms_db(s21).max()),
+        "s21_min_db": float(measure.s21_min_db(s21)),
+        "rl_in_min_db": float(measure.return_loss_min_db(s[..., 0, 0])),
+        "pair_loss_db": float(np.max(-20 * np.log10(np.abs(s21 / front)))),
+        "step_err_deg": float(np.max(np.abs(measure.code_errors_deg(s21)[:, tone]))),
+    }
+
+
+def evaluate(cases, sizes90, sizes45, topology=Topology()):
+    return {case.name: case_figures(case, chain_s(case, sizes90, sizes45, topology))
+            for case in cases}
+
+
+# OBJECTIVE
+def ratios(results, cases):
+    primary, crossing, loss = [], [], []
+    for case in cases:
+        figures = results[case.name]
+        if case.weight == "corner":
+            primary += [figures["phase_rms_deg"] / PHASE_TARGET,
+                        figures["gain_rms_db"] / GAIN_TARGET,
+                        figures["step_err_deg"] / STEP_BUDGET]
+            loss.append(figures["pair_loss_db"])
+        else:
+            crossing += [figures["phase_rms_deg"] / CROSSING_PHASE,
+                         figures["gain_rms_db"] / CROSSING_GAIN]
+    return np.array(primary), np.array(crossing), np.array(loss)
+
+
+def smooth_max(values):
+    worst = values.max()
+    return float(worst + np.log(np.sum(np.exp(SHARPNESS * (values - worst)))) / SHARPNESS)
+
+
+def objective(results, cases):
+    """Smooth worst ratio of CI's corners, the crossings' at their weight, and the loss."""
+    primary, crossing, loss = ratios(results, cases)
+    cost = smooth_max(primary) + LOSS_PENALTY * max(loss.max() - LOSS_TARGET, 0.0)
+    if crossing.size:
+        cost += CROSSING_WEIGHT * smooth_max(crossing)
+    return cost
+
+
+def worst(results, cases):
+    primary, crossing, loss = ratios(results, cases)
+    return {"corners": float(primary.max()),
+            "crossings": float(crossing.max()) if crossing.size else None,
+            "pair_loss_db": float(loss.max())}
+
+
+# SEARCH
+class Problem:
+    """The pair's sizes in log space; no CD, which the drawn cores do not carry."""
+
+    def __init__(self, cases, topology=Topology()):
+        self.cases = cases
+        self.topology = topology
+        lower, upper = [], []
+        for cell in CELLS:
+            nominal = denormalise(design_equations(THETA[cell]), self.impedance(cell))
+            for name in ELEMENTS[:4]:
+                unit = 1e9 if name.startswith("l") else 1e15
+                most = min(nominal[name] * 4, COIL_MAX) if name.startswith("l") else \
+                    nominal[name] * 4
+                lower.append(math.log(nominal[name] * unit / 4))
+                upper.append(math.log(most * unit))
+            lower += [math.log(WIDTH_MIN)] * 2
+            upper += [math.log(WIDTH_MAX)] * 2
+        self.lower, self.upper = np.array(lower), np.array(upper)
+        self.evaluations = 0
+
+    def impedance(self, cell):
+        return self.topology.r0_90 if cell == "lat90" else R0_PAIR
+
+    def pack(self, sizes90, sizes45):
+        x = []
+        for sizes in (sizes90, sizes45):
+            x += [math.log(sizes[name] * (1e9 if name.startswith("l") else 1e15))
+                  for name in ELEMENTS[:4]]
+            x += [math.log(sizes["w_series"]), math.log(sizes["w_cross"])]
+        return np.clip(np.array(x), self.lower, self.upper)
+
+    def unpack(self, x):
+        x = np.clip(x, self.lower, self.upper)
+        cells = []
+        for part in (x[:6], x[6:]):
+            sizes = {name: math.exp(value) * (1e-9 if name.startswith("l") else 1e-15)
+                     for name, value in zip(ELEMENTS[:4], part[:4])}
+            sizes.update(cd=0.0, w_series=math.exp(part[4]), w_cross=math.exp(part[5]))
+            cells.append(sizes)
+        return cells
+
+    def results(self, x):
+        return evaluate(self.cases, *self.unpack(x), self.topology)
+
+    def cost(self, x):
+        self.evaluations += 1
+        # a point outside the box costs its distance, so the simplex comes back
+        outside = float(np.sum(np.maximum(self.lower - x, 0) + np.maximum(x - self.upper, 0)))
+        return objective(self.results(x), self.cases) + 10 * outside
+
+
+def equation_start(problem, scale=1.0, widths=(300.0, 60.0)):
+    cells = []
+    for cell in CELLS:
+        sizes = denormalise(design_equations(THETA[cell]), problem.impedance(cell))
+        sizes["ly"] = min(sizes["ly"] * scale, 0.95 * COIL_MAX)
+        sizes["cy"] /= scale
+        sizes.update(cd=0.0, w_series=widths[0], w_cross=widths[1])
+        cells.append(sizes)
+    return cells
+
+
+def starts(problem):
+    """Fixed starts: the seed pair, and the design equations with three cross arms."""
+    points = [("seed", problem.pack(*(from_units(record) for record in SEED_PAIR)))]
+    for scale in (0.6, 0.8, 1.0):
+        points.append((f"equations, cross arms x{scale:g}",
+                       problem.pack(*equation_start(problem, scale))))
+    return points
+
+
+def simplex_run(problem, x, evaluations, step=None):
+    options = {"maxfev": evaluations, "maxiter": evaluations, "xatol": 1e-6, "fatol": 1e-8,
+               "adaptive": True}
+    if step is not None:
+        options["initial_simplex"] = np.vstack([x] + [x + step * row for row in np.eye(x.size)])
+    return optimize.minimize(problem.cost, x, method="Nelder-Mead", options=options)
+
+
+def search(problem, start_evaluations=START_EVALUATIONS, polish_rounds=POLISH_ROUNDS,
+           polish_evaluations=POLISH_EVALUATIONS, log=print, first=None):
+    ends = []
+    for name, x in starts(problem)[:first]:
+        result = simplex_run(problem, x, start_evaluations)
+        log(f"start {name}: cost {problem.cost(x):.4f}, after {result.nfev} evaluations "
+            f"{result.fun:.4f}")
+        ends.append({"start": name, "cost": float(result.fun), "x": result.x})
+    best = min(ends, key=lambda end: end["cost"])
+    x, cost = best["x"], best["cost"]
+    for index in range(polish_rounds):
+        result = simplex_run(problem, x, polish_evaluations, POLISH_STEP)
+        log(f"polish {index + 1}: {result.fun:.4f} after {result.nfev} evaluations")
+        if result.fun < cost:
+            x, cost = result.x, float(result.fun)
+    return [rounded(sizes) for sizes in problem.unpack(x)], [
+        {"start": end["start"], "cost": round(end["cost"], 4)} for end in ends]
+
+
+# RECORD
+def report(results, cases, stream=sys.stdout):
+    print(f"{'case':15}{'phase deg':>10}{'gain dB':>9}{'S21 dB':>8}{'RL dB':>7}"
+          f"{'pair loss':>10}{'step deg':>9}", file=stream)
+    for case in cases:
+        figures = results[case.name]
+        print(f"{case.name:15}{figures['phase_rms_deg']:10.2f}{figures['gain_rms_db']:9.3f}"
+              f"{figures['s21_min_db']:8.2f}{figures['rl_in_min_db']:7.2f}"
+              f"{figures['pair_loss_db']:10.2f}{figures['step_err_deg']:9.2f}", file=stream)
+
+
+def pair_record(data, sizes90, sizes45, cases, topology, command, evaluations, ends,
+                inductance_scale):
+    results = evaluate(cases, sizes90, sizes45, topology)
+    data["made_by"]["lat90, lat45"] = command
+    for cell, sizes in zip(CELLS, (sizes90, sizes45)):
+        straps = data["cells"][cell].get("straps")
+        data["cells"][cell] = cell_record(sizes)
+        if straps is not None:
+            data["cells"][cell]["straps"] = straps
+    data["pair"] = {
+        "objective": round(objective(results, cases), 4),
+        "worst_ratio": worst(results, cases),
+        "evaluations": evaluations,
+        "starts": ends,
+        "topology": topology.record(),
+        "targets": {"phase_deg": PHASE_TARGET, "gain_db": GAIN_TARGET,
+                    "crossing_phase_deg": CROSSING_PHASE, "crossing_gain_db": CROSSING_GAIN,
+                    "crossing_weight": CROSSING_WEIGHT, "step_deg": STEP_BUDGET,
+                    "pair_loss_db": LOSS_TARGET},
+        "strap_inductance_scale": inductance_scale,
+        "blocks": "build/model/CORNER from signoff sim signoff/clupas.toml model (CI corners) "
+                  "and design/crossings.toml model (crossings)",
+        "cases": {name: {key: round(value, 4) for key, value in figures.items()}
+                  for name, figures in results.items()},
+    }
+    return data
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(prog="python3 -m clupas.pair")
+    parser.add_argument("--sizes", default=SIZES.as_posix(), help="sizes file, updated in place")
+    parser.add_argument("--blocks", default=BLOCKS.as_posix(),
+                        help="folder of the model bench's block files, one folder a corner")
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS + CROSSINGS))
+    parser.add_argument("--evaluations", type=int, default=START_EVALUATIONS,
+                        help="simplex evaluations for each start and each polish round")
+    parser.add_argument("--strap-inductance-scale", type=float, default=1.0)
+    parser.add_argument("--link-nh", type=float, default=0.0,
+                        help="series coil in each line between lat90 and lat45")
+    parser.add_argument("--r0-90", type=float, default=R0_PAIR,
+                        help="lat90's impedance for the equation starts, differential")
+    parser.add_argument("--judge", action="store_true",
+                        help="print the sizes file's pair at every case and write nothing")
+    parser.add_argument("--out", help="write the record here instead of the sizes file")
+    parser.add_argument("--check", action="store_true",
+                        help="write nothing, and fail unless the search gives the sizes file's "
+                             "pair again")
+    arguments = parser.parse_args(argv)
+    if arguments.evaluations < 1:
+        parser.error("--evaluations must be positive")
+
+    data = start_record(arguments.sizes)
+    cases = load_cases(data, arguments.corners, arguments.blocks,
+                       strap_inductance_scale=arguments.strap_inductance_scale)
+    topology = Topology(link_nh=arguments.link_nh, r0_90=arguments.r0_90)
+    committed = [from_units(data["cells"][cell]) for cell in CELLS]
+    if arguments.judge:
+        results = evaluate(cases, *committed, topology)
+        report(results, cases)
+        print(f"objective {objective(results, cases):.4f}, worst {worst(results, cases)}")
+        return
+
+    problem = Problem(cases, topology)
+    (sizes90, sizes45), ends = search(problem, arguments.evaluations, POLISH_ROUNDS,
+                                      arguments.evaluations)
+    # where the record goes does not change it
+    kept = [word for index, word in enumerate(argv)
+            if word != "--out" and (index == 0 or argv[index - 1] != "--out")]
+    command = "python3 -m clupas.pair " + " ".join(kept)
+    if arguments.check:
+        found = [cell_record(sizes) for sizes in (sizes90, sizes45)]
+        kept_cells = [{name: data["cells"][cell][name] for name in found[0]} for cell in CELLS]
+        if found != kept_cells:
+            raise SystemExit(f"pair: the search gives {found}, not {arguments.sizes}'s pair")
+        print(f"pair: the search gives {arguments.sizes}'s pair again")
+        return
+    data = pair_record(data, sizes90, sizes45, cases, topology, command, problem.evaluations,
+                       ends, arguments.strap_inductance_scale)
+    Path(arguments.out or arguments.sizes).write_text(dump_json(data))
+    results = evaluate(cases, sizes90, sizes45, topology)
+    for cell, sizes in zip(CELLS, (sizes90, sizes45)):
+        print(f"{cell}: " + json.dumps(cell_record(sizes)))
+    report(results, cases)
+    print(f"objective {objective(results, cases):.4f} after {problem.evaluations} evaluations")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,187 @@
+import json
+import math
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from clupas import lattice, measure, model, network, pair  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+SIZES = ROOT / "clupas" / "lattice_sizes.json"
+BAND = np.linspace(2e9, 4e9, 21)
+CI_CASES = ("tt", "cap_high_slow", "cap_low_fast", "ss_cold")  # the recorded cases at CI's corners
+
+
+# HELPERS
+
+@pytest.fixture(scope="module")
+def recorded():
+    return lattice.read_sizes(SIZES)
+
+
+@pytest.fixture(scope="module")
+def tt_case():
+    """tt from the simulated amplifiers in the test cases, the model's input coil left out
+    because the amplifier bench holds it, and assumed noise parameters."""
+    data = json.loads(SIZES.read_text())
+    amplifiers = {}
+    for name in ("lna", "isamp"):
+        simulated = measure.read_touchstone(CASES / f"lattice_{name}_tt.s2p", ports=2)
+        simulated.renormalize(100.0)
+        zero = np.zeros(simulated.f.size)
+        amplifiers[name] = model.Amplifier(simulated.f, simulated.s, zero + 3.0, zero + 30.0,
+                                           zero + 0.2)
+    corner = model.Corner(freq=BAND, lna=amplifiers["lna"], isamp=amplifiers["isamp"],
+                          switch=lattice.switch_from_record(data["switches"]["tt"]),
+                          density=network.DENSITY_TYPICAL, kelvin=300.15, sizes=data,
+                          input_coil=False, straps=True)
+    return pair.Case("tt", corner, pair.front_end_abcd(corner), "corner")
+
+
+def results_of(phase, gain, step=1.0, loss=6.0, crossing=(3.0, 0.5)):
+    # the objective reads a case's name and weight alone
+    cases = [SimpleNamespace(name=f"corner{index}", weight="corner")
+             for index in range(len(phase))]
+    cases.append(SimpleNamespace(name="crossing", weight="crossing"))
+    results = {case.name: {"phase_rms_deg": p, "gain_rms_db": g, "step_err_deg": step,
+                           "pair_loss_db": loss}
+               for case, p, g in zip(cases, phase, gain)}
+    results["crossing"] = {"phase_rms_deg": crossing[0], "gain_rms_db": crossing[1],
+                           "step_err_deg": 0.0, "pair_loss_db": 0.0}
+    return results, cases
+
+
+# ARITHMETIC
+
+def test_pair_chain_is_the_models_chain(tt_case, recorded):
+    _, sizes = recorded
+    s = pair.chain_s(tt_case, sizes["lat90"], sizes["lat45"])
+    assert np.max(np.abs(s - model.chain(tt_case.corner)["s"])) < 1e-9
+
+
+def test_chain_follows_the_sizes_it_is_given(tt_case, recorded):
+    _, sizes = recorded
+    larger = dict(sizes["lat45"], ly=sizes["lat45"]["ly"] * 1.05)
+    moved = pair.chain_s(tt_case, sizes["lat90"], larger)
+    assert np.max(np.abs(moved - pair.chain_s(tt_case, sizes["lat90"], sizes["lat45"]))) > 1e-3
+
+
+def test_link_is_a_series_coil_in_each_line():
+    freq = np.array([3e9])
+    link = pair.link_abcd(pair.Topology(link_nh=0.5, link_q=math.inf), freq)
+    assert link[0, 0, 1] == pytest.approx(2 * 2j * math.pi * 3e9 * 0.5e-9, rel=1e-12)
+    assert link[0, 1, 0] == 0
+    lossy = pair.link_abcd(pair.Topology(link_nh=0.5), freq)
+    assert lossy[0, 0, 1].imag / lossy[0, 0, 1].real == pytest.approx(12.0, rel=1e-9)
+    assert pair.link_abcd(pair.Topology(), freq) is None
+
+
+def test_no_link_leaves_the_chain_as_it_was(tt_case, recorded):
+    _, sizes = recorded
+    plain = pair.chain_s(tt_case, sizes["lat90"], sizes["lat45"])
+    linked = pair.chain_s(tt_case, sizes["lat90"], sizes["lat45"], pair.Topology(link_nh=0.3))
+    assert np.max(np.abs(linked - plain)) > 1e-3
+    assert np.array_equal(pair.chain_s(tt_case, sizes["lat90"], sizes["lat45"],
+                                       pair.Topology(link_nh=0.0)), plain)
+
+
+# OBJECTIVE
+
+def test_smooth_max_is_the_worst_within_its_sharpness():
+    for values in (np.array([1.0, 0.5]), np.array([1.0, 0.999, 0.998])):
+        found = pair.smooth_max(values)
+        assert values.max() <= found <= values.max() + math.log(values.size) / pair.SHARPNESS
+
+
+def test_objective_holds_corners_to_targets_and_crossings_at_their_weight():
+    quiet, cases = results_of((3.0, 3.0), (0.5, 0.5))
+    base = pair.objective(quiet, cases)
+    # the worst corner's phase against 5.5 degrees, in both orders
+    for phase in ((6.0, 3.0), (3.0, 6.0)):
+        loud, _ = results_of(phase, (0.5, 0.5))
+        primary, _, _ = pair.ratios(loud, cases)
+        assert primary.max() == pytest.approx(6.0 / pair.PHASE_TARGET)
+        assert pair.objective(loud, cases) > base + 0.5
+    # a crossing twice as bad moves the cost by its weight only
+    _, crossing_ratio, _ = pair.ratios(quiet, cases)
+    doubled, _ = results_of((3.0, 3.0), (0.5, 0.5), crossing=(6.0, 0.5))
+    change = pair.objective(doubled, cases) - base
+    assert change == pytest.approx(pair.CROSSING_WEIGHT * (6.0 / pair.CROSSING_PHASE
+                                                           - crossing_ratio.max()), abs=0.02)
+
+
+def test_loss_beyond_its_target_is_charged():
+    within, cases = results_of((3.0, 3.0), (0.5, 0.5), loss=pair.LOSS_TARGET)
+    beyond, _ = results_of((3.0, 3.0), (0.5, 0.5), loss=pair.LOSS_TARGET + 2.0)
+    assert pair.objective(beyond, cases) - pair.objective(within, cases) == pytest.approx(
+        2.0 * pair.LOSS_PENALTY)
+
+
+# SEARCH
+
+def test_search_is_repeatable_by_counts(tt_case):
+    ends = []
+    for _ in range(2):
+        problem = pair.Problem([tt_case])
+        cells, _ = pair.search(problem, start_evaluations=25, polish_rounds=1,
+                               polish_evaluations=25, log=lambda text: None, first=2)
+        ends.append([lattice.cell_record(cell) for cell in cells])
+    assert ends[0] == ends[1]
+
+
+def test_problem_packs_and_unpacks_within_its_bounds(recorded):
+    _, sizes = recorded
+    problem = pair.Problem([])
+    x = problem.pack(sizes["lat90"], sizes["lat45"])
+    for cell, back in zip((sizes["lat90"], sizes["lat45"]), problem.unpack(x)):
+        for name in pair.ELEMENTS:
+            assert back[name] == pytest.approx(cell[name], rel=1e-12)
+    far = problem.unpack(x + 50)
+    assert far[0]["ly"] <= pair.COIL_MAX * (1 + 1e-12)
+    assert far[0]["w_series"] <= lattice.WIDTH_MAX * (1 + 1e-12)
+
+
+def test_missing_block_folder_fails(tmp_path, recorded):
+    data, _ = recorded
+    with pytest.raises(SystemExit, match="missing"):
+        pair.load_cases(data, ("tt",), tmp_path)
+
+
+@pytest.mark.parametrize("argv", (["--evaluations", "0"],))
+def test_search_needs_a_positive_count(argv, tmp_path):
+    with pytest.raises(SystemExit):
+        pair.main(argv + ["--sizes", str(tmp_path / "sizes.json")])
+    assert not (tmp_path / "sizes.json").exists()
+
+
+# CHOSEN SIZES
+
+@pytest.mark.xfail(reason="listed miss in signoff/pending: the pair misses its targets at some "
+                          "cases", strict=False)
+def test_chosen_sizes_hold_at_mim_corners(recorded, capsys):
+    # every recorded case, on the drawn model with each cell's straps at full weight, the
+    # targets at CI's corners and the limits at the crossings
+    data, sizes = recorded
+    cases = lattice.recorded_cases(data)
+    assert {case["density"] for case in cases} >= {network.DENSITY_LOW, network.DENSITY_HIGH}
+    assert {case["corner"] for case in cases} >= set(pair.CORNERS + pair.CROSSINGS)
+    drawn = lattice.read_drawn(data)
+    straps = model.cell_straps(data, pair.CELLS)
+    with capsys.disabled():
+        print()
+    for case in cases:
+        figures = lattice.figures(lattice.pair_response(
+            sizes["lat90"], sizes["lat45"], lattice.BAND, case["switch"], case["density"],
+            case["source_gamma"], straps, drawn))
+        with capsys.disabled():
+            print(f"{case['name']:15} {figures['phase_rms_deg']:.2f} deg "
+                  f"{figures['gain_rms_db']:.3f} dB RMS")
+        ci = case["name"] in CI_CASES
+        assert figures["phase_rms_deg"] <= (pair.PHASE_TARGET if ci else pair.CROSSING_PHASE)
+        assert figures["gain_rms_db"] <= (pair.GAIN_TARGET if ci else pair.CROSSING_GAIN)
