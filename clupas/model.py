@@ -9,9 +9,9 @@ from clupas import measure
 from clupas.lattice import (
     SIZES, check_switch, from_units, read_drawn, read_straps, switch_from_record)
 from clupas.network import (
-    COIL_Q, DENSITY_TYPICAL, IDEAL_SWITCH, R0_PAIR, STATE_A, STATE_B, abcd_from_s, abcd_from_y,
-    coil_shunt_admittance, coupling_abcd, differential_y, lattice_admittance, s_from_abcd,
-    switch_on_grid, y_from_abcd)
+    AN, AP, BN, BP, COIL_Q, DENSITY_TYPICAL, IDEAL_SWITCH, R0_PAIR, STATE_A, STATE_B,
+    abcd_from_s, abcd_from_y, coil_shunt_admittance, coupling_abcd, differential_y,
+    lattice_admittance, s_from_abcd, stamp_coil, stamper, switch_on_grid, y_from_abcd)
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0  # K
@@ -104,6 +104,10 @@ class Corner:
     ideal_input_coil: bool = False  # lossless, without its capacitances
     matched_isamp_output: bool = False  # isamp's S22 taken as zero, a 100 ohm source
 
+    # pair topology
+    links: tuple = None  # (place, nH) pairs in place of the sizes file's links
+    isamp_shunt_ohm: float = math.inf  # differential, across the isamp's output
+
 
 # NOISE CORRELATION MATRICES
 # Each block's noise is a voltage source in series and a current source in shunt at its
@@ -181,6 +185,47 @@ def input_coil_block(corner, freq):
     abcd[:, 0, 0] = abcd[:, 1, 1] = 1
     abcd[:, 1, 0] = y
     return abcd, shunt_noise(y, corner.kelvin)
+
+
+def isamp_block(corner, freq):
+    abcd, noise = amplifier_block(corner.isamp, freq, corner.amplifier_gain_db,
+                                  corner.matched_isamp_output)
+    if math.isfinite(corner.isamp_shunt_ohm):
+        y = np.full(freq.shape, 1 / corner.isamp_shunt_ohm, dtype=complex)
+        shunt = np.zeros(freq.shape + (2, 2), dtype=complex)
+        shunt[:, 0, 0] = shunt[:, 1, 1] = 1
+        shunt[:, 1, 0] = y
+        abcd, noise = cascade_blocks([(abcd, noise), (shunt, shunt_noise(y, corner.kelvin))])
+    return abcd, noise
+
+
+LINK_PLACES = ("in", "mid", "out")  # isamp to lat90, lat90 to lat45, lat45 to the output MIMs
+
+
+def link_block(corner, freq, inductance_nh):
+    """A pi coil in each line, as the lattices' coils are modelled."""
+    y = np.zeros((freq.size, 4, 4), dtype=complex)
+    stamp = stamper(y)
+    for a, b in ((AP, BP), (AN, BN)):
+        stamp_coil(stamp, a, b, inductance_nh * 1e-9, freq, q=corner.coil_q)
+    y = differential_y(y)
+    return abcd_from_y(y), passive_noise(y, corner.kelvin)
+
+
+def sized_links(sizes):
+    """(place, nH) of the sizes file's links, a pi coil in each line at a place of the pair."""
+    return tuple((place, float(record["l_nh"])) for place, record in sizes.get("links", {}).items())
+
+
+def link_blocks(corner, freq, links=None):
+    blocks = {place: [] for place in LINK_PLACES}
+    if links is None:
+        links = sized_links(corner.sizes) if corner.links is None else corner.links
+    for place, inductance_nh in links:
+        if place not in blocks:
+            raise ValueError(f"a link goes {LINK_PLACES}, not {place!r}")
+        blocks[place].append(link_block(corner, freq, inductance_nh))
+    return blocks
 
 
 def coupling_block(corner, freq):
@@ -266,9 +311,9 @@ def chain(corner):
     if freq.ndim != 1 or freq.size < 1 or np.any(np.diff(freq) <= 0):
         raise ValueError("the corner's frequencies must rise")
     lna = amplifier_block(corner.lna, freq, corner.amplifier_gain_db)
-    isamp = amplifier_block(corner.isamp, freq, corner.amplifier_gain_db,
-                            corner.matched_isamp_output)
+    isamp = isamp_block(corner, freq)
     cells = lattice_blocks(corner, freq)
+    links = link_blocks(corner, freq)
     first = [input_coil_block(corner, freq)] if corner.input_coil else []
     last = [coupling_block(corner, freq)] if corner.output_coupling else []
 
@@ -276,8 +321,8 @@ def chain(corner):
     nf_db = np.empty((CODES, freq.size))
     for code in range(CODES):
         bit2, bit1, bit0 = code >> 2 & 1, code >> 1 & 1, code & 1
-        blocks = first + [lna, cells["lat180"][bit2], isamp, cells["lat90"][bit1],
-                          cells["lat45"][bit0]] + last
+        blocks = first + [lna, cells["lat180"][bit2], isamp] + links["in"] + [
+            cells["lat90"][bit1]] + links["mid"] + [cells["lat45"][bit0]] + links["out"] + last
         abcd, noise = cascade_blocks(blocks)
         s[code] = s_from_abcd(abcd, R0)
         nf_db[code] = noise_figure_db(noise)

@@ -13,8 +13,8 @@ from clupas.lattice import (
     SIZES, STEP_TONE, WIDTH_MAX, WIDTH_MIN, cell_record, denormalise, design_equations,
     dump_json, from_units, rounded, start_record)
 from clupas.network import (
-    COIL_Q, COIL_Q_FREQ, R0_PAIR, STATE_A, STATE_B, abcd_from_y, abcd_series, coupling_abcd,
-    differential_y, lattice_admittance, s_from_abcd)
+    R0_PAIR, STATE_A, STATE_B, abcd_from_y, cascade, coupling_abcd, differential_y,
+    lattice_admittance, s_from_abcd)
 
 # CASES
 # CI's corners are held to the targets; the crossings the specification's ranges allow
@@ -36,6 +36,9 @@ SHARPNESS = 60.0  # of the smooth maximum, per unit of ratio
 
 # SEARCH
 COIL_MAX = 20e-9
+LINK_MIN = 0.8  # nH, the smallest spiral that fits a 30 um trace
+LINK_MAX = 6.0
+LINK_START = {"in": 2.0, "mid": 2.5, "out": 1.0}  # nH
 ELEMENTS = ("lx", "ly", "cx", "cy", "w_series", "w_cross")
 CELLS = ("lat90", "lat45")
 START_EVALUATIONS = 3000  # each start
@@ -52,17 +55,6 @@ SEED_PAIR = (
 )
 
 
-# TOPOLOGY
-@dataclasses.dataclass(frozen=True)
-class Topology:
-    link_nh: float = 0.0  # series coil in each line between lat90 and lat45
-    link_q: float = COIL_Q
-    r0_90: float = R0_PAIR  # lat90's design impedance for its starts, differential
-
-    def record(self):
-        return dataclasses.asdict(self)
-
-
 # CASE DATA
 @dataclasses.dataclass
 class Case:
@@ -73,6 +65,7 @@ class Case:
     switch: dict = None  # on the band's grid
     drawn: dict = None
     straps: dict = None  # by cell
+    links: dict = None  # ABCD by place
 
     def __post_init__(self):
         corner = self.corner
@@ -82,6 +75,8 @@ class Case:
             self.drawn = lattice.read_drawn(corner.sizes)
         self.straps = {cell: model.scaled_straps(strap, corner.strap_inductance_scale)
                        for cell, strap in model.cell_straps(corner.sizes, CELLS).items()}
+        self.links = {place: [abcd for abcd, _ in blocks]
+                      for place, blocks in model.link_blocks(corner, freq).items()}
 
 
 def front_end_abcd(corner):
@@ -89,8 +84,7 @@ def front_end_abcd(corner):
     freq = np.asarray(corner.freq)
     first = [model.input_coil_block(corner, freq)[0]] if corner.input_coil else []
     lna = model.amplifier_block(corner.lna, freq, corner.amplifier_gain_db)[0]
-    isamp = model.amplifier_block(corner.isamp, freq, corner.amplifier_gain_db,
-                                  corner.matched_isamp_output)[0]
+    isamp = model.isamp_block(corner, freq)[0]
     cell = model.lattice_blocks(corner, freq)["lat180"]
     out = []
     for bit2 in (0, 1):
@@ -114,14 +108,6 @@ def load_cases(sizes, names=CORNERS + CROSSINGS, blocks=BLOCKS, **knobs):
 
 
 # PAIR AND CHAIN
-def link_abcd(topology, freq):
-    if topology.link_nh <= 0:
-        return None
-    inductance = topology.link_nh * 1e-9
-    resistance = 2 * math.pi * COIL_Q_FREQ * inductance / topology.link_q
-    return abcd_series(2 * (resistance + 2j * math.pi * np.asarray(freq) * inductance))
-
-
 def cell_abcd(case, cell, sizes):
     """ABCD of one cell in states A and B, as the model builds it."""
     corner = case.corner
@@ -131,20 +117,22 @@ def cell_abcd(case, cell, sizes):
         coil_q=corner.coil_q))) for state in (STATE_A, STATE_B)]
 
 
-def chain_s(case, sizes90, sizes45, topology=Topology()):
-    """S of the eight codes between 100 ohm ports, without noise."""
+def chain_s(case, sizes90, sizes45, links=None):
+    """S of the eight codes between 100 ohm ports, without noise; links in place of the case's."""
     freq = np.asarray(case.corner.freq)
+    if links is not None:
+        links = {place: [abcd for abcd, _ in blocks] for place, blocks in model.link_blocks(
+            case.corner, freq, tuple(links.items())).items()}
+    links = case.links if links is None else links
     cell90 = cell_abcd(case, "lat90", sizes90)
     cell45 = cell_abcd(case, "lat45", sizes45)
-    link = link_abcd(topology, freq)
     coupling = coupling_abcd(freq, case.corner.density * case.corner.density_scale)
     s = np.empty((model.CODES, freq.size, 2, 2), dtype=complex)
-    pair = np.empty((model.CODES, freq.size, 2, 2), dtype=complex)
     for code in range(model.CODES):
         bit2, bit1, bit0 = code >> 2 & 1, code >> 1 & 1, code & 1
-        middle = cell90[bit1] if link is None else cell90[bit1] @ link
-        pair[code] = middle @ cell45[bit0] @ coupling
-        s[code] = s_from_abcd(case.front_end[bit2] @ pair[code], R0_PAIR)
+        blocks = [case.front_end[bit2]] + links["in"] + [cell90[bit1]] + links["mid"] + [
+            cell45[bit0]] + links["out"] + [coupling]
+        s[code] = s_from_abcd(cascade(*blocks), R0_PAIR)
     return s
 
 
@@ -164,8 +152,8 @@ def case_figures(case, s):
     }
 
 
-def evaluate(cases, sizes90, sizes45, topology=Topology()):
-    return {case.name: case_figures(case, chain_s(case, sizes90, sizes45, topology))
+def evaluate(cases, sizes90, sizes45, links=None):
+    return {case.name: case_figures(case, chain_s(case, sizes90, sizes45, links))
             for case in cases}
 
 
@@ -210,9 +198,10 @@ def worst(results, cases):
 class Problem:
     """The pair's sizes in log space; no CD, which the drawn cores do not carry."""
 
-    def __init__(self, cases, topology=Topology()):
+    def __init__(self, cases, r0_90=R0_PAIR, link_places=()):
         self.cases = cases
-        self.topology = topology
+        self.r0_90 = r0_90  # lat90's impedance for its starts and bounds
+        self.link_places = tuple(link_places)
         lower, upper = [], []
         for cell in CELLS:
             nominal = denormalise(design_equations(THETA[cell]), self.impedance(cell))
@@ -224,24 +213,34 @@ class Problem:
                 upper.append(math.log(most * unit))
             lower += [math.log(WIDTH_MIN)] * 2
             upper += [math.log(WIDTH_MAX)] * 2
+        lower += [math.log(LINK_MIN)] * len(self.link_places)
+        upper += [math.log(LINK_MAX)] * len(self.link_places)
         self.lower, self.upper = np.array(lower), np.array(upper)
         self.evaluations = 0
 
     def impedance(self, cell):
-        return self.topology.r0_90 if cell == "lat90" else R0_PAIR
+        return self.r0_90 if cell == "lat90" else R0_PAIR
 
-    def pack(self, sizes90, sizes45):
+    def pack(self, sizes90, sizes45, links=None):
         x = []
         for sizes in (sizes90, sizes45):
             x += [math.log(sizes[name] * (1e9 if name.startswith("l") else 1e15))
                   for name in ELEMENTS[:4]]
             x += [math.log(sizes["w_series"]), math.log(sizes["w_cross"])]
+        x += [math.log((links or LINK_START)[place]) for place in self.link_places]
         return np.clip(np.array(x), self.lower, self.upper)
+
+    def links_of(self, x):
+        """The searched links by place in nH, or None where the cases keep their own."""
+        if not self.link_places:
+            return None
+        x = np.clip(x, self.lower, self.upper)
+        return {place: math.exp(value) for place, value in zip(self.link_places, x[12:])}
 
     def unpack(self, x):
         x = np.clip(x, self.lower, self.upper)
         cells = []
-        for part in (x[:6], x[6:]):
+        for part in (x[:6], x[6:12]):
             sizes = {name: math.exp(value) * (1e-9 if name.startswith("l") else 1e-15)
                      for name, value in zip(ELEMENTS[:4], part[:4])}
             sizes.update(cd=0.0, w_series=math.exp(part[4]), w_cross=math.exp(part[5]))
@@ -249,7 +248,7 @@ class Problem:
         return cells
 
     def results(self, x):
-        return evaluate(self.cases, *self.unpack(x), self.topology)
+        return evaluate(self.cases, *self.unpack(x), self.links_of(x))
 
     def cost(self, x):
         self.evaluations += 1
@@ -301,7 +300,10 @@ def search(problem, start_evaluations=START_EVALUATIONS, polish_rounds=POLISH_RO
         log(f"polish {index + 1}: {result.fun:.4f} after {result.nfev} evaluations")
         if result.fun < cost:
             x, cost = result.x, float(result.fun)
-    return [rounded(sizes) for sizes in problem.unpack(x)], [
+    links = problem.links_of(x)
+    if links is not None:
+        links = {place: round(value, 3) for place, value in links.items()}
+    return [rounded(sizes) for sizes in problem.unpack(x)], links, [
         {"start": end["start"], "cost": round(end["cost"], 4)} for end in ends]
 
 
@@ -316,10 +318,12 @@ def report(results, cases, stream=sys.stdout):
               f"{figures['pair_loss_db']:10.2f}{figures['step_err_deg']:9.2f}", file=stream)
 
 
-def pair_record(data, sizes90, sizes45, cases, topology, command, evaluations, ends,
-                inductance_scale):
-    results = evaluate(cases, sizes90, sizes45, topology)
+def pair_record(data, sizes90, sizes45, links, cases, command, evaluations, ends):
+    results = evaluate(cases, sizes90, sizes45, links)
+    corner = cases[0].corner
     data["made_by"]["lat90, lat45"] = command
+    if links is not None:
+        data["links"] = {place: {"l_nh": value} for place, value in links.items()}
     for cell, sizes in zip(CELLS, (sizes90, sizes45)):
         straps = data["cells"][cell].get("straps")
         data["cells"][cell] = cell_record(sizes)
@@ -330,12 +334,14 @@ def pair_record(data, sizes90, sizes45, cases, topology, command, evaluations, e
         "worst_ratio": worst(results, cases),
         "evaluations": evaluations,
         "starts": ends,
-        "topology": topology.record(),
+        "fixed_links_nh": [list(link) for link in corner.links or ()],
+        "isamp_shunt_ohm": corner.isamp_shunt_ohm if math.isfinite(corner.isamp_shunt_ohm)
+        else None,
         "targets": {"phase_deg": PHASE_TARGET, "gain_db": GAIN_TARGET,
                     "crossing_phase_deg": CROSSING_PHASE, "crossing_gain_db": CROSSING_GAIN,
                     "crossing_weight": CROSSING_WEIGHT, "step_deg": STEP_BUDGET,
                     "pair_loss_db": LOSS_TARGET},
-        "strap_inductance_scale": inductance_scale,
+        "strap_inductance_scale": corner.strap_inductance_scale,
         "blocks": "build/model/CORNER from signoff sim signoff/clupas.toml model (CI corners) "
                   "and design/crossings.toml model (crossings)",
         "cases": {name: {key: round(value, 4) for key, value in figures.items()}
@@ -354,8 +360,13 @@ def main(argv=None):
     parser.add_argument("--evaluations", type=int, default=START_EVALUATIONS,
                         help="simplex evaluations for each start and each polish round")
     parser.add_argument("--strap-inductance-scale", type=float, default=1.0)
-    parser.add_argument("--link-nh", type=float, default=0.0,
-                        help="series coil in each line between lat90 and lat45")
+    parser.add_argument("--link", nargs=2, action="append", default=[], metavar=("PLACE", "NH"),
+                        help="a fixed pi coil in each line at in, mid or out of the pair, in "
+                             "place of the sizes file's links")
+    parser.add_argument("--search-links", nargs="+", default=[], choices=model.LINK_PLACES,
+                        metavar="PLACE", help="places of links whose coils the search sizes")
+    parser.add_argument("--isamp-shunt", type=float, default=math.inf, metavar="OHM",
+                        help="differential resistor across the interstage output")
     parser.add_argument("--r0-90", type=float, default=R0_PAIR,
                         help="lat90's impedance for the equation starts, differential")
     parser.add_argument("--judge", action="store_true",
@@ -369,19 +380,22 @@ def main(argv=None):
         parser.error("--evaluations must be positive")
 
     data = start_record(arguments.sizes)
+    links = tuple((place, float(nh)) for place, nh in arguments.link) or None
+    if arguments.search_links and links is None:
+        links = ()
     cases = load_cases(data, arguments.corners, arguments.blocks,
-                       strap_inductance_scale=arguments.strap_inductance_scale)
-    topology = Topology(link_nh=arguments.link_nh, r0_90=arguments.r0_90)
+                       strap_inductance_scale=arguments.strap_inductance_scale, links=links,
+                       isamp_shunt_ohm=arguments.isamp_shunt)
     committed = [from_units(data["cells"][cell]) for cell in CELLS]
     if arguments.judge:
-        results = evaluate(cases, *committed, topology)
+        results = evaluate(cases, *committed)
         report(results, cases)
         print(f"objective {objective(results, cases):.4f}, worst {worst(results, cases)}")
         return
 
-    problem = Problem(cases, topology)
-    (sizes90, sizes45), ends = search(problem, arguments.evaluations, POLISH_ROUNDS,
-                                      arguments.evaluations)
+    problem = Problem(cases, arguments.r0_90, arguments.search_links)
+    (sizes90, sizes45), links, ends = search(problem, arguments.evaluations, POLISH_ROUNDS,
+                                             arguments.evaluations)
     # where the record goes does not change it
     kept = [word for index, word in enumerate(argv)
             if word != "--out" and (index == 0 or argv[index - 1] != "--out")]
@@ -393,12 +407,13 @@ def main(argv=None):
             raise SystemExit(f"pair: the search gives {found}, not {arguments.sizes}'s pair")
         print(f"pair: the search gives {arguments.sizes}'s pair again")
         return
-    data = pair_record(data, sizes90, sizes45, cases, topology, command, problem.evaluations,
-                       ends, arguments.strap_inductance_scale)
+    data = pair_record(data, sizes90, sizes45, links, cases, command, problem.evaluations, ends)
     Path(arguments.out or arguments.sizes).write_text(dump_json(data))
-    results = evaluate(cases, sizes90, sizes45, topology)
+    results = evaluate(cases, sizes90, sizes45, links)
     for cell, sizes in zip(CELLS, (sizes90, sizes45)):
         print(f"{cell}: " + json.dumps(cell_record(sizes)))
+    if links is not None:
+        print(f"links (nH): {links}")
     report(results, cases)
     print(f"objective {objective(results, cases):.4f} after {problem.evaluations} evaluations")
 

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import sys
@@ -72,23 +73,23 @@ def test_chain_follows_the_sizes_it_is_given(tt_case, recorded):
     assert np.max(np.abs(moved - pair.chain_s(tt_case, sizes["lat90"], sizes["lat45"]))) > 1e-3
 
 
-def test_link_is_a_series_coil_in_each_line():
-    freq = np.array([3e9])
-    link = pair.link_abcd(pair.Topology(link_nh=0.5, link_q=math.inf), freq)
-    assert link[0, 0, 1] == pytest.approx(2 * 2j * math.pi * 3e9 * 0.5e-9, rel=1e-12)
-    assert link[0, 1, 0] == 0
-    lossy = pair.link_abcd(pair.Topology(link_nh=0.5), freq)
-    assert lossy[0, 0, 1].imag / lossy[0, 0, 1].real == pytest.approx(12.0, rel=1e-9)
-    assert pair.link_abcd(pair.Topology(), freq) is None
-
-
-def test_no_link_leaves_the_chain_as_it_was(tt_case, recorded):
+def test_links_and_shunt_are_the_models(tt_case, recorded):
     _, sizes = recorded
-    plain = pair.chain_s(tt_case, sizes["lat90"], sizes["lat45"])
-    linked = pair.chain_s(tt_case, sizes["lat90"], sizes["lat45"], pair.Topology(link_nh=0.3))
-    assert np.max(np.abs(linked - plain)) > 1e-3
-    assert np.array_equal(pair.chain_s(tt_case, sizes["lat90"], sizes["lat45"],
-                                       pair.Topology(link_nh=0.0)), plain)
+    corner = dataclasses.replace(tt_case.corner, links=(("in", 1.2), ("mid", 1.5), ("out", 1.0)),
+                                 isamp_shunt_ohm=300.0)
+    case = pair.Case("tt", corner, pair.front_end_abcd(corner), "corner")
+    s = pair.chain_s(case, sizes["lat90"], sizes["lat45"])
+    assert np.max(np.abs(s - model.chain(corner)["s"])) < 1e-9
+    assert np.max(np.abs(s - pair.chain_s(tt_case, sizes["lat90"], sizes["lat45"]))) > 1e-3
+
+
+def test_link_is_a_pi_coil_in_each_line():
+    freq = np.array([3e9])
+    corner = SimpleNamespace(coil_q=math.inf, kelvin=300.0)
+    abcd, _ = model.link_block(corner, freq, 1.0)
+    assert abcd[0, 0, 1] == pytest.approx(2 * 2j * math.pi * 3e9 * 1e-9, rel=0.2)
+    across, ground = network.coil_capacitances(1e-9)
+    assert abcd[0, 1, 0].imag > 2 * math.pi * 3e9 * ground / 2 * 0.9
 
 
 # OBJECTIVE
@@ -129,7 +130,7 @@ def test_search_is_repeatable_by_counts(tt_case):
     ends = []
     for _ in range(2):
         problem = pair.Problem([tt_case])
-        cells, _ = pair.search(problem, start_evaluations=25, polish_rounds=1,
+        cells, _, _ = pair.search(problem, start_evaluations=25, polish_rounds=1,
                                polish_evaluations=25, log=lambda text: None, first=2)
         ends.append([lattice.cell_record(cell) for cell in cells])
     assert ends[0] == ends[1]
