@@ -130,9 +130,9 @@ def chain_s(case, sizes90, sizes45, links=None):
     s = np.empty((model.CODES, freq.size, 2, 2), dtype=complex)
     for code in range(model.CODES):
         bit2, bit1, bit0 = code >> 2 & 1, code >> 1 & 1, code & 1
-        blocks = [case.front_end[bit2]] + links["in"] + [cell90[bit1]] + links["mid"] + [
-            cell45[bit0]] + links["out"] + [coupling]
-        s[code] = s_from_abcd(cascade(*blocks), R0_PAIR)
+        pair = cascade(*links["in"], cell90[bit1], *links["mid"], cell45[bit0], *links["out"],
+                       coupling)
+        s[code] = s_from_abcd(case.front_end[bit2] @ pair, R0_PAIR)
     return s
 
 

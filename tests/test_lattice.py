@@ -11,7 +11,7 @@ import skrf
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from clupas import cores, lattice, measure, network  # noqa: E402
+from clupas import cores, lattice, measure, network, pair  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 SIZES = ROOT / "clupas" / "lattice_sizes.json"
@@ -384,8 +384,11 @@ def test_strap_resistance_adds_loss():
 
 
 def test_estimated_straps_move_pair_error(recorded, capsys):
-    # strap inductance in a large MIM branch weighs like the 1 degree model row (R16)
-    data, sizes = recorded
+    # strap inductance in a large MIM branch weighs like the 1 degree model row (R16), held
+    # on the seed pair with its wide switches and the straps of the older record
+    data, _ = recorded
+    sizes = dict(zip(("lat90", "lat45"), (lattice.from_units(record)
+                                          for record in pair.SEED_PAIR)))
     straps = lattice.read_straps(data)
     shifts = {}
     for case in lattice.recorded_cases(data):
@@ -451,8 +454,11 @@ def test_missing_or_garbled_extraction_fails(tmp_path):
 
 
 def test_terminal_capacitance_moves_pair_error(recorded):
-    # the switches' capacitance to ground weighs more than the model's 1 degree agreement
-    data, sizes = recorded
+    # the switches' capacitance to ground weighs more than the model's 1 degree agreement,
+    # held on the seed pair, whose switches are up to 577 um wide
+    data, _ = recorded
+    sizes = dict(zip(("lat90", "lat45"), (lattice.from_units(record)
+                                          for record in pair.SEED_PAIR)))
     case = next(case for case in lattice.recorded_cases(data) if case["name"] == "tt")
     stripped = dict(case["switch"])
     for state in ("on", "off"):

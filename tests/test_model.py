@@ -12,7 +12,7 @@ import skrf
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from clupas import lattice, measure, model, network  # noqa: E402
+from clupas import lattice, measure, model, network, pair  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 SIZES = ROOT / "clupas" / "lattice_sizes.json"
@@ -248,10 +248,13 @@ def test_model_pair_is_the_synthesis_pair(recorded_corner):
 
 def test_terminal_capacitance_moves_phase_error(recorded_corner, capsys):
     # R9: a model without the switches' capacitance to ground misses by far more than the
-    # model row's 1 degree
-    base = model.chain(recorded_corner)["figures"]
-    stripped = dataclasses.replace(recorded_corner,
-                                   switch=without_terminal_capacitance(recorded_corner.switch))
+    # model row's 1 degree. Held on the seed pair, whose switches are up to 577 um wide.
+    sizes = json.loads(json.dumps(recorded_corner.sizes))
+    for cell, record in zip(("lat90", "lat45"), pair.SEED_PAIR):
+        sizes["cells"][cell].update(record)
+    wide = dataclasses.replace(recorded_corner, sizes=sizes)
+    base = model.chain(wide)["figures"]
+    stripped = dataclasses.replace(wide, switch=without_terminal_capacitance(wide.switch))
     bare = model.chain(stripped)["figures"]
     moved = np.abs(bare["phase_rms_deg"] - base["phase_rms_deg"])
     with capsys.disabled():
