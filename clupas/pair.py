@@ -4,6 +4,7 @@ import json
 import math
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 from scipy import optimize
@@ -39,6 +40,8 @@ COIL_MAX = 20e-9
 LINK_MIN = 0.8  # nH, the smallest spiral that fits a 30 um trace
 LINK_MAX = 6.0
 LINK_START = {"in": 2.0, "mid": 2.5, "out": 1.0}  # nH
+# each searched link's coil off by this much, alone, at CI's corners, as weighted terms
+LINK_TOLERANCE = 0.1
 ELEMENTS = ("lx", "ly", "cx", "cy", "w_series", "w_cross")
 CELLS = ("lat90", "lat45")
 START_EVALUATIONS = 3000  # each start
@@ -198,10 +201,18 @@ def worst(results, cases):
 class Problem:
     """The pair's sizes in log space; no CD, which the drawn cores do not carry."""
 
-    def __init__(self, cases, r0_90=R0_PAIR, link_places=()):
+    def __init__(self, cases, r0_90=R0_PAIR, link_places=(), link_tolerance=0.0):
         self.cases = cases
         self.r0_90 = r0_90  # lat90's impedance for its starts and bounds
         self.link_places = tuple(link_places)
+        self.link_tolerance = link_tolerance
+        self.spreads = [(place, factor) for place in self.link_places
+                        for factor in (1 - link_tolerance, 1 + link_tolerance)
+                        if link_tolerance > 0]
+        # the spread cases count as the crossings do
+        self.judged = list(cases) + [
+            SimpleNamespace(name=spread_name(case.name, place, factor), weight="crossing")
+            for case in cases if case.weight == "corner" for place, factor in self.spreads]
         lower, upper = [], []
         for cell in CELLS:
             nominal = denormalise(design_equations(THETA[cell]), self.impedance(cell))
@@ -248,13 +259,24 @@ class Problem:
         return cells
 
     def results(self, x):
-        return evaluate(self.cases, *self.unpack(x), self.links_of(x))
+        cells, links = self.unpack(x), self.links_of(x)
+        results = evaluate(self.cases, *cells, links)
+        corners = [case for case in self.cases if case.weight == "corner"]
+        for place, factor in self.spreads:
+            spread = evaluate(corners, *cells, {**links, place: links[place] * factor})
+            results.update({spread_name(name, place, factor): figures
+                            for name, figures in spread.items()})
+        return results
 
     def cost(self, x):
         self.evaluations += 1
         # a point outside the box costs its distance, so the simplex comes back
         outside = float(np.sum(np.maximum(self.lower - x, 0) + np.maximum(x - self.upper, 0)))
-        return objective(self.results(x), self.cases) + 10 * outside
+        return objective(self.results(x), self.judged) + 10 * outside
+
+
+def spread_name(name, place, factor):
+    return f"{name}, {place} link x{factor:g}"
 
 
 def equation_start(problem, scale=1.0, widths=(300.0, 60.0)):
@@ -286,9 +308,9 @@ def simplex_run(problem, x, evaluations, step=None):
 
 
 def search(problem, start_evaluations=START_EVALUATIONS, polish_rounds=POLISH_ROUNDS,
-           polish_evaluations=POLISH_EVALUATIONS, log=print, first=None):
+           polish_evaluations=POLISH_EVALUATIONS, log=print, first=None, points=None):
     ends = []
-    for name, x in starts(problem)[:first]:
+    for name, x in (starts(problem)[:first] if points is None else points):
         result = simplex_run(problem, x, start_evaluations)
         log(f"start {name}: cost {problem.cost(x):.4f}, after {result.nfev} evaluations "
             f"{result.fun:.4f}")
@@ -318,7 +340,8 @@ def report(results, cases, stream=sys.stdout):
               f"{figures['pair_loss_db']:10.2f}{figures['step_err_deg']:9.2f}", file=stream)
 
 
-def pair_record(data, sizes90, sizes45, links, cases, command, evaluations, ends):
+def pair_record(data, sizes90, sizes45, links, cases, command, evaluations, ends,
+                link_tolerance=0.0):
     results = evaluate(cases, sizes90, sizes45, links)
     corner = cases[0].corner
     data["made_by"]["lat90, lat45"] = command
@@ -342,6 +365,7 @@ def pair_record(data, sizes90, sizes45, links, cases, command, evaluations, ends
                     "crossing_weight": CROSSING_WEIGHT, "step_deg": STEP_BUDGET,
                     "pair_loss_db": LOSS_TARGET},
         "strap_inductance_scale": corner.strap_inductance_scale,
+        "link_tolerance": link_tolerance,
         "blocks": "build/model/CORNER from signoff sim signoff/clupas.toml model (CI corners) "
                   "and design/crossings.toml model (crossings)",
         "cases": {name: {key: round(value, 4) for key, value in figures.items()}
@@ -367,6 +391,12 @@ def main(argv=None):
                         metavar="PLACE", help="places of links whose coils the search sizes")
     parser.add_argument("--isamp-shunt", type=float, default=math.inf, metavar="OHM",
                         help="differential resistor across the interstage output")
+    parser.add_argument("--link-tolerance", type=float, default=0.0,
+                        help=f"judge each searched link off by this fraction too, at CI's "
+                             f"corners, as weighted terms ({LINK_TOLERANCE:g} in the design)")
+    parser.add_argument("--start", metavar="SIZES",
+                        help="start from this sizes file's pair and links alone, in place of "
+                             "the fixed starts")
     parser.add_argument("--r0-90", type=float, default=R0_PAIR,
                         help="lat90's impedance for the equation starts, differential")
     parser.add_argument("--judge", action="store_true",
@@ -393,9 +423,15 @@ def main(argv=None):
         print(f"objective {objective(results, cases):.4f}, worst {worst(results, cases)}")
         return
 
-    problem = Problem(cases, arguments.r0_90, arguments.search_links)
+    problem = Problem(cases, arguments.r0_90, arguments.search_links, arguments.link_tolerance)
+    points = None
+    if arguments.start:
+        begun = start_record(arguments.start)
+        points = [(arguments.start, problem.pack(
+            *(from_units(begun["cells"][cell]) for cell in CELLS),
+            {place: record["l_nh"] for place, record in begun.get("links", {}).items()}))]
     (sizes90, sizes45), links, ends = search(problem, arguments.evaluations, POLISH_ROUNDS,
-                                             arguments.evaluations)
+                                             arguments.evaluations, points=points)
     # where the record goes does not change it
     kept = [word for index, word in enumerate(argv)
             if word != "--out" and (index == 0 or argv[index - 1] != "--out")]
@@ -407,7 +443,8 @@ def main(argv=None):
             raise SystemExit(f"pair: the search gives {found}, not {arguments.sizes}'s pair")
         print(f"pair: the search gives {arguments.sizes}'s pair again")
         return
-    data = pair_record(data, sizes90, sizes45, links, cases, command, problem.evaluations, ends)
+    data = pair_record(data, sizes90, sizes45, links, cases, command, problem.evaluations, ends,
+                       arguments.link_tolerance)
     Path(arguments.out or arguments.sizes).write_text(dump_json(data))
     results = evaluate(cases, sizes90, sizes45, links)
     for cell, sizes in zip(CELLS, (sizes90, sizes45)):

@@ -148,6 +148,19 @@ def test_problem_packs_and_unpacks_within_its_bounds(recorded):
     assert far[0]["w_series"] <= lattice.WIDTH_MAX * (1 + 1e-12)
 
 
+def test_link_spread_is_judged_at_the_corners_as_a_weighted_term(tt_case, recorded):
+    _, sizes = recorded
+    corner = dataclasses.replace(tt_case.corner, links=())
+    case = pair.Case("tt", corner, pair.front_end_abcd(corner), "corner")
+    problem = pair.Problem([case], link_places=("mid",), link_tolerance=0.1)
+    x = problem.pack(sizes["lat90"], sizes["lat45"], {"mid": 2.0})
+    results = problem.results(x)
+    assert set(results) == {"tt", "tt, mid link x0.9", "tt, mid link x1.1"}
+    by_hand = pair.evaluate([case], sizes["lat90"], sizes["lat45"], {"mid": 2.2})["tt"]
+    assert results["tt, mid link x1.1"] == pytest.approx(by_hand, rel=1e-12)
+    assert [judged.weight for judged in problem.judged] == ["corner", "crossing", "crossing"]
+
+
 def test_missing_block_folder_fails(tmp_path, recorded):
     data, _ = recorded
     with pytest.raises(SystemExit, match="missing"):
