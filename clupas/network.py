@@ -219,10 +219,14 @@ def coil_capacitances(inductance, trace=None):
 
 
 def stamp_coil(stamp, a, b, inductance, freq, lossy=True, q=COIL_Q, trace=None,
-               capacitance=True):
-    """The pi coil between nodes a and b; a lossless coil has no capacitance either."""
+               capacitance=True, drawn_as=None):
+    """The pi coil between nodes a and b; a lossless coil has no capacitance either.
+
+    drawn_as, an inductance, keeps the capacitances of that coil's spiral, as for a drawn
+    coil whose inductance is off."""
     jw = 2j * math.pi * np.asarray(freq, dtype=float)
-    across, ground = coil_capacitances(inductance, trace) if lossy and capacitance else (0.0, 0.0)
+    across, ground = coil_capacitances(drawn_as or inductance, trace) \
+        if lossy and capacitance else (0.0, 0.0)
     stamp(a, b, 1 / coil_impedance(inductance, freq, lossy, q) + jw * across)
     stamp(a, None, jw * ground)
     stamp(b, None, jw * ground)

@@ -40,8 +40,9 @@ COIL_MAX = 20e-9
 LINK_MIN = 0.8  # nH, the smallest spiral that fits a 30 um trace
 LINK_MAX = 6.0
 LINK_START = {"in": 2.0, "mid": 2.5, "out": 1.0}  # nH
-# each searched link's coil off by this much, alone, at CI's corners, as weighted terms
-LINK_TOLERANCE = 0.1
+# each searched link's coil off by this much, alone and with its spiral kept, at CI's
+# corners, held to the corners' targets
+LINK_TOLERANCE = 0.05
 ELEMENTS = ("lx", "ly", "cx", "cy", "w_series", "w_cross")
 CELLS = ("lat90", "lat45")
 START_EVALUATIONS = 3000  # each start
@@ -124,8 +125,10 @@ def chain_s(case, sizes90, sizes45, links=None):
     """S of the eight codes between 100 ohm ports, without noise; links in place of the case's."""
     freq = np.asarray(case.corner.freq)
     if links is not None:
+        # a value may be (nH, nH of the drawn spiral)
         links = {place: [abcd for abcd, _ in blocks] for place, blocks in model.link_blocks(
-            case.corner, freq, tuple(links.items())).items()}
+            case.corner, freq, tuple((place, *np.atleast_1d(value))
+                                     for place, value in links.items())).items()}
     links = case.links if links is None else links
     cell90 = cell_abcd(case, "lat90", sizes90)
     cell45 = cell_abcd(case, "lat45", sizes45)
@@ -209,9 +212,8 @@ class Problem:
         self.spreads = [(place, factor) for place in self.link_places
                         for factor in (1 - link_tolerance, 1 + link_tolerance)
                         if link_tolerance > 0]
-        # the spread cases count as the crossings do
         self.judged = list(cases) + [
-            SimpleNamespace(name=spread_name(case.name, place, factor), weight="crossing")
+            SimpleNamespace(name=spread_name(case.name, place, factor), weight="corner")
             for case in cases if case.weight == "corner" for place, factor in self.spreads]
         lower, upper = [], []
         for cell in CELLS:
@@ -263,7 +265,8 @@ class Problem:
         results = evaluate(self.cases, *cells, links)
         corners = [case for case in self.cases if case.weight == "corner"]
         for place, factor in self.spreads:
-            spread = evaluate(corners, *cells, {**links, place: links[place] * factor})
+            spread = evaluate(corners, *cells,
+                              {**links, place: (links[place] * factor, links[place])})
             results.update({spread_name(name, place, factor): figures
                             for name, figures in spread.items()})
         return results
@@ -393,7 +396,8 @@ def main(argv=None):
                         help="differential resistor across the interstage output")
     parser.add_argument("--link-tolerance", type=float, default=0.0,
                         help=f"judge each searched link off by this fraction too, at CI's "
-                             f"corners, as weighted terms ({LINK_TOLERANCE:g} in the design)")
+                             f"corners and against their targets ({LINK_TOLERANCE:g} in the "
+                             f"design)")
     parser.add_argument("--start", metavar="SIZES",
                         help="start from this sizes file's pair and links alone, in place of "
                              "the fixed starts")

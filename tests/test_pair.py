@@ -148,7 +148,7 @@ def test_problem_packs_and_unpacks_within_its_bounds(recorded):
     assert far[0]["w_series"] <= lattice.WIDTH_MAX * (1 + 1e-12)
 
 
-def test_link_spread_is_judged_at_the_corners_as_a_weighted_term(tt_case, recorded):
+def test_link_spread_is_judged_at_the_corners(tt_case, recorded):
     _, sizes = recorded
     corner = dataclasses.replace(tt_case.corner, links=())
     case = pair.Case("tt", corner, pair.front_end_abcd(corner), "corner")
@@ -156,9 +156,12 @@ def test_link_spread_is_judged_at_the_corners_as_a_weighted_term(tt_case, record
     x = problem.pack(sizes["lat90"], sizes["lat45"], {"mid": 2.0})
     results = problem.results(x)
     assert set(results) == {"tt", "tt, mid link x0.9", "tt, mid link x1.1"}
-    by_hand = pair.evaluate([case], sizes["lat90"], sizes["lat45"], {"mid": 2.2})["tt"]
+    by_hand = pair.evaluate([case], sizes["lat90"], sizes["lat45"], {"mid": (2.2, 2.0)})["tt"]
     assert results["tt, mid link x1.1"] == pytest.approx(by_hand, rel=1e-12)
-    assert [judged.weight for judged in problem.judged] == ["corner", "crossing", "crossing"]
+    assert [judged.weight for judged in problem.judged] == ["corner"] * 3
+    # the drawn spiral keeps its capacitance when its inductance is off
+    moved = pair.evaluate([case], sizes["lat90"], sizes["lat45"], {"mid": 2.2})["tt"]
+    assert moved["phase_rms_deg"] != pytest.approx(by_hand["phase_rms_deg"], abs=1e-6)
 
 
 def test_missing_block_folder_fails(tmp_path, recorded):
