@@ -368,12 +368,25 @@ def pair_record(data, sizes90, sizes45, links, cases, command, evaluations, ends
                     "crossing_weight": CROSSING_WEIGHT, "step_deg": STEP_BUDGET,
                     "pair_loss_db": LOSS_TARGET},
         "strap_inductance_scale": corner.strap_inductance_scale,
+        # the cells' straps follow their layout, so the search's own are kept for the check
+        "straps": {cell: model.cell_straps(corner.sizes, (cell,))[cell] for cell in CELLS},
         "link_tolerance": link_tolerance,
         "blocks": "build/model/CORNER from signoff sim signoff/clupas.toml model (CI corners) "
                   "and design/crossings.toml model (crossings)",
         "cases": {name: {key: round(value, 4) for key, value in figures.items()}
                   for name, figures in results.items()},
     }
+    return data
+
+
+def searched_straps(data):
+    """The sizes file with each pair cell's straps as its search used them, where recorded."""
+    used = data.get("pair", {}).get("straps")
+    if not used:
+        return data
+    data = json.loads(json.dumps(data))
+    for cell, straps in used.items():
+        data["cells"][cell]["straps"] = straps
     return data
 
 
@@ -414,6 +427,8 @@ def main(argv=None):
         parser.error("--evaluations must be positive")
 
     data = start_record(arguments.sizes)
+    if arguments.check:
+        data = searched_straps(data)
     links = tuple((place, float(nh)) for place, nh in arguments.link) or None
     if arguments.search_links and links is None:
         links = ()

@@ -191,3 +191,71 @@ What the split shows:
   to 2.5 dB. The pair's coil capacitance costs 7.5 to 7.9 dB of S21 through its loss.
 - The MIM corner moves the phase error by 0.5 to 0.6 degrees at the slow and fast
   corners, little against the rest.
+
+Split of the third links design
+-------------------------------
+
+The same split of ``pair-links-third-design.rst`` (``python3 -m clupas.split --sizes`` on its
+sizes file, commit a279426), RMS phase error and RMS gain error:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - full model, straps at full weight
+     - 3.48, 0.81
+     - 4.57, 0.95
+     - 3.69, 0.89
+     - 3.25, 0.86
+   * - without the pair's coil Q
+     - 5.14, 1.07
+     - 6.41, 1.25
+     - 5.47, 1.12
+     - 4.03, 0.89
+   * - without the pair's coil capacitance
+     - 11.35, 1.58
+     - 11.65, 1.22
+     - 12.53, 1.31
+     - 11.39, 1.81
+   * - without the pair's switches
+     - 8.93, 1.16
+     - 10.48, 1.43
+     - 10.32, 1.41
+     - 8.34, 0.90
+   * - without the pair's MIM corner
+     - 3.48, 0.81
+     - 5.09, 1.08
+     - 4.13, 0.96
+     - 3.31, 0.73
+   * - without the pair's straps
+     - 3.31, 0.87
+     - 4.46, 1.02
+     - 3.65, 0.89
+     - 2.84, 0.90
+   * - without the interstage output
+     - 12.38, 2.01
+     - 13.67, 2.11
+     - 12.64, 2.20
+     - 11.15, 1.89
+   * - without lat180's parasitics
+     - 3.48, 0.80
+     - 4.51, 0.93
+     - 3.63, 0.88
+     - 3.26, 0.86
+   * - straps with 1.5 times their L
+     - 3.62, 0.78
+     - 4.59, 0.92
+     - 3.71, 0.91
+     - 3.36, 0.82
+
+Once the pair has been searched with a cause, taking that cause out no longer shows what it
+costs but how much the design leans on it, so this table reads as a sensitivity. The
+design absorbs the coils' capacitance, the switches and the coils' loss, and it leans
+hardest on the interstage output's own reflection: fed from 100 ohm it reads 11 to
+14 degrees. Any change of the interstage output stage therefore needs the pair searched
+again with its new S22, and the lower load resistors of ``pair-topology-proposal.rst`` were
+judged, not searched.
