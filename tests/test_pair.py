@@ -164,6 +164,18 @@ def test_link_spread_is_judged_at_the_corners(tt_case, recorded):
     assert moved["phase_rms_deg"] != pytest.approx(by_hand["phase_rms_deg"], abs=1e-6)
 
 
+def test_check_takes_the_straps_the_search_ran_with():
+    used = {"series": {"r_ohm": 1.0, "l_nh": 0.05}, "cross": {"r_ohm": 2.0, "l_nh": 0.1}}
+    later = {"series": {"r_ohm": 0.5, "l_nh": 0.02}, "cross": {"r_ohm": 0.7, "l_nh": 0.03}}
+    data = {"cells": {"lat90": {"straps": later}, "lat45": {"straps": later}},
+            "pair": {"straps": {"lat90": used, "lat45": used}}}
+    checked = pair.searched_straps(data)
+    assert checked["cells"]["lat45"]["straps"] == used
+    assert data["cells"]["lat45"]["straps"] == later
+    bare = {"cells": {"lat90": {"straps": later}}}
+    assert pair.searched_straps(bare) == bare
+
+
 def test_missing_block_folder_fails(tmp_path, recorded):
     data, _ = recorded
     with pytest.raises(SystemExit, match="missing"):
