@@ -3,8 +3,7 @@ Pair with links, third design
 
 The third design with links holds each link 5 % low and 5 % high, alone and with its
 spiral's capacitance kept, to the same 5.5 degree and 1.1 dB targets as CI's corners
-themselves. It is a model design only, and the one that ``pair-topology-proposal.rst``
-proposes.
+themselves. It is a model design only.
 
 The run was ``python3 -m clupas.pair --search-links in mid out --link-tolerance 0.05
 --evaluations 2000`` at commit 9244e8b, on the first links design's sizes file with its own
@@ -121,4 +120,4 @@ output in the model (``isamp_shunt_ohm``, the same as taking each 170 ohm load r
 about 127 ohm) brings the worst link spread at CI's corners to 3.57 degrees and 0.97 dB,
 with the nominal figures at 3.10 to 3.45 degrees and 0.70 to 0.95 dB, and costs 0.8 to
 1.5 dB of S21. Those figures were judged with this design's sizes, not searched with the
-shunt.
+shunt, which the fourth design does (``pair-links-fourth-design.rst``).

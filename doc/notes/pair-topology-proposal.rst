@@ -24,9 +24,9 @@ lower the interstage amplifier's load resistors:
      - 221 fF, 185 fF
    * - ``out``
      - lat45's BP/BN and the output MIMs
-     - 0.856 nH
-     - 2 turns, 30 um trace, 216 um across
-     - 117 fF, 123 fF
+     - 0.824 nH
+     - 2 turns, 30 um trace, 212 um across
+     - 114 fF, 123 fF
    * - isamp load
      - drain_p/drain_n and ocm
      - 127 ohm in place of 170 ohm
@@ -34,7 +34,7 @@ lower the interstage amplifier's load resistors:
      -
 
 The lattices keep their Type-II form and their sizes change to those of
-``pair-links-third-design.rst``. The coils are pi models with Q 12 at 3 GHz like every other
+``pair-links-fourth-design.rst``. The coils are pi models with Q 12 at 3 GHz like every other
 coil, and like them they stay outside the IP. The ``out`` coil, like lat45's series coil,
 reaches Q 12 only in the model.
 
@@ -50,8 +50,8 @@ and neither cell's capacitance alone accounts for it. The search in the present 
 (``pair-with-pi-coils.rst``) ended at 8.2 to 8.5 degrees and 1.4 to 1.6 dB at CI's corners.
 
 The coils absorb the node capacitances into an artificial line. Between lat90 and lat45 the
-two cells' coils put 786 fF on each side of the joint, and 2.213 nH against it is
-sqrt(L / C) = 53 ohm per side with a cut-off of 7.6 GHz. At the input the coil does the same
+two cells' coils put 762 fF on each side of the joint, and 2.213 nH against it is
+sqrt(L / C) = 54 ohm per side with a cut-off of 7.8 GHz. At the input the coil does the same
 with the interstage output's capacitance (its source impedance is 168 - j159 ohm
 differential at 3 GHz) and lat90's A nodes, and at the output with lat45's B nodes and the
 output MIMs' bottom plates. The lower load resistors bring the interstage output towards
@@ -61,11 +61,12 @@ Figures in the model
 --------------------
 
 All figures are the model's, on the block files that ``make model-blocks`` and
-``make pair-inputs`` made (amplifiers and switch as at commit 59a0ec7), with each cell's straps at full weight (the layout's estimates for
-the first links design), over 2 to 4 GHz and the eight codes. The load resistors are taken
-as a 1000 ohm resistor across the interstage output (``isamp_shunt_ohm``). Commands:
-``python3 -m clupas.pair --judge`` on the sizes of ``pair-links-third-design.rst`` and
-``model.chain`` with ``isamp_shunt_ohm=1000``, at commit 9244e8b.
+``make pair-inputs`` made (amplifiers and switch as at commit 59a0ec7), with each cell's
+straps at full weight (the layout's estimates for the first links design), over 2 to
+4 GHz and the eight codes. The load resistors are taken as a 1000 ohm resistor across the
+interstage output (``isamp_shunt_ohm``). The pair was searched with it
+(``pair-links-fourth-design.rst``), and ``python3 -m clupas.pair --judge --isamp-shunt 1000``
+on its sizes file gives the figures, at commit c77b42c.
 
 .. list-table::
    :header-rows: 1
@@ -77,43 +78,43 @@ as a 1000 ohm resistor across the interstage output (``isamp_shunt_ohm``). Comma
      - S21 (dB)
      - Pair loss in place (dB)
    * - tt
-     - 3.42, 0.70
-     - 3.56, 0.68
-     - 3.44, 0.77
-     - -5.32
-     - 6.68
+     - 2.76, 0.63
+     - 2.93, 0.61
+     - 2.81, 0.81
+     - -4.63
+     - 5.98
    * - ss_hot
-     - 3.45, 0.73
-     - 3.57, 0.71
-     - 3.51, 0.87
-     - -5.53
-     - 6.69
+     - 3.12, 0.77
+     - 3.09, 0.74
+     - 3.69, 1.00
+     - -5.26
+     - 6.42
    * - ss_cold
-     - 3.27, 0.84
-     - 3.43, 0.85
-     - 3.41, 0.92
-     - -2.44
-     - 6.58
+     - 3.13, 0.68
+     - 3.31, 0.70
+     - 3.30, 0.86
+     - -1.91
+     - 6.06
    * - ff_cold
-     - 3.10, 0.95
-     - 3.24, 0.90
-     - 3.57, 0.97
-     - -5.31
-     - 6.78
+     - 2.39, 0.68
+     - 2.54, 0.63
+     - 2.99, 0.71
+     - -4.47
+     - 6.35
 
-At the crossings the same design reads 3.6 to 5.95 degrees and 0.67 to 1.12 dB, within
-the 6 degree and 1.2 dB limits (worst ss_hot_plow, 5.95 degrees, and ff_hot_lv, 1.12 dB).
-Against the targets of 5.5 degrees and 1.1 dB at CI's corners this leaves at least
-1.9 degrees and 0.13 dB with a link 5 % off. Without the lower load resistors the
-design reads 3.25 to 4.57 degrees and 0.81 to 0.95 dB, but a link 5 % off takes ss_hot to
-5.61 degrees and 1.24 dB.
+At the crossings the same design reads 2.99 to 5.30 degrees and 0.57 to 0.88 dB, within
+the 6 degree and 1.2 dB limits (worst ss_hot_plow). Against the targets of 5.5 degrees and
+1.1 dB at CI's corners this leaves at least 1.8 degrees and 0.10 dB with a link 5 % off,
+and 2.4 degrees and 0.33 dB with the links as designed. The steps figure (worst code
+against code 0 at 3 GHz, no mean removed) is at most 5.71 degrees against the 11.25 degree
+row.
 
-S21 and the input return loss stay the front end's: with today's front end S21 is -5.5 to
--2.4 dB and the return loss 2.8 to 6.4 dB. The lower loads cost 0.8 to 1.5 dB of S21
-against the design without them, and the links save 0.9 to 1.5 dB of the pair's loss
-against ``pair-with-pi-coils.rst``. The pair's worst-state loss in place stays below the
-7 dB budget at every CI corner. The noise figure moves by 0.1 dB or less at tt and ss_hot
-(9.58 dB at tt against 9.50 dB today, both the front end's).
+S21 and the input return loss stay the front end's: with today's front end S21 is -5.3 to
+-1.9 dB and the return loss 2.8 to 6.4 dB. The lower loads cost 0.73 to 1.10 dB of S21
+against the same sizes without them, and the pair's worst-state loss in place stays below
+the 7 dB budget at every CI corner (5.98 to 6.42 dB, against 7.32 to 7.94 dB for
+``pair-with-pi-coils.rst``). The noise figure rises by 0.16 dB at tt and 0.15 dB at ss_hot
+(9.66 and 10.67 dB, both the front end's).
 
 Headroom
 --------
@@ -142,26 +143,29 @@ ss_hot, the worst corner for phase, was judged with:
 
 - the coils' own capacitances, which the figures above carry;
 - each strap's inductance 1.5 times the estimate, for the joins and crossover outside the
-  core (3.57 degrees, 0.71 dB);
+  core (3.09 degrees, 0.74 dB);
 - each link's inductance 5 % off with its spiral kept, which covers about 0.1 nH of lead
-  on the ``in`` and ``mid`` coils (3.51 degrees, 0.87 dB);
-- without the lower load resistors, the links at 0.25 nH more each, for the leads of
-  ``design_review.rst`` R35, moved ss_hot from 4.64 to 4.78 degrees and 1.04 to 0.83 dB on
-  the first links design.
+  on the ``in`` and ``mid`` coils (3.69 degrees, 1.00 dB), and 10 % off (4.42 degrees,
+  1.27 dB, over the gain limit);
+- every link 0.25 nH longer, for the leads of ``design_review.rst`` R35 (5.48 degrees,
+  0.70 dB, and 6.50 degrees at ff_cold);
+- the lattice coils 2 % off together (3.14 degrees, 0.89 dB), and coil Q 10 (2.93 degrees,
+  0.76 dB).
 
 The leads between the blocks become part of the links: the datasheet must state each
-link's inductance including its leads, and the tolerance that the rows hold with.
+link's inductance including its leads, and the 5 % that the rows hold with.
 
 What would change when built
 ----------------------------
 
-- ``clupas/lattice_sizes.json``: the pair of ``pair-links-third-design.rst`` and a
+- ``clupas/lattice_sizes.json``: the pair of ``pair-links-fourth-design.rst`` and a
   ``links`` record (``in``, ``mid``, ``out``, each ``l_nh``), which the model already reads.
 - ``clupas/cores.py`` writes a ``pair_links.sp`` of three two-coil subcircuits from the
   same pi model, ``spice/clupas.sp`` places them, and ``benches/chain.inc`` includes it.
 - ``spice/isamp.sp``: the two load resistors, from 1.71 um to about 0.96 um long; the
-  interstage amplifier is then simulated again at every corner, and the pair searched once
-  more with its new S22 in place of the shunt in the model.
+  interstage amplifier is then simulated again at every corner, and the pair polished once
+  more with its new S22 in place of the shunt in the model, because the design leans on
+  the interstage output's reflection (``error-split.rst``).
 - The front end keeps the isamp's input side, and only the output stage moves.
 
 Open points

@@ -25,7 +25,8 @@ straps. It minimises, over 2 to 4 GHz and the eight codes:
 It starts from the pair signed off before the pi coils and from the design equations with
 three cross-arm scales, runs 3000 simplex evaluations from each, and polishes the best end
 twice with 3000 more. Counts, never time, end it, and numpy runs on one thread. The 18004
-evaluations take about 13 minutes. The switch widths are held to 20 to 600 um and every
+evaluations take about 13 minutes, and ``python3 -m clupas.pair --check`` at commit c77b42c
+gave the same pair again from the straps that the record keeps. The switch widths are held to 20 to 600 um and every
 coil to 20 nH. The block files come from the model bench at CI's corners
 (``make model-blocks``) and at the crossings (``make pair-inputs``).
 
@@ -105,9 +106,9 @@ RMS phase error (degrees) and RMS gain error (dB). The model with straps is
      - 0.32 deg
 
 At the crossings the model with straps reads 7.9 to 11.3 degrees and 1.2 to 1.6 dB. The
-steps bench (``signoff sim signoff/clupas.toml steps --corner C --samples 0``) read
-9.64 degrees at tt and 12.35 degrees at ss_hot against its 11.25 degree row, where the model
-gave 10.07 and 12.79. It was not run at ss_cold and ff_cold.
+steps bench (``signoff sim signoff/clupas.toml steps --corner C --samples 0``) read 9.64,
+12.35, 7.09 and 6.55 degrees at tt, ss_hot, ss_cold and ff_cold against its 11.25 degree
+row, where the model gave 10.07, 12.79, 7.74 and 7.90.
 
 The pair misses the 5.5 degree and 1.1 dB targets by about 3 degrees and 0.5 dB at every
 CI corner, so the present topology is not enough. The other starts ended higher (3.25 to
