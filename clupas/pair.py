@@ -18,8 +18,8 @@ from clupas.network import (
     lattice_admittance, s_from_abcd)
 
 # CASES
-# CI's corners are held to the targets; the crossings the specification's ranges allow
-# are weighted terms against the limits
+# CI's corners are held to the targets, and the crossings that the specification's ranges
+# allow are weighted terms against the limits
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 CROSSINGS = ("ff_hot_lv", "ss_hot_plow", "ss_cold_plow", "ff_hot_phigh", "ff_cold_phigh")
 BLOCKS = records.BLOCKS
@@ -46,7 +46,7 @@ LINK_TOLERANCE = 0.05
 ELEMENTS = ("lx", "ly", "cx", "cy", "w_series", "w_cross")
 CELLS = ("lat90", "lat45")
 START_EVALUATIONS = 3000  # each start
-POLISH_EVALUATIONS = 3000  # each round round the best start
+POLISH_EVALUATIONS = 3000  # each polish round, from the best end
 POLISH_ROUNDS = 2
 POLISH_STEP = 0.05  # log units
 THETA = {"lat90": 90, "lat45": 45}
@@ -122,7 +122,8 @@ def cell_abcd(case, cell, sizes):
 
 
 def chain_s(case, sizes90, sizes45, links=None):
-    """S of the eight codes between 100 ohm ports, without noise; links in place of the case's."""
+    """S of the eight codes between 100 ohm ports, without noise, with links if given in
+    place of the case's own."""
     freq = np.asarray(case.corner.freq)
     if links is not None:
         # a value may be (nH, nH of the drawn spiral)
@@ -202,7 +203,7 @@ def worst(results, cases):
 
 # SEARCH
 class Problem:
-    """The pair's sizes in log space; no CD, which the drawn cores do not carry."""
+    """The pair's sizes in log space, without CD, which the drawn cores do not carry."""
 
     def __init__(self, cases, r0_90=R0_PAIR, link_places=(), link_tolerance=0.0):
         self.cases = cases
