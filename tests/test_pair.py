@@ -202,6 +202,7 @@ def test_chosen_sizes_hold_at_mim_corners(recorded, capsys):
     assert {case["corner"] for case in cases} >= set(pair.CORNERS + pair.CROSSINGS)
     drawn = lattice.read_drawn(data)
     straps = model.cell_straps(data, pair.CELLS)
+    missed = []
     with capsys.disabled():
         print()
     for case in cases:
@@ -212,5 +213,7 @@ def test_chosen_sizes_hold_at_mim_corners(recorded, capsys):
             print(f"{case['name']:15} {figures['phase_rms_deg']:.2f} deg "
                   f"{figures['gain_rms_db']:.3f} dB RMS")
         ci = case["name"] in CI_CASES
-        assert figures["phase_rms_deg"] <= (pair.PHASE_TARGET if ci else pair.CROSSING_PHASE)
-        assert figures["gain_rms_db"] <= (pair.GAIN_TARGET if ci else pair.CROSSING_GAIN)
+        if figures["phase_rms_deg"] > (pair.PHASE_TARGET if ci else pair.CROSSING_PHASE) \
+                or figures["gain_rms_db"] > (pair.GAIN_TARGET if ci else pair.CROSSING_GAIN):
+            missed.append(case["name"])
+    assert not missed

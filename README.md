@@ -109,7 +109,7 @@ extraction does not carry, that model puts the RMS phase error at 7.1 to 7.5 deg
 corners, so the row's margin on silicon depends on the straps of lat45's series arm. At the
 crossings outside CI the chain misses S21 and the noise figure at the hot, low-supply corners
 with resistors low (`doc/crossings.rst`). `signoff/pending`, which CI prints, holds these
-crossing misses and the pair's budget test, a listed miss in `tests/test_lattice.py`.
+crossing misses and the pair's budget test, a listed miss in `tests/test_pair.py`.
 
 ## Ports
 
