@@ -18,7 +18,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLBACKEND := Agg
 
-.PHONY: all chain design pair-inputs sizes sizes-check cores drawn crossings layout images plots model-blocks coil-q sweep yield test signoff clean
+.PHONY: all chain design pair-inputs sizes sizes-check cores drawn crossings layout images plots model-blocks split coil-q sweep yield test signoff clean
 
 all: chain
 
@@ -54,25 +54,27 @@ design: $(VENV)/installed
 	  $(CROSSING_SIM) switch --corner $$corner; \
 	  $(CROSSING_SIM) amp_stability --corner $$corner; done
 
-pair-inputs: $(VENV)/installed
-	@set -e; for corner in $(CORNERS); do \
-	  $(SIM) switch --corner $$corner; $(SIM) frontend --corner $$corner --samples 0; done
+# the model bench's block files at CI's corners and at the crossings, one corner at a time
+pair-inputs: model-blocks
 	@set -e; for corner in $(CROSSINGS); do \
-	  $(CROSSING_SIM) switch --corner $$corner; $(CROSSING_SIM) frontend --corner $$corner --samples 0; done
+	  $(CROSSING_SIM) model --corner $$corner --samples 0 > /dev/null || [ $$? -eq 1 ]; done
 
-# the pair is judged with the drawn model, fitted to the extraction of the cores before it
+# the pair is judged with the drawn model, fitted to the extraction of the cores before it;
+# one thread for numpy, because the thread count moves the search's last digits
+PAIR := OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m clupas.pair
+
 sizes: design
 	$(PYTHON) -m clupas.size180
 	$(PYTHON) -m clupas.cores
 	$(MAKE) --no-print-directory drawn pair-inputs
-	$(PYTHON) -m clupas.lattice pair --drawn
+	$(PAIR)
 	$(PYTHON) -m clupas.cores
 	@set -e; for corner in $(CORNERS); do $(SIM) core --corner $$corner --samples 0; done
 
-# the pair's synthesis from fresh bench output and the committed drawn record must give the
-# committed sizes file again (about 5 minutes on one thread)
+# the pair's search from fresh block files and the committed drawn record must give the
+# committed pair again (about 15 minutes on one thread)
 sizes-check: pair-inputs
-	$(PYTHON) -m clupas.lattice pair --drawn --check
+	$(PAIR) --check
 
 cores: $(VENV)/installed
 	$(PYTHON) -m clupas.cores
@@ -105,14 +107,18 @@ images: layout
 	  $(RENDER_PYTHON) layout/render.py build/layout/$${cell}_core/$${cell}_core.gds doc/layout_$${cell}_core.png; done
 
 # MODEL RECORDS
-# the model bench leaves each corner's block files in build/model/CORNER; the records run the
-# model on them at tt and at the worst corner, and a missed row there (exit 1) is a result
+# the model bench leaves each corner's block files in build/model/CORNER, at every CI corner;
+# the records run the model at tt and at the worst corner, and a missed row (exit 1) is a result
 MODEL_CORNERS := tt ss_hot
 RUN_NAME = commit $$(git rev-parse --short HEAD)
 
 model-blocks: layout
-	@set -e; for corner in $(MODEL_CORNERS); do \
+	@set -e; for corner in $(CORNERS); do \
 	  $(SIM) model --corner $$corner --samples 0 > /dev/null || [ $$? -eq 1 ]; done
+
+# each CI corner's chain error taken apart into its causes, on the block files
+split: model-blocks
+	$(PYTHON) -m clupas.split
 
 coil-q: model-blocks
 	$(PYTHON) -m clupas.records coil-q --corners $(MODEL_CORNERS) --run "$(RUN_NAME)"

@@ -9,8 +9,9 @@ from clupas import measure
 from clupas.lattice import (
     SIZES, check_switch, from_units, read_drawn, read_straps, switch_from_record)
 from clupas.network import (
-    COIL_Q, R0_PAIR, STATE_A, STATE_B, abcd_from_s, abcd_from_y, coil_shunt_admittance, coupling_abcd,
-    differential_y, lattice_admittance, s_from_abcd, switch_on_grid, y_from_abcd)
+    AN, AP, BN, BP, COIL_Q, DENSITY_TYPICAL, IDEAL_SWITCH, R0_PAIR, STATE_A, STATE_B,
+    abcd_from_s, abcd_from_y, coil_shunt_admittance, coupling_abcd, differential_y,
+    lattice_admittance, s_from_abcd, stamp_coil, stamper, switch_on_grid, y_from_abcd)
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0  # K
@@ -87,10 +88,25 @@ class Corner:
     ron_scale: float = 1.0  # divides the switches' on-state conductance
     amplifier_gain_db: float = 0.0  # added to both amplifiers' S21
     straps: bool = False
+    strap_inductance_scale: float = 1.0
     input_coil: bool = True  # off where the LNA's S-parameters already hold it
     output_coupling: bool = True
     ideal_lattices: bool = False  # lossless coils, exact MIMs, no wire loads or DC return
     name: str = ""
+
+    # causes of error, each taken out of the named cells alone
+    ideal_cells: tuple = ()  # as ideal_lattices
+    lossless_coil_cells: tuple = ()  # coils of infinite Q, capacitances kept
+    bare_coil_cells: tuple = ()  # coils without their pi capacitances
+    ideal_switch_cells: tuple = ()  # a short when on, open when off, no drawn core around them
+    typical_mim_cells: tuple = ()  # MIMs at the typical density whatever the corner
+    unstrapped_cells: tuple = ()  # no straps even where straps is set
+    ideal_input_coil: bool = False  # lossless, without its capacitances
+    matched_isamp_output: bool = False  # isamp's S22 taken as zero, a 100 ohm source
+
+    # pair topology
+    links: tuple = None  # (place, nH) pairs in place of the sizes file's links
+    isamp_shunt_ohm: float = math.inf  # differential, across the isamp's output
 
 
 # NOISE CORRELATION MATRICES
@@ -152,19 +168,66 @@ def noise_figure_db(noise, source_ohm=R0):
 
 
 # BLOCKS
-def amplifier_block(amplifier, freq, gain_db=0.0):
+def amplifier_block(amplifier, freq, gain_db=0.0, matched_output=False):
     amplifier = amplifier.at(freq)
     s = amplifier.s.copy()
     s[:, 1, 0] *= 10 ** (gain_db / 20)
+    if matched_output:
+        s[:, 1, 1] = 0
     return abcd_from_s(s, R0), amplifier_noise(amplifier)
 
 
 def input_coil_block(corner, freq):
-    y = coil_shunt_admittance(INPUT_COIL * corner.coil_scale, freq, q=corner.coil_q)
+    ideal = corner.ideal_input_coil
+    y = coil_shunt_admittance(INPUT_COIL * corner.coil_scale, freq,
+                              q=math.inf if ideal else corner.coil_q, capacitance=not ideal)
     abcd = np.zeros(freq.shape + (2, 2), dtype=complex)
     abcd[:, 0, 0] = abcd[:, 1, 1] = 1
     abcd[:, 1, 0] = y
     return abcd, shunt_noise(y, corner.kelvin)
+
+
+def isamp_block(corner, freq):
+    abcd, noise = amplifier_block(corner.isamp, freq, corner.amplifier_gain_db,
+                                  corner.matched_isamp_output)
+    if math.isfinite(corner.isamp_shunt_ohm):
+        y = np.full(freq.shape, 1 / corner.isamp_shunt_ohm, dtype=complex)
+        shunt = np.zeros(freq.shape + (2, 2), dtype=complex)
+        shunt[:, 0, 0] = shunt[:, 1, 1] = 1
+        shunt[:, 1, 0] = y
+        abcd, noise = cascade_blocks([(abcd, noise), (shunt, shunt_noise(y, corner.kelvin))])
+    return abcd, noise
+
+
+LINK_PLACES = ("in", "mid", "out")  # isamp to lat90, lat90 to lat45, lat45 to the output MIMs
+
+
+def link_block(corner, freq, inductance_nh, drawn_nh=None):
+    """A pi coil in each line, as the lattices' coils are modelled, with the capacitances of
+    the spiral drawn for drawn_nh where given."""
+    y = np.zeros((freq.size, 4, 4), dtype=complex)
+    stamp = stamper(y)
+    drawn_as = drawn_nh * 1e-9 if drawn_nh else None
+    for a, b in ((AP, BP), (AN, BN)):
+        stamp_coil(stamp, a, b, inductance_nh * 1e-9, freq, q=corner.coil_q, drawn_as=drawn_as)
+    y = differential_y(y)
+    return abcd_from_y(y), passive_noise(y, corner.kelvin)
+
+
+def sized_links(sizes):
+    """(place, nH) of the sizes file's links, a pi coil in each line at a place of the pair."""
+    return tuple((place, float(record["l_nh"])) for place, record in sizes.get("links", {}).items())
+
+
+def link_blocks(corner, freq, links=None):
+    blocks = {place: [] for place in LINK_PLACES}
+    if links is None:
+        links = sized_links(corner.sizes) if corner.links is None else corner.links
+    for place, inductance_nh, *drawn_nh in links:
+        if place not in blocks:
+            raise ValueError(f"a link goes {LINK_PLACES}, not {place!r}")
+        blocks[place].append(link_block(corner, freq, inductance_nh, *drawn_nh))
+    return blocks
 
 
 def coupling_block(corner, freq):
@@ -191,14 +254,31 @@ def lattice_kind(corner):
     return "drawn" if "drawn" in corner.sizes else "schematic"
 
 
+def cell_straps(data, cells=CELLS, where="sizes file"):
+    """Each cell's strap record, its own "straps" key first, else the file's "straps" record."""
+    record = {cell: data["cells"][cell]["straps"] for cell in cells
+              if "straps" in data["cells"].get(cell, {})}
+    older = [cell for cell in cells if cell not in record]
+    if older:
+        if "straps" not in data:
+            raise SystemExit(f"model: the {where} holds no straps for {', '.join(older)}")
+        record.update({cell: data["straps"].get(cell) for cell in older})
+    return read_straps({"straps": record}, where, cells)
+
+
+def scaled_straps(straps, inductance_scale):
+    return {kind: dict(strap, l_nh=strap["l_nh"] * inductance_scale)
+            for kind, strap in straps.items()}
+
+
 def lattice_blocks(corner, freq):
     """Each cell's (abcd, noise) in states A and B."""
     kind = lattice_kind(corner)
     drawn = read_drawn(corner.sizes) if kind == "drawn" else None
     straps = dict.fromkeys(CELLS)
     if corner.straps:
-        straps = read_straps({"straps": drawn["straps"]} if drawn else corner.sizes,
-                             cells=CELLS)
+        straps = {cell: scaled_straps(strap, corner.strap_inductance_scale)
+                  for cell, strap in cell_straps(corner.sizes).items()}
     switch = scaled_switch(corner.switch, corner.ron_scale, freq)
     density = corner.density * corner.density_scale
     blocks = {}
@@ -206,11 +286,22 @@ def lattice_blocks(corner, freq):
         sizes = from_units(corner.sizes["cells"][cell])
         sizes["lx"] *= corner.coil_scale
         sizes["ly"] *= corner.coil_scale
+        ideal = kind == "ideal" or cell in corner.ideal_cells
+        ideal_switch = cell in corner.ideal_switch_cells or cell in corner.ideal_cells
+        options = {
+            "parasitics": not ideal,
+            "straps": None if ideal or cell in corner.unstrapped_cells else straps[cell],
+            # the drawn model needs the simulated switch, so an ideal one sits in the schematic
+            "drawn": None if ideal or ideal_switch else drawn,
+            "coil_q": math.inf if cell in corner.lossless_coil_cells else corner.coil_q,
+            "coil_capacitance": cell not in corner.bare_coil_cells,
+        }
+        cell_switch = IDEAL_SWITCH if ideal_switch else switch
+        cell_density = DENSITY_TYPICAL if cell in corner.typical_mim_cells else density
         blocks[cell] = []
         for state in (STATE_A, STATE_B):
-            y = differential_y(lattice_admittance(
-                sizes, state, freq, switch, density, parasitics=kind != "ideal",
-                straps=straps[cell], drawn=drawn, coil_q=corner.coil_q))
+            y = differential_y(lattice_admittance(sizes, state, freq, cell_switch, cell_density,
+                                                  **options))
             blocks[cell].append((abcd_from_y(y), passive_noise(y, corner.kelvin)))
     return blocks
 
@@ -222,8 +313,9 @@ def chain(corner):
     if freq.ndim != 1 or freq.size < 1 or np.any(np.diff(freq) <= 0):
         raise ValueError("the corner's frequencies must rise")
     lna = amplifier_block(corner.lna, freq, corner.amplifier_gain_db)
-    isamp = amplifier_block(corner.isamp, freq, corner.amplifier_gain_db)
+    isamp = isamp_block(corner, freq)
     cells = lattice_blocks(corner, freq)
+    links = link_blocks(corner, freq)
     first = [input_coil_block(corner, freq)] if corner.input_coil else []
     last = [coupling_block(corner, freq)] if corner.output_coupling else []
 
@@ -231,8 +323,8 @@ def chain(corner):
     nf_db = np.empty((CODES, freq.size))
     for code in range(CODES):
         bit2, bit1, bit0 = code >> 2 & 1, code >> 1 & 1, code & 1
-        blocks = first + [lna, cells["lat180"][bit2], isamp, cells["lat90"][bit1],
-                          cells["lat45"][bit0]] + last
+        blocks = first + [lna, cells["lat180"][bit2], isamp] + links["in"] + [
+            cells["lat90"][bit1]] + links["mid"] + [cells["lat45"][bit0]] + links["out"] + last
         abcd, noise = cascade_blocks(blocks)
         s[code] = s_from_abcd(abcd, R0)
         nf_db[code] = noise_figure_db(noise)
