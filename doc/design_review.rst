@@ -419,3 +419,99 @@ front end's next round of work, and the table says so where their test is not bu
        inductance between blocks, and the datasheet states what the IP tolerates.
      - Built by the front end's next round: the lead record in ``records.rst``. Not built
        yet.
+
+Review of the topology changes with the pi coils
+------------------------------------------------
+
+Two changes of topology followed the error split with the pi coils
+(``notes/error-split.rst``): coils in series with the lines between the pair's cells with
+lower interstage load resistors (``notes/pair-topology-proposal.rst``), and lat180's coils
+at its ports with a series coil in each input line (``notes/frontend-topology-proposal.rst``).
+One reviewer who had no part in either got the requirements and both proposals, rebuilt the
+cases from the committed models and decks and ran the model, the amplifier bench from 1 MHz
+and a front-end deck rebuilt from the stated values. The chain's benches were not run on
+either change for the review. T1 and T2 combine the front-end proposal's own figures with
+the pair's model, and are an estimate, not a simulated chain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - With both changes the pair with links and 127 ohm loads costs 6.8 and 7.3 dB at 2
+       and 4 GHz at tt against the present front end into 100 ohm. Added to the front-end
+       proposal's gain, the chain reads 3.4 and 2.3 dB at tt and 2.5 and 1.4 dB at
+       ff_cold, under the 3 dB row at three corners. The load change's 0.6 dB counted in
+       neither block's budget.
+     - serious
+     - The front end is held to 5.3 dB plus the pair's worst-state loss at each frequency,
+       about 12.6 dB at 4 GHz, and the load change counts against the pair.
+     - COVERED_T1
+   * - T2
+     - The front-end proposal alone reads 6.79 dB of noise figure at ss_hot, over the 6.5 dB
+       row before the pair is added. A cascade estimate with the pair's 7.3 dB loss gives
+       about 7.3 dB at ss_hot and 6.7 dB at tt.
+     - serious
+     - The front end's noise and gain are designed together with the pair's loss at 4 GHz.
+     - COVERED_T2
+   * - T3
+     - Leads of 0.245 nH and 42 fF a side in every line of the three links take the pair's
+       third links design to 6.55 degrees at tt and 7.47 at ff_cold, about 19 degrees per
+       nH. The leads of one floor plan shift every link together, and a common shift of
+       +10 % reads 6.57 degrees at ff_cold. The proposal judged one link at a time.
+     - serious
+     - The pair's search carries the three links shifted together, with the leads'
+       capacitance, and the datasheet states each link's inductance including its leads and
+       the window over which the rows hold.
+     - COVERED_T3
+   * - T4
+     - The LNA's common-mode input resistance is still negative from 2.4 to 22.4 MHz at
+       ss_hot (mu of the common mode -1.046 at 3.2 MHz). A passive network at a port keeps
+       an amplifier stable only where it was unconditionally stable, which fails below
+       0.1 GHz.
+     - serious
+     - The common mode is damped below the band, as R22 asks.
+     - The front end's next round (R22). Not built yet.
+   * - T5
+     - The front-end proposal's match was sampled at five frequencies from a deck that was
+       not kept. Rebuilt from the stated values it reads -9.95 dB at tt and -8.36 dB at
+       ss_hot, worst near 2.3 GHz between the samples. The series coil's spiral puts 187 fF
+       on each RFIN pin, past the 100 fF margin of R25.
+     - serious
+     - The front-end search is judged over 41 points from 2 to 4 GHz on a deck kept in the
+       project, and the port capacitance is recorded with the series coil in place.
+     - COVERED_T5
+   * - T6
+     - With the links the chain's output return loss is 2.74 to 2.82 dB in the model, and
+       into a load with a reflection of 0.2 at eight phases the RMS gain error reaches 1.21
+       to 1.34 dB.
+     - minor
+     - The output reflection is a weighted term of the pair's search, and the datasheet
+       states the load the IP tolerates.
+     - COVERED_T6
+   * - T7
+     - With 127 ohm loads the interstage amplifier's common-mode mu at ff_cold falls from
+       1.022 to 1.017, under the plan's 1.02.
+     - minor
+     - None in the circuit. The row is mu of at least 1, and the margin is stated.
+     - Row ``isamp_stability``; COVERED_T7
+
+Claims the reviewer checked that hold:
+
+- A pi coil across AP-AN and one across BP-BN equal that coil in parallel with each arm,
+  plus half its capacitance to ground per arm, to 3e-17 in the differential Y matrix. State B
+  is minus state A to 2e-16 at every frequency. 20 fF of unequal end capacitance leaves the
+  180 degree step exact to 0.001 degree.
+- The series input coils do not move the LNA's low-frequency common mode (1.71 nH is j0.26 ohm
+  at 24 MHz).
+- The interstage load resistors meet only at the common-mode node, so they carry no DC
+  current, and headroom and power do not move.
+- A 1000 ohm shunt at the interstage output stands in for the 127 ohm loads within 0.02 in
+  S22 and 0.1 dB in S21.
+- The links form a 53 ohm line per side with a 7.6 GHz cut-off, and their resonances inside
+  the stability sweep are passive.
