@@ -31,6 +31,21 @@ GATE_RES_WIDTH = 0.35
 GATE_RES_LENGTH = 9.0  # about 10 kOhm
 GROUND_RES_WIDTH = 0.35
 
+# SWITCH NODE RETURNS
+# network.switch_node_res sets each value from the node's capacitance, for a time constant of
+# network.SWITCH_NODE_TAU; that lies far above the branch's impedance, so it costs little loss
+NODE_RES_WIDTHS = (0.35, 0.69, 1.41)  # um, the kit's res_high_po generators
+NODE_RES_LENGTH_MIN = 2.0  # um, so that the heads stay a small part of the value
+
+# CORE PINS
+# each branch runs from its switch-side pin to its MIM-side pin; the wrapper forms the lattice
+# nodes from them
+BRANCHES = {"sp": ("SAP", "SBP", "series"), "sn": ("SAN", "SBN", "series"),
+            "cp": ("CAP", "CBN", "cross"), "cn": ("CAN", "CBP", "cross")}
+PINS = ("SAP", "SBP", "SAN", "SBN", "CAP", "CBN", "CAN", "CBP", "B", "VDD", "VSS")
+NODES = {pin: pin[1] + pin[2] for pins in BRANCHES.values() for pin in pins[:2]}
+STRAP_KINDS = ("series", "cross")
+
 # INVERTERS
 INVERTER_N = 4.0  # um
 INVERTER_P = 8.0
@@ -128,6 +143,19 @@ def femto(value):
     return f"{number(value * 1e15, 1)}f"
 
 
+def switch_node_res(capacitance, width):
+    """Poly width, length and reason of the resistor from a switch node to VSS."""
+    node = capacitance + network.SWITCH_NODE_CAP * width
+    target = network.switch_node_res(capacitance, width)
+    for poly in NODE_RES_WIDTHS:
+        length = round(poly_length(target, poly), 1)
+        if length >= NODE_RES_LENGTH_MIN:
+            break
+    resistance = poly_resistance(poly, length)
+    return poly, length, (f"{resistance / 1e3:.3g} kOhm holds the switch node at 0 V, "
+                          f"{resistance * node * 1e9:.0f} ns with the {node * 1e12:.2f} pF on it")
+
+
 def gate_resistor(width):
     # shorter poly where a wide switch would settle too slowly behind 10 kOhm
     capacitance = GATE_CAP * width
@@ -145,14 +173,14 @@ def gate_resistor(width):
 def core_text(cell, record):
     sizes = lattice.from_units(record)
     reason = REASONS[cell]
-    lines = [HEADER, f".subckt {cell}_core AP AN BP BN B VDD VSS", ""]
+    lines = [HEADER, f".subckt {cell}_core {' '.join(PINS)}", ""]
 
     # control inverters
     n_count = fingers(INVERTER_N, 2.0)
     p_count = fingers(INVERTER_P, 4.0)
     lines += [
         "* CONTROL INVERTERS",
-        "* bit_n drives the cross-arm gates, bit_s the series-arm gates",
+        "* bit_n drives the cross-branch gates, bit_s the series-branch gates",
         mosfet("xinv1_n", "bit_n", "B", "VSS", "VSS", "sky130_fd_pr__nfet_01v8", INVERTER_N,
                n_count, "a few hundred ohms, small against the gate resistors"),
         mosfet("xinv1_p", "bit_n", "B", "VDD", "VDD", "sky130_fd_pr__pfet_01v8", INVERTER_P,
@@ -164,43 +192,48 @@ def core_text(cell, record):
         "",
     ]
 
-    # arms
+    # branches
     bottom = {}
-    for kind, tag, title, arms in (
-            ("series", "x", "* SERIES ARMS AP-BP AND AN-BN", (("sp", "AP", "BP"), ("sn", "AN", "BN"))),
-            ("cross", "y", "* CROSS ARMS AP-BN AND AN-BP", (("cp", "AP", "BN"), ("cn", "AN", "BP")))):
+    for kind, tag, title in (("series", "x", "* SERIES BRANCHES SAP-SBP AND SAN-SBN"),
+                             ("cross", "y", "* CROSS BRANCHES CAP-CBN AND CAN-CBP")):
         width = sizes["w_" + kind]
         count = fingers(width)
         length, gate_reason = gate_resistor(width)
+        node_width, node_length, node_reason = switch_node_res(sizes["c" + tag], width)
         bit = "bit_s" if kind == "series" else "bit_n"
         lines.append(title)
-        for index, (arm, port_switch, port_mim) in enumerate(arms):
+        arms = [(arm, pins) for arm, pins in BRANCHES.items() if pins[2] == kind]
+        for index, (arm, (pin_switch, pin_mim, _)) in enumerate(arms):
             first = index == 0
             inner = f"inner_{arm}"
-            lines.append(mosfet(f"xsw_{arm}", port_switch, f"gate_{arm}", inner, "VSS",
+            lines.append(mosfet(f"xsw_{arm}", pin_switch, f"gate_{arm}", inner, "VSS",
                                 "sky130_fd_pr__nfet_01v8", width, count,
                                 reason if first else None))
             line = (f"xrg_{arm} {bit} gate_{arm} VSS sky130_fd_pr__res_high_po "
                     f"w={number(GATE_RES_WIDTH)} l={number(length, 1)}")
             lines.append(line + (f" ; {gate_reason}" if first else ""))
-            mims = mim_lines(f"xc{tag}_{arm[1]}", port_mim, inner, sizes["c" + tag], reason)
+            mims = mim_lines(f"xc{tag}_{arm[1]}", pin_mim, inner, sizes["c" + tag], reason)
             lines += mims if first else [m.split(" ;")[0] for m in mims]
             if sizes["cd"] > 0:
-                cds = mim_lines(f"xcd_{arm}", port_switch, inner, sizes["cd"],
+                cds = mim_lines(f"xcd_{arm}", pin_switch, inner, sizes["cd"],
                                 reason + ", across the switch")
                 lines += cds if first else [m.split(" ;")[0] for m in cds]
+            line = (f"xrin_{arm} {inner} VSS VSS sky130_fd_pr__res_high_po "
+                    f"w={number(node_width)} l={number(node_length, 1)}")
+            lines.append(line + (f" ; {node_reason}" if first else ""))
             bottom[inner] = network.BOTTOM_PLATE * (sizes["c" + tag] + sizes["cd"])
         lines.append("")
 
     # dc return
+    # one a lattice node, on the cross branch's pin, which the wrapper joins to the series pin
     ground_res = sizes.get("ground_res", network.GROUND_RES)
     ground_length = poly_length(ground_res, GROUND_RES_WIDTH)
     lines += [
         "* DC RETURN",
-        f"xrdc_p AP VSS VSS sky130_fd_pr__res_high_po w={number(GROUND_RES_WIDTH)} "
+        f"xrdc_p CAP VSS VSS sky130_fd_pr__res_high_po w={number(GROUND_RES_WIDTH)} "
         f"l={number(ground_length, 1)} ; {ground_res / 1e3:.3g} kOhm holds the lattice "
         f"at 0 V, {GROUND_REASONS.get(cell, GROUND_REASON)}",
-        f"xrdc_n AN VSS VSS sky130_fd_pr__res_high_po w={number(GROUND_RES_WIDTH)} "
+        f"xrdc_n CAN VSS VSS sky130_fd_pr__res_high_po w={number(GROUND_RES_WIDTH)} "
         f"l={number(ground_length, 1)}",
         "",
     ]
@@ -215,8 +248,8 @@ def core_text(cell, record):
         if index == 0:
             line += f" ; MIM bottom plates, {network.BOTTOM_PLATE:.0%} of the MIMs on the node"
         lines.append(line)
-    for port in ("ap", "an", "bp", "bn"):
-        lines.append(f"cw_{port} {port.upper()} VSS {femto(network.CORE_WIRE_LOAD)}")
+    for pin in NODES:
+        lines.append(f"cw_{pin.lower()} {pin} VSS {femto(network.CORE_WIRE_LOAD / 2)}")
     lines += [f"cw_gate_s bit_s VSS {femto(GATE_WIRE_LOAD)}",
               f"cw_gate_n bit_n VSS {femto(GATE_WIRE_LOAD)}",
               f".ends {cell}_core", ""]
@@ -224,13 +257,41 @@ def core_text(cell, record):
 
 
 # WRAPPER
+def record_straps(cell, record):
+    """The cell's strap record, each branch kind's R in ohm and L in nH."""
+    try:
+        straps = {kind: {"r_ohm": float(record["straps"][kind]["r_ohm"]),
+                         "l_nh": float(record["straps"][kind]["l_nh"])} for kind in STRAP_KINDS}
+    except (KeyError, TypeError, ValueError) as error:
+        sys.exit(f"cores: {cell} has no usable straps in the sizes file ({error!r}); "
+                 "run python3 -m clupas.layout record")
+    for kind, strap in straps.items():
+        if not all(math.isfinite(value) and value > 0 for value in strap.values()):
+            sys.exit(f"cores: {cell} {kind} strap {strap} is unphysical")
+    return straps
+
+
 def wrapper_text(cell, record):
     reason = REASONS[cell]
     lx, ly = number(record["lx_nh"], 3), number(record["ly_nh"], 3)
+    straps = record_straps(cell, record)
+    pins = " ".join(NODES[pin] if pin in ("SAP", "SAN", "CAP", "CAN") else pin.lower()
+                    for pin in PINS[:8])
     lines = [
         HEADER,
         f".subckt {cell} AP AN BP BN B VDD VSS",
-        f"xcore AP AN BP BN B VDD VSS {cell}_core",
+        f"xcore {pins} B VDD VSS {cell}_core",
+        "",
+        "* STRAPS",
+        "* each branch's joins, crossover and inner strap, at its MIM-side pin",
+    ]
+    for arm, (_, pin, kind) in BRANCHES.items():
+        strap = straps[kind]
+        line = f"rstrap_{arm} {pin.lower()} strap_{arm} {number(strap['r_ohm'], 3)}"
+        if arm in ("sp", "cp"):
+            line += f" ; {kind} branches, python3 -m clupas.layout record"
+        lines += [line, f"lstrap_{arm} strap_{arm} {NODES[pin]} {number(strap['l_nh'], 4)}n"]
+    lines += [
         "",
         "* COILS",
         f"xlx_p AP BP coil l={lx}n ; series arms, {reason}",

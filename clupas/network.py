@@ -25,6 +25,7 @@ BOTTOM_PLATE = 0.03  # estimate, fraction of the MIM's typical value
 
 # WIRES AND DC RETURN
 GROUND_RES = 20e3  # AP and AN to VSS, where a cell records none of its own
+SWITCH_NODE_TAU = 10e-9  # each switch node to VSS with its switch off
 CORE_WIRE_LOAD = 10e-15  # each port, inside the core
 COIL_WIRE_LOAD = 15e-15  # each port, between the core and its coils
 COUPLING_CAP = 10e-12  # output MIMs, each side
@@ -39,6 +40,15 @@ ASSUMED_SWITCH = {
     "cterm_on_ff_per_um": 0.7,
     "cterm_off_ff_per_um": 0.7,
 }
+# an off switch's capacitance on its switch node, beside the MIM, F per um
+SWITCH_NODE_CAP = (ASSUMED_SWITCH["cterm_off_ff_per_um"] + ASSUMED_SWITCH["cds_ff_per_um"]) * 1e-15
+
+
+def switch_node_res(capacitance, width):
+    """Resistance from a switch node to VSS, beside a MIM of capacitance and a switch of width um.
+
+    The cores draw it on the poly grid (clupas.cores), within a few percent of this value."""
+    return SWITCH_NODE_TAU / (capacitance + SWITCH_NODE_CAP * width)
 SWITCH_KEYS = tuple(ASSUMED_SWITCH)
 # simulated 2x2 tables per um, by width and frequency
 TABLE_KEYS = ("g_on_s_per_um", "c_on_ff_per_um", "g_off_s_per_um", "c_off_ff_per_um")
@@ -370,7 +380,7 @@ DRAWN_TERMS = {
     "bus": ("width", "one"),  # switch port to inner node, drain and source buses
     "inner": ("area", "width", "series", "cross"),  # inner node to ground
     "gate": ("width", "series", "cross"),  # switch gate to ground
-    "port_a": ("one",),  # switch port to ground
+    "port_a": ("width", "one"),  # switch-side pins of a node to ground, over its switches
     "port_b": ("area", "one"),  # MIM port to ground, area of the squares on it
     "crossing": ("one",),  # between the two cross arms' inner nodes
     "junction": ("width",),  # each switch terminal to ground, beyond the switch bench's junctions
@@ -382,6 +392,20 @@ DRAWN_UNITS = {"area": "ff_per_um2", "perimeter": "ff_per_um", "width": "ff_per_
 def arm_features(area, perimeter, width, kind):
     return {"area": area, "perimeter": perimeter, "width": width, "one": 1.0,
             "series": float(kind == "series"), "cross": float(kind == "cross")}
+
+
+def read_drawn(data, where="sizes file"):
+    """The drawn model's terms from a sizes file; a missing or garbled record fails."""
+    try:
+        record = data["drawn"]
+        for term, names in DRAWN_TERMS.items():
+            for name in names:
+                value = float(record[term][f"{name}_{DRAWN_UNITS[name]}"])
+                if not math.isfinite(value):
+                    raise ValueError(f"{term} {name} is {value}")
+    except (KeyError, TypeError, ValueError) as error:
+        raise SystemExit(f"the {where} holds no usable drawn model ({error!r})") from None
+    return record
 
 
 def drawn_capacitance(drawn, term, features):
@@ -420,8 +444,9 @@ def drawn_admittance(sizes, state, freq, switch, density, drawn, straps=None, co
 
     # pads and feeds
     for node in (AP, AN):
+        width = sum(sizes["w_" + kind] for port_switch, _, kind in ARMS if port_switch == node)
         stamp(node, None, 1 / sizes.get("ground_res", GROUND_RES) + jw * (COIL_WIRE_LOAD + drawn_capacitance(
-            drawn, "port_a", arm_features(0, 0, 0, None))))
+            drawn, "port_a", arm_features(0, 0, width, None))))
         if feed is not None:
             stamp(node, row_a[node], 1 / strap_impedance(feed, freq))
     for node in (BP, BN):
@@ -447,7 +472,8 @@ def drawn_admittance(sizes, state, freq, switch, density, drawn, straps=None, co
         gate = jw * drawn_capacitance(drawn, "gate", features) / 2
         junction = jw * drawn_capacitance(drawn, "junction", features)
         stamp(p, None, gate + junction)
-        stamp(node, None, gate + junction + jw * drawn_capacitance(drawn, "inner", features))
+        stamp(node, None, gate + junction + jw * drawn_capacitance(drawn, "inner", features)
+              + 1 / switch_node_res(sizes["c" + tag], sizes["w_" + kind]))
 
         (a11, a12), (a21, a22) = switch_admittance(switch, on, sizes["w_" + kind], jw)
         y[:, p, p] += a11
