@@ -59,12 +59,15 @@ pair-inputs: $(VENV)/installed
 	@set -e; for corner in $(CROSSINGS); do \
 	  $(CROSSING_SIM) switch --corner $$corner; $(CROSSING_SIM) frontend --corner $$corner --samples 0; done
 
-# the pair is judged with the drawn model, fitted to the extraction of the cores before it
+# the pair is judged with the drawn model, fitted to the extraction of the cores before it;
+# each synthesis rewrites its cells' records, so their straps are planned again after it
 sizes: design
 	$(PYTHON) -m clupas.lattice size180
+	$(PYTHON) -m clupas.layout record
 	$(PYTHON) -m clupas.cores
 	$(MAKE) --no-print-directory drawn pair-inputs
 	$(PYTHON) -m clupas.lattice pair --drawn
+	$(PYTHON) -m clupas.layout record
 	$(PYTHON) -m clupas.cores
 	@set -e; for corner in $(CORNERS); do $(SIM) core --corner $$corner --samples 0; done
 
@@ -77,7 +80,8 @@ cores: $(VENV)/installed
 	$(PYTHON) -m clupas.cores
 
 # LAYOUT
-# each core drawn by Magic in batch from the sizes file, then the strap estimates
+# each core drawn by Magic in batch from the sizes file, then its strap record held against
+# planned_straps
 LAYOUT_CELLS := lat180 lat90 lat45
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RENDER_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -91,12 +95,11 @@ layout: $(VENV)/installed
 	    tail -n 20 $$log; echo "layout: $$cell was not drawn" >&2; exit 1; fi; done
 	$(PYTHON) -m clupas.layout straps $(LAYOUT_CELLS)
 
-# the drawn cores' parasitics fitted to their extraction, and the layout's straps, into the
-# sizes file; the pair is then synthesised again against them
+# the drawn cores' parasitics fitted to their extraction, into the sizes file; the pair is then
+# synthesised again against them
 drawn: layout
 	@set -e; for cell in $(LAYOUT_CELLS); do signoff extract $(CONFIG) $${cell}_core; done
-	$(PYTHON) -m clupas.lattice drawn $(foreach cell,$(LAYOUT_CELLS),build/extracted/$(cell)_core.spice) \
-	  --straps build/layout/straps.json
+	$(PYTHON) -m clupas.drawn $(foreach cell,$(LAYOUT_CELLS),build/extracted/$(cell)_core.spice)
 
 # small pictures for the notes, from the built layout
 images: layout

@@ -73,10 +73,16 @@ proc label_at {name layer x1 y1 x2 y2} {
 }
 
 set straps {}
-# straps as drawn in the P half, read back by python3 -m clupas.layout straps
-proc strap {arm piece length width layer} {
+# straps as drawn and planned in the P half, read back by python3 -m clupas.layout straps
+proc strap {kind piece length width layer} {
     if {$::s < 0} { return }
-    lappend ::straps [list $arm $piece $length $width $layer]
+    lappend ::straps [list $kind $piece $length $width $layer]
+}
+
+proc mean {values} {
+    set total 0.0
+    foreach value $values { set total [expr {$total + $value}] }
+    return [expr {$total / [llength $values]}]
 }
 
 # DEVICE GEOMETRY
@@ -87,20 +93,21 @@ proc ring_y {fw} { return [expr {$fw / 2.0 + 0.87}] }
 proc strip_x {nf k} { return [expr {($k - $nf / 2.0) * $::PITCH}] }
 proc finger_x {nf j} { return [expr {($j - ($nf - 1) / 2.0) * $::PITCH}] }
 
-# gate pads alternate: even fingers below, odd fingers above
-proc gate_bars {s cx cy nf fw low high join} {
+# gate pads alternate: even fingers below, odd fingers above; the join bar reaches up to top
+proc gate_bars {s cx cy nf fw low high join top} {
     set first [expr {$cx + [finger_x $nf 0] - 0.145}]
     foreach sign {1 -1} {
         set y1 [expr {$cy + $sign * ($fw / 2.0 + $low)}]
         set y2 [expr {$cy + $sign * ($fw / 2.0 + $high)}]
         mrect m1 $s $first $y1 $join $y2
     }
-    mrect m1 $s [expr {$join - 0.4}] [expr {$cy - $fw / 2.0 - $high}] \
-        $join [expr {$cy + $fw / 2.0 + $high}]
+    mrect m1 $s [expr {$join - 0.4}] [expr {$cy - $fw / 2.0 - $high}] $join \
+        [expr {max($top, $cy + $fw / 2.0 + $high)}]
 }
 
 # switch: drains (even strips) to an m2/m3 bus on the lower half, sources (odd strips)
 # to one on the upper half; the gate bars join at the end towards the axis
+# The source half lies under the MIM row, so its via2 stop 0.1 short of the capm (capm.8).
 proc nswitch {s name cx cy nf fw} {
     place sky130_fd_pr__nfet_01v8 $name $s $cx $cy \
         w $fw l 0.15 nf $nf guard 1
@@ -115,22 +122,25 @@ proc nswitch {s name cx cy nf fw} {
     }
     set left [expr {$cx + [strip_x $nf 0] - 0.3}]
     set right [expr {$cx + [strip_x $nf $nf] + 0.3}]
-    foreach sign {-1 1} {
+    foreach sign {-1 1} reach [list [expr {$half - 1.35}] [expr {min($half - 1.35, 0.95)}]] {
         set outer [expr {$cy + $sign * ($half - 0.15)}]
         set inner [expr {$cy + $sign * 0.3}]
         mrect m2 $s $left $outer $right $inner
         mrect m3 $s $left $outer $right $inner
-        via via2 $s [expr {$left + 0.1}] [expr {$cy + $sign * ($half - 1.35)}] \
+        via via2 $s [expr {$left + 0.1}] [expr {$cy + $sign * $reach}] \
             [expr {$right - 0.1}] [expr {$cy + $sign * 0.45}]
     }
-    # tap ring to VSS on the outer end
+    # tap ring to VSS on the outer end, down to the rail
     set ring [expr {$cx - [ring_x $nf]}]
     mcon $s $ring [expr {$cy - $half}] [expr {$ring + 0.17}] [expr {$cy + $half}]
+    mrect m1 $s [expr {$ring - 0.06}] 0.5 [expr {$ring + 0.23}] $cy
+    via via1 $s [expr {$ring - 0.05}] 0.5 [expr {$ring + 0.22}] 0.9 0.01
     return [list $left $right]
 }
 
 # inverter: NMOS below, PMOS above, input on the left, output on an m2 line up the middle
-proc inverter {name xi yn yp fwn fwp top} {
+# from out_low
+proc inverter {name xi yn yp fwn fwp out_low} {
     place sky130_fd_pr__nfet_01v8 ${name}_n 1 $xi $yn w $fwn l 0.15 nf 2 guard 1
     place sky130_fd_pr__pfet_01v8 ${name}_p 1 $xi $yp w $fwp l 0.15 nf 2 guard 1
     set ring [ring_x 2]
@@ -145,7 +155,7 @@ proc inverter {name xi yn yp fwn fwp top} {
         }
     }
     rect m1 [expr {$xi - 1.75}] [expr {$yn - $fwn / 2.0 - 0.39}] [expr {$xi - 1.45}] [expr {$yp + $fwp / 2.0 + 0.435}]
-    rect m2 [expr {$xi - 0.2}] [expr {$yn - 0.5}] [expr {$xi + 0.2}] $top
+    rect m2 [expr {$xi - 0.2}] $out_low [expr {$xi + 0.2}] [expr {$yp + 0.5}]
 
     # taps: NMOS ring down to the VSS rail, PMOS ring up to the VDD line
     set bottom [expr {$yn - $fwn / 2.0 - 0.87}]
@@ -160,263 +170,248 @@ proc inverter {name xi yn yp fwn fwp top} {
     via via2 1 [expr {$xi + 0.6}] [expr {$::y_vdd + 0.1}] [expr {$xi + 0.9}] [expr {$::y_vdd + 0.4}]
 }
 
-# poly resistor, centre (s x, y); returns the y of its two terminal pads (bottom, top)
-proc resistor {s name x y length} {
-    place sky130_fd_pr__res_high_po_0p35 $name $s $x $y l $length guard 1
-    return [list [expr {$y - $length / 2.0 - 2.05}] [expr {$y + $length / 2.0 + 2.05}]]
+# poly resistor with its ring's bottom edge at y, in the generator of its width;
+# returns the y of its two terminal pads' outer ends (bottom, top)
+proc res_device {width} {
+    return [format "sky130_fd_pr__res_high_po_%sp%02d" [expr {int($width)}] \
+        [expr {int(round(($width - int($width)) * 100))}]]
 }
 proc res_half {length} { return [expr {$length / 2.0 + 2.73}] }   ;# centre to outer ring edge
-
-# MIM square centred at (s x, y); in the P frame the capm is offset 0.73 to the left
-proc mim {s name x y side} {
-    place sky130_fd_pr__cap_mim_m3_1 $name $s $x $y w $side l $side
+proc res_side {width} { return [expr {$width / 2.0 + 0.65}] }     ;# centre to outer ring edge
+proc resistor {s name x y width length} {
+    set centre [expr {$y + [res_half $length]}]
+    place [res_device $width] $name $s $x $centre l $length guard 1
+    return [list [expr {$centre - $length / 2.0 - 2.05}] [expr {$centre + $length / 2.0 + 2.05}]]
 }
-proc mim_half {side} { return [expr {$side / 2.0 + 0.93}] }      ;# half width of its metal3
+# a terminal pad widened for a via1, from its outer end to y
+proc pad {s x width end y} {
+    set half [expr {max($width / 2.0 - 0.05, 0.18)}]
+    mrect m1 $s [expr {$x - $half}] $end [expr {$x + $half}] $y
+}
+# a ring tapped to VSS at its bottom or top edge, under or over the pad at x
+proc ring_tap {s x y} {
+    mcon $s [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + 0.17}]
+}
+
+# MIM square with its capm centred at (s x, y); the generator's metal3 reaches 0.2 past the
+# capm on the far side and 1.66 on the near side, where the bottom plate's via3 strip sits
+proc mim {s name x y side} {
+    place sky130_fd_pr__cap_mim_m3_1 $name $s [expr {$x + 0.73}] $y w $side l $side
+}
+proc mim_far {side} { return [expr {$side / 2.0 + 0.2}] }
+proc mim_near {side} { return [expr {$side / 2.0 + 1.66}] }
+proc mim_pitch {side} { return [expr {$side + 3.36}] }
 
 # FLOOR PLAN
-set A 6.5                  ;# half width of the axis column
-set W $wire                ;# cross-arm wires
-set x_rs -1.1
-set x_rc -3.3
-set x_dc -5.5
+# In the P frame a column runs from its slot (the switch node's return and the gate resistor)
+# on the axis side, through its switch and MIM row, to its dummy square on the outer side.
+# The bit lines run along the bottom under every column, bit_s below bit_n.
 set x_inv 2.6
+set x_dc [expr {-$u_dc}]
 set fw_max [expr {max($fw_series, $fw_cross)}]
 
 set y_rail 0.3
+set y_bs 1.6
+set y_bn 2.5
+set y_sw [expr {3.6 + $fw_max / 2.0}]
+set y_mim [expr {$y_sw + 0.9}]
 set y_n [expr {1.1 + 1.0 + [ring_y $inv_n_fw]}]
 set y_p [expr {$y_n + [ring_y $inv_n_fw] + 1.6 + $inv_p_fw / 2.0 + 1.095}]
 set y_link [expr {$y_n + [ring_y $inv_n_fw] + 0.5}]
 set y_vdd [expr {$y_p + $inv_p_fw / 2.0 + 1.7}]
-set y_bs [expr {$y_vdd + 1.6}]
-set y_bn [expr {$y_bs + 1.2}]
-set res_top [expr {$y_bn + 1.5 + 2 * [res_half [expr {max($rg_series_l, $rg_cross_l)}]]}]
-set y_gc [expr {$res_top + 0.8}]
-set y_gs [expr {$y_gc + 1.2}]
-set y_dc [expr {1.9 + [res_half $rdc_l]}]
-set y_sw [expr {max($y_gs + 1.0 + [ring_y $fw_max], $y_dc + $rdc_l / 2.0 + 2.05 + $fw_max / 2.0)}]
-set y1 [expr {$y_sw + [ring_y $fw_max] + 1.0}]
-set y2 [expr {$y1 + $W + 1.0}]
-set y_channel $y2
-if {$equal_arms} {
-    set y3 [expr {$y2 + $W + 1.0}]
-    set y4 [expr {$y3 + $W + 1.0}]
-    set y_channel $y4
-}
-set y_mim [expr {$y_channel + $W + 1.8}]   ;# capm.11 keeps other nets 1.34 away from a MIM
-
-# MIM row, P half from the axis out: Cy of the N arm, Cx of the P arm, dummy
-set x [expr {-$A - 0.3}]
-set cy_units {}
-for {set i 0} {$i < $cy_count} {incr i} {
-    lappend cy_units [expr {$x - [mim_half $cy_side]}]
-    set x [expr {$x - 2 * [mim_half $cy_side] - 1.5}]
-}
-set cy_outer [expr {$x + 1.5}]
-set x [expr {$x - 0.5}]
-set cx_inner $x
-set cx_units {}
-for {set i 0} {$i < $cx_count} {incr i} {
-    lappend cx_units [expr {$x - [mim_half $cx_side]}]
-    set x [expr {$x - 2 * [mim_half $cx_side] - 1.5}]
-}
-set cx_outer [expr {$x + 1.5}]
-set x_dummy [expr {$x - [mim_half $cx_side]}]
-set dummy_outer [expr {$x - 2 * [mim_half $cx_side]}]
 set side_max [expr {max($cx_side, $cy_side)}]
-set cx_units_mean [expr {([lindex $cx_units 0] + [lindex $cx_units end]) / 2.0}]
-set y_bus [expr {$y_mim + $side_max + 0.4 + 1.0}]
-set y_top [expr {$y_bus + 6.0}]
+set y_top [expr {max($y_mim + $side_max + 2.5, $y_vdd + 1.0,
+                     $y_res + 2 * [res_half $rdc_l] + 0.5,
+                     $y_res + 2 * [res_half $rg_series_l] + 0.5,
+                     $y_res + 2 * [res_half $rg_cross_l] + 0.5,
+                     $y_res + 2 * [res_half $rin_series_l] + 0.5,
+                     $y_res + 2 * [res_half $rin_cross_l] + 0.5)}]
 
-# switches: cross next to the axis, series below its MIMs
-set x_c [expr {-($A + $W + 2.5 + [ring_x $nf_cross])}]
-set x_s [expr {min($x_c - [ring_x $nf_cross] - 3.5, $cx_inner - 0.5) - [ring_x $nf_series]}]
-set x_edge [expr {min($dummy_outer, $x_s - [ring_x $nf_series]) - 2.0}]
-# pads at the centroids of what they feed: switch width on the A side, capacitance on the B side
-set x_apad [expr {($nf_series * $fw_series * $x_s + $nf_cross * $fw_cross * $x_c) /
-                  ($nf_series * $fw_series + $nf_cross * $fw_cross)}]
-set moment 0.0
-set weight 0.0
-foreach units [list $cx_units $cy_units] side [list $cx_side $cy_side] {
-    foreach x $units {
-        set moment [expr {$moment + $side * $side * $x}]
-        set weight [expr {$weight + $side * $side}]
+set columns {}
+set u [expr {$u_dc + [res_side 0.35]}]
+foreach kind {cross series} tag {y x} {
+    set nf [set nf_$kind]
+    set side [set c${tag}_side]
+    set count [set c${tag}_count]
+    set width [set rin_${kind}_w]
+    set u_in [expr {$u + $slot_gap + [res_side $width]}]
+    set u_gate [expr {$u_in + [res_side $width] + 0.55 + [res_side 0.35]}]
+    set spread [expr {($count - 1) / 2.0 * [mim_pitch $side]}]
+    set reach_in [expr {max([ring_x $nf] + 1.0, $spread + [mim_near $side])}]
+    set reach_out [expr {max([ring_x $nf], $spread + [mim_far $side])}]
+    set u_col [expr {$u_gate + [res_side 0.35] + $slot_gap + $reach_in}]
+    set u_dummy [expr {$u_col + $reach_out + $dummy_gap + [mim_near $side]}]
+    set u [expr {$u_dummy + [mim_far $side]}]
+    set squares {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend squares [expr {-$u_col + ($i - ($count - 1) / 2.0) * [mim_pitch $side]}]
     }
+    dict set columns $kind [dict create x [expr {-$u_col}] x_in [expr {-$u_in}] \
+        x_gate [expr {-$u_gate}] x_dummy [expr {-$u_dummy}] squares $squares side $side \
+        count $count tag $tag reach_in $reach_in reach_out $reach_out]
 }
-set x_bpad [expr {$moment / $weight}]
-proc mean_distance {units x} {
-    set total 0.0
-    foreach unit $units { set total [expr {$total + abs($unit - $x)}] }
-    return [expr {$total / [llength $units]}]
+set x_edge [expr {-$u - 1.0}]
+
+# lattice nodes of the planned joins, at the centroid of MIM area along each bar
+proc area {kind} {
+    set column [dict get $::columns $kind]
+    return [expr {[dict get $column count] * [dict get $column side] ** 2}]
 }
+set x_s [dict get $columns series x]
+set x_c [dict get $columns cross x]
+set node_a [expr {([area series] * $x_s + [area cross] * $x_c) / ([area series] + [area cross])}]
+set node_b [expr {([area series] * $x_s - [area cross] * $x_c) / ([area series] + [area cross])}]
 
 # DRAWING
 # a top cell left from an earlier run would be loaded and drawn over
 file delete -force ${cell}_core.mag
 load ${cell}_core -force
 snap internal
-set strip_rows {}
 
 foreach s {1 -1} arm {p n} {
-    # switches and their gates
-    set series [nswitch $s xsw_s$arm $x_s $y_sw $nf_series $fw_series]
-    set cross [nswitch $s xsw_c$arm $x_c $y_sw $nf_cross $fw_cross]
-    set join_s [expr {$x_s + [ring_x $nf_series] + 1.0}]
-    set join_c [expr {$x_c + [ring_x $nf_cross] + 1.0}]
-    gate_bars $s $x_s $y_sw $nf_series $fw_series 0.16 0.39 $join_s
-    gate_bars $s $x_c $y_sw $nf_cross $fw_cross 0.16 0.39 $join_c
+    foreach kind {series cross} {
+        set column [dict get $columns $kind]
+        set x [dict get $column x]
+        set nf [set nf_$kind]
+        set fw [set fw_$kind]
+        set side [dict get $column side]
+        set squares [dict get $column squares]
+        set tag [dict get $column tag]
+        set name [string index $kind 0]$arm
 
-    # tap rings down to the rail
-    foreach cx [list $x_s $x_c] nf [list $nf_series $nf_cross] {
-        set ring [expr {$cx - [ring_x $nf]}]
-        mrect m1 $s [expr {$ring - 0.06}] 0.5 [expr {$ring + 0.23}] $y_sw
-        via via1 $s [expr {$ring - 0.05}] 0.5 [expr {$ring + 0.22}] 0.9 0.01
+        # switch and its gate resistor in the slot: bottom pad down to the bit line, top pad
+        # across to the gate bars' join
+        set ends [nswitch $s xsw_$name $x $y_sw $nf $fw]
+        set join [expr {$x + [ring_x $nf] + 1.0}]
+        set x_gate [dict get $column x_gate]
+        set gate [resistor $s xrg_$name $x_gate $y_res 0.35 [set rg_${kind}_l]]
+        set y_jog [lindex $gate 1]
+        gate_bars $s $x $y_sw $nf $fw 0.16 0.39 $join $y_jog
+        mrect m1 $s [expr {$join - 0.4}] [expr {$y_jog - 0.6}] [expr {$x_gate + 0.18}] $y_jog
+        set y_bit [expr {$kind eq "series" ? $y_bs : $y_bn}]
+        pad $s $x_gate 0.35 [lindex $gate 0] [expr {$y_bit - 0.05}]
+        via via1 $s [expr {$x_gate - 0.13}] [expr {$y_bit + 0.05}] [expr {$x_gate + 0.13}] \
+            [expr {$y_bit + 0.45}] 0.05
+        set pin_left [expr {$x - [ring_x $nf]}]
+        set pin_right [expr {$x + [ring_x $nf]}]
+        set drain_top [expr {$y_sw - 0.3}]
+        mrect m4 $s $pin_left 0 $pin_right $drain_top
+        mrect m5 $s $pin_left 0 $pin_right $drain_top
+        via via3 $s [expr {[lindex $ends 0] + 0.2}] [expr {$y_sw - $fw / 2.0 + 0.35}] \
+            [expr {[lindex $ends 1] - 0.2}] [expr {$y_sw - 0.5}]
+        set via4_top [expr {$y_sw - $fw / 2.0 - 1.2}]
+        via via4 $s [expr {$pin_left + 0.6}] 0.6 [expr {$pin_right - 0.6}] $via4_top
+
+        # inner plate: one metal3 sheet from the source bus over the MIM row
+        set row_left [expr {[lindex $squares 0] - [mim_far $side]}]
+        set row_right [expr {[lindex $squares end] + [mim_near $side]}]
+        set row_top [expr {$y_mim + $side + 0.4}]
+        mrect m3 $s [expr {min($row_left, [lindex $ends 0])}] [expr {$y_sw + 0.3}] \
+            [expr {max($row_right, [lindex $ends 1])}] $row_top
+
+        # MIM row, and the B pin over it on a via4 row past each top plate's top edge, since
+        # Magic refuses a via4 over the generator's MIM contact
+        set index 0
+        set y_centre [expr {$y_mim + $side / 2.0 + 0.2}]
+        set y_plate [expr {$y_centre + $side / 2.0}]
+        foreach xq $squares {
+            set suffix [expr {[llength $squares] > 1 ? [incr index] : ""}]
+            mim $s xc${tag}_${arm}$suffix $xq $y_centre $side
+            mrect m4 $s [expr {$xq - $side / 2.0 + 0.2}] [expr {$y_plate - 1.0}] \
+                [expr {$xq + $side / 2.0 - 0.2}] [expr {$y_plate + 0.5}]
+            via via4 $s [expr {$xq - $side / 2.0 + 0.6}] [expr {$y_plate + 0.5}] \
+                [expr {$xq + $side / 2.0 - 0.6}] [expr {$y_plate + 1.7}]
+        }
+        mrect m5 $s $row_left [expr {$y_mim + 0.5}] $row_right $y_top
+
+        # dummy square, both plates on VSS, its bottom plate down to the rail
+        set xd [dict get $column x_dummy]
+        mim $s xdummy_$name $xd $y_centre $side
+        mrect m4 $s $xd [expr {$y_centre + $side / 2.0 - 1.0}] [expr {$xd + [mim_near $side] - 0.02}] \
+            [expr {$y_centre + $side / 2.0 + 0.2}]
+        mrect m3 $s [expr {$xd - 1.0}] $y_rail [expr {$xd + 1.0}] $y_mim
+        via via2 $s [expr {$xd - 0.8}] [expr {$y_rail + 0.2}] [expr {$xd + 0.8}] [expr {$y_rail + 0.6}]
+
+        # switch node return in the slot, its top pad up to the inner plate, its ring joined to
+        # the gate resistor's and tapped under its bottom pad
+        set x_in [dict get $column x_in]
+        set rin_w [set rin_${kind}_w]
+        set pads [resistor $s xrin_$name $x_in $y_res $rin_w [set rin_${kind}_l]]
+        mrect li $s [expr {$x_in - [res_side $rin_w] + 0.1}] $y_res [expr {$x_gate + 0.725}] \
+            [expr {$y_res + 0.17}]
+        ring_tap $s $x_in [expr {$y_res + 0.01}]
+        pad $s $x_in $rin_w [lindex $pads 0] [expr {$y_res + 0.15}]
+        mrect m1 $s [expr {$x_in - 0.15}] 0.5 [expr {$x_in + 0.15}] [expr {$y_res + 0.2}]
+        via via1 $s [expr {$x_in - 0.13}] 0.5 [expr {$x_in + 0.13}] 0.9 0.05
+        set y_in [expr {[lindex $pads 1] - 0.7}]
+        via via1 $s [expr {$x_in - 0.13}] $y_in [expr {$x_in + 0.13}] [expr {$y_in + 0.4}] 0.05
+        via via2 $s [expr {$x_in - 0.15}] [expr {$y_in + 0.05}] [expr {$x_in + 0.15}] [expr {$y_in + 0.35}]
+        mrect m3 $s [expr {max($row_right, [lindex $ends 1]) - 0.5}] \
+            [expr {min($y_in - 0.2, $row_top - 1.0)}] [expr {$x_in + 0.3}] \
+            [expr {max($y_in + 0.6, $row_top - 0.5)}]
+
+        # strap record: A pin, inner plate, B pin, then the planned joins
+        set fingers {}
+        for {set j 0} {$j < $nf} {incr j} { lappend fingers [expr {$x + [finger_x $nf $j]}] }
+        set offsets {}
+        set crossings {}
+        foreach xf $fingers {
+            lappend offsets [expr {abs($xf - $x)}]
+            foreach xq $squares { lappend crossings [expr {abs($xf - $xq)}] }
+        }
+        set spreads {}
+        foreach xq $squares { lappend spreads [expr {abs($xq - $x)}] }
+        set row_width [expr {$row_right - $row_left}]
+        strap $kind a_rise [expr {$y_sw - $fw / 4.0}] [expr {$pin_right - $pin_left}] m5
+        strap $kind a_spread [mean $offsets] $drain_top m5
+        strap $kind inner_plate [mean $crossings] [expr {$side + 0.4}] m3
+        strap $kind b_spread [mean $spreads] $side m5
+        strap $kind b_rise [expr {$y_top - $y_centre}] $row_width m5
+        strap $kind a_stub $join_stub $join_width m5
+        strap $kind a_run [expr {abs($x - $node_a)}] $join_width m5
+        set crossover [expr {$kind eq "cross" || $equal_arms}]
+        strap $kind b_riser [expr {$join_rise + ($crossover ? 0 : $join_pitch)}] $join_width m5
+        strap $kind b_run [expr {$kind eq "series" ? abs($x - $node_b) : abs(-$x - $node_b)}] \
+            $join_width m5
+        if {$crossover} { strap $kind crossover $join_pitch $join_width m4 }
     }
 
-    # gate resistors on the axis, tops level
-    set ends_s [resistor $s xrg_s$arm $x_rs [expr {$res_top - [res_half $rg_series_l]}] $rg_series_l]
-    set ends_c [resistor $s xrg_c$arm $x_rc [expr {$res_top - [res_half $rg_cross_l]}] $rg_cross_l]
-    mrect m1 $s [expr {$join_c - 0.4}] $y_gc $join_c $y_sw
-    via via1 $s [expr {$join_c - 0.37}] $y_gc [expr {$join_c - 0.03}] [expr {$y_gc + 0.4}] 0.03
-    mrect m2 $s [expr {$join_c - 0.4}] [expr {$y_gc - 0.1}] [expr {$x_rc + 0.1}] [expr {$y_gc + 0.5}]
-    mrect m1 $s [expr {$x_rc - 0.18}] [lindex $ends_c 1] [expr {$x_rc + 0.18}] [expr {$y_gc + 0.5}]
-    via via1 $s [expr {$x_rc - 0.13}] $y_gc [expr {$x_rc + 0.13}] [expr {$y_gc + 0.4}] 0.05
-    mrect m1 $s [expr {$join_s - 0.4}] $y_gs $join_s $y_sw
-    via via1 $s [expr {$join_s - 0.37}] $y_gs [expr {$join_s - 0.03}] [expr {$y_gs + 0.4}] 0.03
-    mrect m2 $s [expr {$join_s - 0.4}] [expr {$y_gs - 0.1}] [expr {$x_rs + 0.2}] [expr {$y_gs + 0.5}]
-    mrect m1 $s [expr {$x_rs - 0.18}] [lindex $ends_s 1] [expr {$x_rs + 0.18}] [expr {$y_gs + 0.5}]
-    via via1 $s [expr {$x_rs - 0.13}] $y_gs [expr {$x_rs + 0.13}] [expr {$y_gs + 0.4}] 0.05
-
-    # bit lines to the bottom ends of the gate resistors
-    mrect m1 $s [expr {$x_rs - 0.18}] [expr {$y_bs - 0.1}] [expr {$x_rs + 0.18}] [lindex $ends_s 0]
-    via via1 $s [expr {$x_rs - 0.13}] [expr {$y_bs + 0.05}] [expr {$x_rs + 0.13}] [expr {$y_bs + 0.45}] 0.05
-    mrect m1 $s [expr {$x_rc - 0.18}] [expr {$y_bn - 0.1}] [expr {$x_rc + 0.18}] [lindex $ends_c 0]
-    via via1 $s [expr {$x_rc - 0.13}] [expr {$y_bn + 0.05}] [expr {$x_rc + 0.13}] [expr {$y_bn + 0.45}] 0.05
-
-    # dc return from the A port to VSS, its ring tapped under its bottom end
-    set ends_dc [resistor $s xrdc_$arm $x_dc $y_dc $rdc_l]
-    set ring_bottom [expr {$y_dc - [res_half $rdc_l]}]
-    mcon $s [expr {$x_dc - 0.085}] $ring_bottom [expr {$x_dc + 0.085}] [expr {$ring_bottom + 0.17}]
-    mrect m1 $s [expr {$x_dc - 0.18}] 0.5 [expr {$x_dc + 0.18}] [lindex $ends_dc 0]
+    # dc return on the axis, its ring tapped to the rail under its bottom end
+    set dc [resistor $s xrdc_$arm $x_dc $y_res 0.35 $rdc_l]
+    ring_tap $s $x_dc [expr {$y_res + 0.01}]
+    mrect m1 $s [expr {$x_dc - 0.15}] 0.5 [expr {$x_dc + 0.15}] [expr {$y_res + 0.2}]
     via via1 $s [expr {$x_dc - 0.13}] 0.5 [expr {$x_dc + 0.13}] 0.9 0.05
-    set y_drain [expr {$y_sw - $fw_cross / 2.0 + 0.5}]
-    mrect m1 $s [expr {$x_dc - 0.18}] [lindex $ends_dc 1] [expr {$x_dc + 0.18}] [expr {$y_drain + 0.5}]
-    via via1 $s [expr {$x_dc - 0.13}] $y_drain [expr {$x_dc + 0.13}] [expr {$y_drain + 0.4}] 0.05
-    via via2 $s [expr {$x_dc - 0.15}] [expr {$y_drain + 0.5}] [expr {$x_dc + 0.15}] [expr {$y_drain + 0.8}]
 
-    # resistor rings joined in li, through the gaps between them
-    set lower [expr {max(1.9, $res_top - 2 * [res_half $rg_series_l], $res_top - 2 * [res_half $rg_cross_l])}]
-    set upper [expr {min($res_top, $y_dc + [res_half $rdc_l])}]
-    if {$upper - $lower < 1.5} { error "resistor rings do not overlap" }
-    set y_join [expr {($lower + $upper) / 2.0}]
-    foreach {a b} [list $x_dc $x_rc $x_rc $x_rs] {
-        mrect li $s [expr {$a + 0.65}] [expr {$y_join - 0.5}] [expr {$b - 0.65}] [expr {$y_join + 0.5}]
-    }
-
-    # drain bus: one m3 bar through both switches to the A pad strap and the dc return
-    mrect m3 $s [lindex $series 0] [expr {$y_sw - $fw_series / 2.0 + 0.15}] \
-        [expr {$x_dc + 0.5}] [expr {$y_sw - 0.3}]
-    mrect m4 $s [expr {$x_apad - 2.5}] 0 [expr {$x_apad + 2.5}] [expr {$y_sw - 0.3}]
-    via via3 $s [expr {$x_apad - 2.3}] [expr {$y_sw - $fw_max / 2.0 + 0.35}] \
-        [expr {$x_apad + 2.3}] [expr {$y_sw - 0.5}]
-    via via4 $s [expr {$x_apad - 2.2}] 0.6 [expr {$x_apad + 2.2}] 4.8
-    set band [expr {$fw_series / 2.0 - 0.45}]
-    strap series a_bus [expr {abs($x_s - $x_apad)}] $band m3
-    strap cross a_bus [expr {abs($x_c - $x_apad)}] $band m3
-    strap series switch_bus [expr {([lindex $series 1] - [lindex $series 0]) / 3.0}] $band m3
-    strap cross switch_bus [expr {([lindex $cross 1] - [lindex $cross 0]) / 3.0}] $band m3
-    strap port a_lead [expr {$y_sw}] 5.0 m4
-
-    # series arm: riser from the source bus into the Cx slab
-    set riser_left [lindex $series 0]
-    set riser_right [expr {min([lindex $series 1], $cx_inner)}]
-    mrect m3 $s $riser_left [expr {$y_sw + 0.3}] $riser_right [expr {$y_mim + 0.5}]
-    strap series riser [expr {$y_mim - $y_sw}] [expr {$riser_right - $riser_left}] m3
-    strap series plate [expr {abs($cx_units_mean - ($riser_left + $riser_right) / 2.0)}] \
-        [expr {$cx_side + 0.4}] m3
-}
-
-# cross arms: each climbs a neck at its switch's inner end, runs across on m1 and m2 at its
-# own height and climbs into the Cy squares of the other half, so each has the same length,
-# the same vias and one crossing
-foreach s {1 -1} arm {p n} yh [list $y1 $y2] {
-    set right [expr {$x_c + [strip_x $nf_cross $nf_cross] + 0.3}]
-    mrect m3 $s [expr {$right - $W}] [expr {$y_sw + 0.3}] $right [expr {$yh + $W}]
-    via via2 $s [expr {$right - $W + 0.2}] [expr {$yh + 0.2}] [expr {$right - 0.2}] [expr {$yh + $W - 0.2}]
-    mrect m2 $s [expr {$right - $W}] $yh [expr {$A + 0.5 + $W}] [expr {$yh + $W}]
-    via via1 $s [expr {$right - $W + 0.2}] [expr {$yh + 0.2}] [expr {$A + 0.3 + $W}] [expr {$yh + $W - 0.2}]
-    via via2 $s [expr {$A + 0.7}] [expr {$yh + 0.2}] [expr {$A + 0.3 + $W}] [expr {$yh + $W - 0.2}]
-    mrect m3 $s [expr {$A + 0.5}] $yh [expr {$A + 0.5 + $W}] [expr {$y_mim + 0.5}]
-    strap cross neck_$arm [expr {$yh - $y_sw}] $W m3
-    strap cross run_$arm [expr {$A + 0.5 + $W - $right}] $W m1m2
-    strap cross rise_$arm [expr {$y_mim - $yh}] $W m3
-}
-
-# SERIES DUMMY CROSSOVER
-# Where the arms must be equal, each series arm gets a dead-end run and riser in a second
-# channel above the cross arms', the N run below the P run, so the order of the four runs
-# (cp, cn, sn, sp) maps onto itself when series and cross swap. The dead risers stand between
-# the axis and the cross risers, and the N riser climbs across the P run.
-# The series runs are longer than the cross runs, so they are metal2 alone with metal1 only
-# under the dead riser end, and the P riser reaches 1.7 down over the N run to bring the
-# coupling between the series nodes up to the cross arms'. Both trims were set from the
-# extraction (lattice core layout note, "Equal arms in lat180").
-if {$equal_arms} {
-    set dead_end [expr {$A - 1.0}]
-    set dead_top [expr {$y4 + $W + 1.0}]
-    foreach s {1 -1} yh [list $y4 $y3] {
-        set start [expr {$x_s + [strip_x $nf_series 0] - 0.3}]
-        set riser_right [expr {min($x_s + [strip_x $nf_series $nf_series] + 0.3, $cx_inner)}]
-        mrect m2 $s $start $yh $dead_end [expr {$yh + $W}]
-        via via2 $s [expr {$start + 0.2}] [expr {$yh + 0.2}] [expr {$riser_right - 0.2}] [expr {$yh + $W - 0.2}]
-        via via2 $s [expr {$dead_end - $W + 0.2}] [expr {$yh + 0.2}] [expr {$dead_end - 0.2}] [expr {$yh + $W - 0.2}]
-        via via1 $s [expr {$dead_end - 2.3}] [expr {$yh + 0.2}] [expr {$dead_end - 0.2}] [expr {$yh + $W - 0.2}]
-        set bottom [expr {$s > 0 ? $y3 + $W - 1.7 : $yh}]
-        mrect m3 $s [expr {$dead_end - $W}] $bottom $dead_end $dead_top
-    }
-}
-
-# MIM rows
-foreach s {1 -1} arm {p n} {
-    set index 0
-    foreach x $cy_units {
-        mim $s xcy_${arm}[incr index] $x [expr {$y_mim + $cy_side / 2.0 + 0.2}] $cy_side
-        mrect m4 $s [expr {$x - $cy_side / 2.0 - 0.23}] [expr {$y_mim + $cy_side - 0.8}] \
-            [expr {$x + $cy_side / 2.0 - 1.23}] [expr {$y_bus + 0.1}]
-    }
-    if {$cy_count > 1} {
-        mrect m3 $s $cy_outer $y_mim [lindex $cy_units 0] [expr {$y_mim + $cy_side + 0.4}]
-    }
-    set index 0
-    foreach x $cx_units {
-        mim $s xcx_${arm}[incr index] $x [expr {$y_mim + $cx_side / 2.0 + 0.2}] $cx_side
-        mrect m4 $s [expr {$x - $cx_side / 2.0 - 0.23}] [expr {$y_mim + $cx_side - 0.8}] \
-            [expr {$x + $cx_side / 2.0 - 1.23}] [expr {$y_bus + 0.1}]
-    }
-    mrect m3 $s $cx_outer $y_mim $cx_inner [expr {$y_mim + $cx_side + 0.4}]
-
-    # dummy square at the row end, both plates to VSS
-    mim $s xdummy_$arm $x_dummy [expr {$y_mim + $cx_side / 2.0 + 0.2}] $cx_side
-    set plate_top [expr {$y_mim + $cx_side + 0.4}]
-    mrect m4 $s [expr {$x_dummy}] [expr {$plate_top - 1.2}] [expr {$x_dummy + $cx_side / 2.0 + 0.91}] [expr {$plate_top + 1.0}]
-    mrect m3 $s [expr {$x_edge}] $y_mim $dummy_outer [expr {$y_mim + 3.0}]
-    mrect m2 $s $x_edge $y_rail [expr {$x_edge + 1.0}] [expr {$y_mim + 3.0}]
-    via via2 $s [expr {$x_edge + 0.2}] [expr {$y_mim + 0.3}] [expr {$x_edge + 0.8}] [expr {$y_mim + 2.7}]
-
-    # top plates to the B pad
-    mrect m4 $s $cx_outer $y_bus [expr {-$A - 0.3}] [expr {$y_bus + 6.0}]
-    via via4 $s [expr {$x_bpad - 2.2}] [expr {$y_bus + 0.8}] [expr {$x_bpad + 2.2}] [expr {$y_bus + 5.2}]
-    strap series b_bus [mean_distance $cx_units $x_bpad] 6.0 m4
-    strap cross b_bus [mean_distance $cy_units $x_bpad] 6.0 m4
-    strap cross plate [expr {($cy_side + 0.4) / 2.0}] [expr {$cy_side + 0.4}] m3
+    # dc return: bottom pad up to the foot of the cross switch's drain bus, which runs on low
+    # to keep clear of the inner plate; top pad to its own ring
+    set y_drain [expr {$y_sw - $fw_cross / 2.0 + 0.15}]
+    pad $s $x_dc 0.35 [lindex $dc 0] [expr {$y_drain + 0.5}]
+    via via1 $s [expr {$x_dc - 0.13}] [expr {$y_drain + 0.05}] [expr {$x_dc + 0.13}] \
+        [expr {$y_drain + 0.45}] 0.05
+    via via2 $s [expr {$x_dc - 0.15}] [expr {$y_drain + 0.1}] [expr {$x_dc + 0.15}] [expr {$y_drain + 0.4}]
+    mrect m3 $s [expr {$x_dc + 0.25}] $y_drain [expr {$x_c + [ring_x $nf_cross] - 0.5}] \
+        [expr {$y_drain + 0.5}]
+    set dc_top [expr {$y_res + 2 * [res_half $rdc_l]}]
+    ring_tap $s $x_dc [expr {$dc_top - 0.18}]
+    pad $s $x_dc 0.35 [lindex $dc 1] [expr {$dc_top - 0.1}]
 }
 
 # CONTROL
-inverter xinv1 [expr {-$x_inv}] $y_n $y_p $inv_n_fw $inv_p_fw [expr {$y_bn + 0.5}]
-inverter xinv2 $x_inv $y_n $y_p $inv_n_fw $inv_p_fw [expr {$y_bs + 0.5}]
+inverter xinv1 [expr {-$x_inv}] $y_n $y_p $inv_n_fw $inv_p_fw $y_bn
+inverter xinv2 $x_inv $y_n $y_p $inv_n_fw $inv_p_fw [expr {$y_n - 0.5}]
 rect m2 [expr {-$x_inv - 0.2}] $y_link [expr {$x_inv - 1.45}] [expr {$y_link + 0.4}]
 via via1 1 [expr {$x_inv - 1.73}] $y_link [expr {$x_inv - 1.47}] [expr {$y_link + 0.4}] 0.02
-rect m2 $x_rc [expr {$y_bn}] [expr {-$x_rc}] [expr {$y_bn + 0.5}]
-rect m2 $x_rs [expr {$y_bs}] [expr {$x_inv + 0.2}] [expr {$y_bs + 0.5}]
+
+# bit lines: bit_s leaves its inverter sideways and drops past bit_n on metal3
+set x_jog [expr {$x_inv + 1.0}]
+rect m2 [expr {$x_inv - 0.2}] [expr {$y_n - 0.5}] [expr {$x_jog + 0.25}] $y_n
+via via2 1 [expr {$x_jog - 0.15}] [expr {$y_n - 0.4}] [expr {$x_jog + 0.15}] [expr {$y_n - 0.1}]
+rect m3 [expr {$x_jog - 0.25}] [expr {$y_bs + 0.05}] [expr {$x_jog + 0.25}] [expr {$y_n - 0.1}]
+via via2 1 [expr {$x_jog - 0.15}] [expr {$y_bs + 0.1}] [expr {$x_jog + 0.15}] [expr {$y_bs + 0.4}]
+foreach kind {series cross} y [list $y_bs $y_bn] {
+    set reach [expr {-[dict get $columns $kind x_gate] + 0.18}]
+    rect m2 [expr {-$reach}] $y $reach [expr {$y + 0.5}]
+}
 rect m3 [expr {-$x_inv + 0.5}] $y_vdd [expr {$x_inv + 1.0}] [expr {$y_vdd + 0.5}]
 rect m1 [expr {-$x_inv - 1.75}] 0 [expr {-$x_inv - 1.45}] [expr {$y_n}]
 
@@ -424,10 +419,26 @@ rect m1 [expr {-$x_inv - 1.75}] 0 [expr {-$x_inv - 1.45}] [expr {$y_n}]
 rect m2 $x_edge $y_rail [expr {-$x_edge}] 1.1
 
 # PORTS
-label_at AP m5 [expr {$x_apad - 2.5}] 0.3 [expr {$x_apad + 2.5}] 5.0
-label_at AN m5 [expr {-$x_apad - 2.5}] 0.3 [expr {-$x_apad + 2.5}] 5.0
-label_at BP m5 [expr {$x_bpad - 2.5}] [expr {$y_bus + 0.5}] [expr {$x_bpad + 2.5}] [expr {$y_bus + 5.5}]
-label_at BN m5 [expr {-$x_bpad - 2.5}] [expr {$y_bus + 0.5}] [expr {-$x_bpad + 2.5}] [expr {$y_bus + 5.5}]
+foreach s {1 -1} arm {P N} other {N P} {
+    foreach kind {series cross} {
+        set column [dict get $columns $kind]
+        set x [dict get $column x]
+        set nf [set nf_$kind]
+        set a [expr {$s * ($x - [ring_x $nf])}]
+        set b [expr {$s * ($x + [ring_x $nf])}]
+        if {$kind eq "series"} {
+            set names [list SA$arm SB$arm]
+        } else {
+            set names [list CA$arm CB$other]
+        }
+        label_at [lindex $names 0] m5 [expr {min($a, $b)}] 0 [expr {max($a, $b)}] 1.0
+        set squares [dict get $column squares]
+        set side [dict get $column side]
+        set a [expr {$s * ([lindex $squares 0] - [mim_far $side])}]
+        set b [expr {$s * ([lindex $squares end] + [mim_near $side])}]
+        label_at [lindex $names 1] m5 [expr {min($a, $b)}] [expr {$y_top - 1.0}] [expr {max($a, $b)}] $y_top
+    }
+}
 label_at B m1 [expr {-$x_inv - 1.75}] 0 [expr {-$x_inv - 1.45}] 0.3
 label_at VDD m3 [expr {-$x_inv + 0.5}] $y_vdd [expr {$x_inv + 1.0}] [expr {$y_vdd + 0.5}]
 label_at VSS m2 [expr {$x_edge + 0.1}] $y_rail [expr {-$x_edge - 0.1}] 1.1
