@@ -26,6 +26,7 @@ if corner not in data.get("switches", {}):
 switch = lattice.switch_from_record(data["switches"][corner])
 density = lattice.CORNER_DENSITY[corner]
 drawn = lattice.read_drawn(data)
+straps = lattice.read_straps(data, cells=tuple(CELLS))
 
 gain_worst = phase_worst = reflection_worst = 0.0
 conversion_worst = None
@@ -39,10 +40,9 @@ for cell, r0 in CELLS.items():
         differential.comments = f"{cell} state {state} at {corner}, sizes {fingerprint}"
         differential.write_touchstone(str(folder / differential.name), skrf_comment=False)
 
-        # model of the same drawn cell at the same corner, without straps, which the
-        # extraction does not carry
+        # model of the same drawn cell at the same corner, with the straps its wrapper carries
         model = network.lattice_network(sizes[cell], state, differential.f, switch, density, r0,
-                                        drawn=drawn)
+                                        straps=straps[cell], drawn=drawn)
         simulated = differential.s
         through[cell, state] = simulated[:, 1, 0]
         gain = np.abs(20 * np.log10(np.abs(simulated[:, 1, 0] / model[:, 1, 0])))

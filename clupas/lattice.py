@@ -11,9 +11,9 @@ from scipy import optimize
 from clupas.measure import code_errors_deg, gain_rms_db, phase_rms_deg, read_touchstone
 from clupas.network import (
     ASSUMED_SWITCH, BOTTOM_PLATE, CD_MIN, COIL_Q, COUPLING_SIDE, COUPLING_SQUARES, DENSITY_HIGH,
-    DENSITY_LOW, DENSITY_TYPICAL, DRAWN_TERMS, DRAWN_UNITS, FEED, R0_PAIR, STATE_A, STATE_B,
-    SWITCH_KEYS, TABLE_KEYS, abcd_from_s, arm_features, cascade, coupling_abcd, drawn_capacitance,
-    lattice_abcd, lattice_network, s_from_abcd, switch_on_grid)
+    DENSITY_LOW, DENSITY_TYPICAL, R0_PAIR, STATE_A, STATE_B, SWITCH_KEYS, TABLE_KEYS, abcd_from_s,
+    cascade, coupling_abcd, lattice_abcd, lattice_network, read_drawn, s_from_abcd,
+    switch_on_grid)
 
 # BAND AND PORTS
 F0 = math.sqrt(2e9 * 4e9)  # geometric centre of the band
@@ -737,18 +737,17 @@ def recorded_cases(data):
 
 
 # STRAPS
-# Each arm's strap between its switch, MIM and port, in series with the MIM branch.
-# The values are estimates kept in the sizes file, where layout figures replace them.
+# Each branch kind's whole strap, lattice node to lattice node, in series with its MIM. The
+# values sit in each cell's record, planned from the floor plan by python3 -m clupas.layout.
 STRAP_KINDS = ("series", "cross")
 
 
 def read_straps(data, where="sizes file", cells=("lat90", "lat45")):
     """Strap records of the cells; a missing or unphysical one fails."""
     try:
-        straps = {cell: {kind: {"r_ohm": float(data["straps"][cell][kind]["r_ohm"]),
-                                "l_nh": float(data["straps"][cell][kind]["l_nh"])}
-                         for kind in STRAP_KINDS + (FEED,) if kind in data["straps"][cell]
-                         or kind != FEED}
+        straps = {cell: {kind: {"r_ohm": float(data["cells"][cell]["straps"][kind]["r_ohm"]),
+                                "l_nh": float(data["cells"][cell]["straps"][kind]["l_nh"])}
+                         for kind in STRAP_KINDS}
                   for cell in cells}
     except (KeyError, TypeError, ValueError) as error:
         raise SystemExit(f"lattice: the {where} holds no usable straps ({error!r})") from None
@@ -757,172 +756,6 @@ def read_straps(data, where="sizes file", cells=("lat90", "lat45")):
             if not all(math.isfinite(value) and value >= 0 for value in strap.values()):
                 raise SystemExit(f"lattice: {where}: {cell} {kind} strap {strap} is unphysical")
     return straps
-
-
-def layout_straps(path):
-    """The layout's strap estimates (python3 -m clupas.layout straps) as a sizes record."""
-    try:
-        estimates = json.loads(Path(path).read_text())
-    except (OSError, ValueError) as error:
-        raise SystemExit(f"lattice: can't read strap estimates {path} ({error!r})") from None
-    record = {"basis": "estimated from the drawn geometry by python3 -m clupas.layout "
-                       "straps (make layout); port is the A feed, common to both arms"}
-    record.update({cell: estimates.get(cell) for cell in ("lat180", "lat90", "lat45")
-                   if cell in estimates})
-    read_straps({"straps": record}, path)
-    return record
-
-
-# DRAWN CORE CALIBRATION
-# nfet_01v8 junction capacitance at 0 V and tt, from a one-finger .ac run with AD and PD
-# moved apart. PD barely counts because the model takes the gate edge off it.
-JUNCTION_AREA_CAP = 1.35  # fF/um2
-JUNCTION_PERIMETER_CAP = 0.0024  # fF/um
-ARM_PORTS = {"sp": ("AP", "BP", "series"), "sn": ("AN", "BN", "series"),
-             "cp": ("AP", "BN", "cross"), "cn": ("AN", "BP", "cross")}
-SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-               "p": 1e-12, "f": 1e-15, "a": 1e-18}
-
-
-def spice_number(text):
-    text = text.lower()
-    for suffix in ("meg",) + tuple(SPICE_SCALE):
-        if text.endswith(suffix):
-            return float(text[:-len(suffix)]) * SPICE_SCALE[suffix]
-    return float(text)
-
-
-def read_extracted(path):
-    """Arm geometry and capacitances (fF) of one drawn core's extracted netlist."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise SystemExit(f"lattice: can't read {path} ({error!r})") from None
-    statements = []
-    for line in lines:
-        if line.startswith("+") and statements:
-            statements[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            statements.append(line)
-    if not any(line.lower().startswith(".subckt") for line in statements):
-        raise SystemExit(f"lattice: {path} holds no subcircuit")
-
-    arms = {arm: {"area": 0.0, "perimeter": 0.0, "width": 0.0, "fingers": 0,
-                  "junction_port": 0.0, "junction_inner": 0.0} for arm in ARM_PORTS}
-    capacitance = {}
-    try:
-        for line in statements:
-            tokens = line.split()
-            values = dict(token.split("=", 1) for token in tokens if "=" in token)
-            nodes = [token for token in tokens[1:] if "=" not in token]
-            if tokens[0][0] in "Cc":
-                pair = frozenset(nodes[:2])
-                capacitance[pair] = capacitance.get(pair, 0.0) + spice_number(nodes[2]) * 1e15
-            elif tokens[0][0] in "Xx" and nodes[-1].endswith("cap_mim_m3_1"):
-                arm = next((arm for arm, (_, port, _) in ARM_PORTS.items()
-                            if set(nodes[:2]) == {port, f"inner_{arm}"}), None)
-                if arm is not None:
-                    w, l = spice_number(values["w"]), spice_number(values["l"])
-                    arms[arm]["area"] += w * l
-                    arms[arm]["perimeter"] += 2 * (w + l)
-            elif tokens[0][0] in "Xx" and "nfet" in nodes[-1] and nodes[1].startswith("gate_"):
-                arm = nodes[1][len("gate_"):]
-                if arm in arms:
-                    arms[arm]["width"] += spice_number(values["w"])
-                    arms[arm]["fingers"] += int(values.get("nf", 1))
-                    for node, area, perimeter in ((nodes[0], "ad", "pd"), (nodes[2], "as", "ps")):
-                        side = "inner" if node == f"inner_{arm}" else "port"
-                        arms[arm]["junction_" + side] += (
-                            JUNCTION_AREA_CAP * spice_number(values[area])
-                            + JUNCTION_PERIMETER_CAP * spice_number(values[perimeter]))
-    except (KeyError, IndexError, ValueError) as error:
-        raise SystemExit(f"lattice: {path} is garbled ({error!r})") from None
-    for arm, geometry in arms.items():
-        if geometry["area"] <= 0 or geometry["width"] <= 0:
-            raise SystemExit(f"lattice: {path} holds no MIM or no switch on arm {arm}")
-    if not capacitance:
-        raise SystemExit(f"lattice: {path} holds no extracted capacitance")
-    return arms, capacitance
-
-
-def drawn_rows(arms, capacitance, where):
-    """(term, features, capacitance in fF) for every capacitance the drawn model carries."""
-    from clupas import cores  # cores imports this module
-
-    rows, used = [], set()
-
-    def take(term, a, b, features):
-        pair = frozenset((a, b))
-        if pair not in capacitance:
-            raise SystemExit(f"lattice: {where} has no capacitance between {a} and {b}")
-        rows.append((term, features, capacitance[pair]))
-        used.add(pair)
-
-    for arm, (port_switch, port_mim, kind) in ARM_PORTS.items():
-        features = arm_features(arms[arm]["area"], arms[arm]["perimeter"], arms[arm]["width"],
-                                kind)
-        take("plate", port_mim, f"inner_{arm}", features)
-        take("bus", port_switch, f"inner_{arm}", features)
-        take("inner", f"inner_{arm}", "VSS", features)
-        take("gate", f"gate_{arm}", "VSS", features)
-
-        # junctions beyond those that the switch bench gives each finger (clupas.cores)
-        bench = cores.finger_junctions(arms[arm]["width"], arms[arm]["fingers"])
-        for side in ("port", "inner"):
-            area, perimeter = bench[side]
-            expected = JUNCTION_AREA_CAP * area + JUNCTION_PERIMETER_CAP * perimeter
-            rows.append(("junction", features, arms[arm]["junction_" + side] - expected))
-    for port in ("AP", "AN"):
-        take("port_a", port, "VSS", arm_features(0, 0, 0, None))
-    for port in ("BP", "BN"):
-        area = sum(arms[arm]["area"] for arm, (_, port_mim, _) in ARM_PORTS.items()
-                   if port_mim == port)
-        take("port_b", port, "VSS", arm_features(area, 0, 0, None))
-    take("crossing", "inner_cp", "inner_cn", arm_features(0, 0, 0, "cross"))
-    left_out = max((value for pair, value in capacitance.items() if pair not in used),
-                   default=0.0)
-    return rows, left_out
-
-
-def calibrate_drawn(paths):
-    """Least-squares fit of every term of the drawn model over the extracted cores."""
-    rows, left_out = [], 0.0
-    for path in paths:
-        arms, capacitance = read_extracted(path)
-        found, missed = drawn_rows(arms, capacitance, path)
-        rows += found
-        left_out = max(left_out, missed)
-    record = {"from": [Path(path).as_posix() for path in paths], "residual_max_ff": {},
-              "left_out_max_ff": round(left_out, 3)}
-    for term, names in DRAWN_TERMS.items():
-        chosen = [(features, value) for name, features, value in rows if name == term]
-        matrix = np.array([[features[name] for name in names] for features, _ in chosen])
-        values = np.array([value for _, value in chosen])
-        if np.linalg.matrix_rank(matrix) < len(names):
-            raise SystemExit(f"lattice: the extracted cores can't separate the {term} term's "
-                             f"{', '.join(names)}; give cores of other sizes")
-        solution = np.linalg.lstsq(matrix, values, rcond=None)[0]
-        record[term] = {f"{name}_{DRAWN_UNITS[name]}": float(f"{value:.6g}")
-                        for name, value in zip(names, solution)}
-        fitted = [drawn_capacitance(record, term, features) * 1e15 for features, _ in chosen]
-        record["residual_max_ff"][term] = round(float(np.max(np.abs(
-            np.array(fitted) - values))), 3)
-    return record
-
-
-def read_drawn(data, where="sizes file"):
-    """The drawn model's terms from a sizes file; a missing or garbled record fails."""
-    try:
-        record = data["drawn"]
-        for term, names in DRAWN_TERMS.items():
-            for name in names:
-                value = float(record[term][f"{name}_{DRAWN_UNITS[name]}"])
-                if not math.isfinite(value):
-                    raise ValueError(f"{term} {name} is {value}")
-    except (KeyError, TypeError, ValueError) as error:
-        raise SystemExit(f"lattice: the {where} holds no usable drawn model ({error!r})") from None
-    return record
 
 
 def switch_from_record(record):
@@ -997,9 +830,8 @@ def size_180_record(arguments, command):
 def pair_record(arguments, command):
     cases = load_cases(arguments.assumed_switch, arguments.assumed_source, arguments.switch_dir)
     data = common_record(start_record(arguments.sizes))
-    # the drawn model comes with the layout's straps, the schematic's estimates with their own
     drawn = read_drawn(data, arguments.sizes) if arguments.drawn else None
-    straps = read_straps({"straps": drawn["straps"]} if drawn else data, arguments.sizes)
+    straps = read_straps(data, arguments.sizes)
     if arguments.start == "recorded":
         if "lat90" not in data["cells"] or "lat45" not in data["cells"]:
             raise SystemExit(f"lattice: {arguments.sizes} holds no pair to start from")
@@ -1127,19 +959,11 @@ def main(argv=None):
     pair.add_argument("--evaluations", type=int, metavar="N",
                       help="polish budget in model evaluations, with --start recorded")
     pair.add_argument("--drawn", action="store_true",
-                      help="judge the pair with the drawn cores' parasitics and the layout's "
-                           "straps from the sizes file's drawn record")
+                      help="judge the pair with the drawn cores' parasitics from the sizes file's "
+                           "drawn record")
     pair.add_argument("--check", action="store_true",
                       help="write nothing, and fail unless the synthesis gives the sizes "
                            "file's pair again")
-    drawn = commands.add_parser(
-        "drawn", help="fit the drawn cores' parasitics to their extracted netlists and take "
-                      "the layout's strap estimates")
-    drawn.add_argument("extracted", nargs="+", metavar="NETLIST",
-                       help="extracted core, from signoff extract signoff/clupas.toml CELL_core")
-    drawn.add_argument("--straps", required=True, metavar="JSON",
-                       help="strap estimates from make layout (build/layout/straps.json)")
-    drawn.add_argument("--sizes", default=SIZES.as_posix(), help="sizes file, updated in place")
     show = commands.add_parser("report", help="print the recorded sizes and figures")
     show.add_argument("--sizes", default=SIZES.as_posix())
     arguments = parser.parse_args(argv)
@@ -1153,11 +977,6 @@ def main(argv=None):
     command = "python3 -m clupas.lattice " + " ".join(argv)
     if arguments.command == "size180":
         data = size_180_record(arguments, command)
-    elif arguments.command == "drawn":
-        data = start_record(arguments.sizes)
-        data["drawn"] = calibrate_drawn(arguments.extracted)
-        data["drawn"]["straps"] = layout_straps(arguments.straps)
-        data["made_by"]["drawn"] = command
     elif arguments.command == "pair":
         data = pair_record(arguments, command)
         if arguments.check:

@@ -197,8 +197,7 @@ def lattice_blocks(corner, freq):
     drawn = read_drawn(corner.sizes) if kind == "drawn" else None
     straps = dict.fromkeys(CELLS)
     if corner.straps:
-        straps = read_straps({"straps": drawn["straps"]} if drawn else corner.sizes,
-                             cells=CELLS)
+        straps = read_straps(corner.sizes, cells=CELLS)
     switch = scaled_switch(corner.switch, corner.ron_scale, freq)
     density = corner.density * corner.density_scale
     blocks = {}
@@ -408,6 +407,7 @@ def load_corner(folder, sizes_path=SIZES, freq=None):
         raise SystemExit(f"model: {path} holds density {density} and kelvin {kelvin}")
     lna = read_amplifier(folder / "lna.s2p")
     isamp = read_amplifier(folder / "isamp.s2p")
+    # the chain's lattice wrappers carry each branch's straps
     return Corner(freq=lna.freq if freq is None else np.asarray(freq, dtype=float), lna=lna,
                   isamp=isamp, switch=read_switch(folder / "switch.json"), density=density,
-                  kelvin=kelvin, sizes=read_sizes(sizes_path), name=name)
+                  kelvin=kelvin, sizes=read_sizes(sizes_path), name=name, straps=True)

@@ -328,9 +328,9 @@ def test_chosen_sizes_hold_at_mim_corners(recorded, capsys):
     cases = lattice.recorded_cases(data)
     assert {case["density"] for case in cases} >= {network.DENSITY_LOW, network.DENSITY_HIGH}
     assert {case["corner"] for case in cases} >= set(lattice.CORNERS + lattice.CROSSINGS)
-    # judged as the synthesis judged it, on the drawn model with the layout's straps if so made
+    # judged as the synthesis judged it, on the drawn model if so made
     drawn = lattice.read_drawn(data) if "--drawn" in data["made_by"]["lat90, lat45"] else None
-    straps = lattice.read_straps({"straps": drawn["straps"]} if drawn else data)
+    straps = lattice.read_straps(data)
     problem = lattice.PairProblem(cases, straps=straps, drawn=drawn)
     results = problem.evaluate(sizes["lat90"], sizes["lat45"])
     with capsys.disabled():
@@ -505,52 +505,12 @@ def test_estimated_straps_move_pair_error(recorded, capsys):
 def test_missing_straps_fail():
     with pytest.raises(SystemExit, match="straps"):
         lattice.read_straps({"cells": {}})
+    with pytest.raises(SystemExit, match="straps"):
+        lattice.read_straps({"cells": {"lat90": {}, "lat45": {}}})
     with pytest.raises(SystemExit, match="unphysical"):
-        lattice.read_straps({"straps": {cell: {kind: {"r_ohm": -0.1, "l_nh": 0.05}
-                                               for kind in lattice.STRAP_KINDS}
-                                        for cell in ("lat90", "lat45")}})
-
-
-# DRAWN CORES
-
-def test_drawn_calibration_known_answer():
-    # two cores whose capacitances follow known terms exactly, with one left out
-    record = lattice.calibrate_drawn([CASES / "drawn_small_core.spice",
-                                      CASES / "drawn_large_core.spice"])
-    expected = {"plate": (0.09, 0.02), "bus": (0.2, 0.4), "inner": (0.02, 0.006, 6.0, 12.0),
-                "gate": (0.03, 5.0, 2.5), "port_a": (15.0,), "port_b": (0.005, 3.5),
-                "crossing": (5.8,), "junction": (0.03,)}
-    for term, values in expected.items():
-        assert list(record[term].values()) == pytest.approx(values, rel=1e-4, abs=1e-6), term
-        assert record["residual_max_ff"][term] < 1e-3
-    assert record["left_out_max_ff"] == pytest.approx(2.0)
-
-
-def test_drawn_calibration_needs_two_sizes():
-    with pytest.raises(SystemExit, match="separate"):
-        lattice.calibrate_drawn([CASES / "drawn_small_core.spice"])
-
-
-def test_missing_or_garbled_extraction_fails(tmp_path):
-    with pytest.raises(SystemExit, match="can't read"):
-        lattice.read_extracted(tmp_path / "absent.spice")
-    text = (CASES / "drawn_small_core.spice").read_text()
-    cases = {
-        "no MIM": text.replace("Xspc0 BP inner_sp", "Xspc0 BP inner_xx"),
-        "garbled": text.replace("w=100 l=0.15", "w=1oo l=0.15"),
-        "no subcircuit": text.replace(".subckt", "*"),
-        "no extracted capacitance": "\n".join(line for line in text.splitlines()
-                                    if not line.startswith("Cw")),
-        "no capacitance between": "\n".join(line for line in text.splitlines()
-                                            if not line.startswith("Cw") or "inner_cn" not in line),
-    }
-    for match, garbled in cases.items():
-        path = tmp_path / "case.spice"
-        path.write_text(garbled)
-        with pytest.raises(SystemExit, match=match):
-            lattice.calibrate_drawn([path, CASES / "drawn_large_core.spice"])
-    with pytest.raises(SystemExit, match="drawn model"):
-        lattice.read_drawn({"drawn": {"plate": {"area_ff_per_um2": "x"}}})
+        lattice.read_straps({"cells": {cell: {"straps": {
+            kind: {"r_ohm": -0.1, "l_nh": 0.05} for kind in lattice.STRAP_KINDS}}
+            for cell in ("lat90", "lat45")}})
 
 
 def test_terminal_capacitance_moves_pair_error(recorded):
@@ -651,7 +611,8 @@ def test_generated_cells_match_sizes():
 @pytest.mark.parametrize("cell", ("lat180", "lat90", "lat45"))
 @pytest.mark.parametrize("state", (network.STATE_A, network.STATE_B))
 def test_model_matches_simulated_cell(recorded, cell, state):
-    # Touchstone from the core bench at tt on the extracted cores, copied from its run folder
+    # Touchstone from the core bench at tt on the extracted cores in their wrappers, copied
+    # from its run folder
     data, sizes = recorded
     path = CASES / f"lattice_{cell}_b{state}_tt.s2p"
     simulated = measure.read_touchstone(path, ports=2)
@@ -663,7 +624,8 @@ def test_model_matches_simulated_cell(recorded, cell, state):
     assert simulated.z0[0, 0].real == pytest.approx(r0)
     assert simulated.f[0] <= 2e9 and simulated.f[-1] >= 4e9
     model = network.lattice_network(sizes[cell], state, simulated.f, case["switch"],
-                                    case["density"], r0, drawn=lattice.read_drawn(data))
+                                    case["density"], r0, drawn=lattice.read_drawn(data),
+                                    straps=lattice.read_straps(data, cells=(cell,))[cell])
     ratio = simulated.s[:, 1, 0] / model[:, 1, 0]
     assert np.max(np.abs(20 * np.log10(np.abs(ratio)))) < 0.5
     assert np.max(np.abs(np.angle(ratio, deg=True))) < 1.0

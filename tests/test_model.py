@@ -352,7 +352,10 @@ def test_load_corner_gives_the_corner_it_was_written_from(recorded_corner, tmp_p
     loaded = model.load_corner(folder, SIZES, freq=BAND)
     assert loaded.name == "tt" and loaded.kelvin == recorded_corner.kelvin
     loaded.input_coil = False
-    assert np.max(np.abs(model.chain(loaded)["s"] - model.chain(recorded_corner)["s"])) < 1e-12
+    # the chain's wrappers carry the straps, so a loaded corner does too
+    assert loaded.straps
+    written = dataclasses.replace(recorded_corner, straps=True)
+    assert np.max(np.abs(model.chain(loaded)["s"] - model.chain(written)["s"])) < 1e-12
     assert np.array_equal(model.load_corner(folder, SIZES).freq, recorded_corner.lna.freq)
 
 
