@@ -28,8 +28,15 @@ rload_n outn 0 50
 
 .control
 save outp outn
++ xdut.xlat180.xcore.inner_sp xdut.xlat180.xcore.inner_sn xdut.xlat180.xcore.inner_cp xdut.xlat180.xcore.inner_cn
++ xdut.xlat90.xcore.inner_sp xdut.xlat90.xcore.inner_sn xdut.xlat90.xcore.inner_cp xdut.xlat90.xcore.inner_cn
++ xdut.xlat45.xcore.inner_sp xdut.xlat45.xcore.inner_sn xdut.xlat45.xcore.inner_cp xdut.xlat45.xcore.inner_cn
 tran 10p 480n 0 10p
 let out = v(outp) - v(outn)
 wrdata steps_out out
+set wr_singlescale
+wrdata steps_nodes v(xdut.xlat180.xcore.inner_sp) v(xdut.xlat180.xcore.inner_sn) v(xdut.xlat180.xcore.inner_cp) v(xdut.xlat180.xcore.inner_cn)
++ v(xdut.xlat90.xcore.inner_sp) v(xdut.xlat90.xcore.inner_sn) v(xdut.xlat90.xcore.inner_cp) v(xdut.xlat90.xcore.inner_cn)
++ v(xdut.xlat45.xcore.inner_sp) v(xdut.xlat45.xcore.inner_sn) v(xdut.xlat45.xcore.inner_cp) v(xdut.xlat45.xcore.inner_cn)
 .endc
 .end
