@@ -2,294 +2,358 @@ Lattice core layout
 ===================
 
 The three lattice cores are drawn by one Magic script, ``layout/lattice_core.tcl``, on the
-kit's device generators. ``python3 -m clupas.layout script CELL`` writes the few numbers it
-needs (fingers, finger width, MIM squares and side, resistor lengths) into
-``build/layout/CELL_core.tcl`` with the same arithmetic as ``clupas/cores.py``, so the drawing
-and the netlist come from the one sizes file. ``make layout`` draws all three and writes
-``build/layout/CELL_core/CELL_core.gds``.
+kit's device generators. ``python3 -m clupas.layout script CELL`` writes the numbers it needs
+(fingers, finger width, MIM squares and side, resistor widths and lengths, the floor plan's
+gaps and the planned joins) into ``build/layout/CELL_core.tcl`` with the same arithmetic as
+``clupas/cores.py``, so the drawing and the netlist come from the one sizes file. ``make layout``
+draws all three and writes ``build/layout/CELL_core/CELL_core.gds``.
+
+Each core holds four switch branches whose two ends are both pins. The core does not join
+branches into lattice nodes. The wrapper (``spice/CELL.sp``) does that, with each branch's
+strap in series at its MIM-side pin, so the resistance and inductance of the metal, which the
+capacitance-only extraction can't carry, are simulated wherever the chain is.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Switch-side pin
+     - MIM-side pin
+     - Lattice nodes in the wrapper
+   * - series P
+     - SAP
+     - SBP
+     - AP to BP
+   * - series N
+     - SAN
+     - SBN
+     - AN to BN
+   * - cross P
+     - CAP
+     - CBN
+     - AP to BN
+   * - cross N
+     - CAN
+     - CBP
+     - AN to BP
+
+The switch-side pins sit on their lattice node directly. Each MIM-side pin reaches its node
+through ``rstrap_ARM`` and ``lstrap_ARM`` (``ARM`` is sp, sn, cp or cn), with the branch kind's
+strap from the cell's record in the sizes file.
 
 Floor plan
 ----------
 
 The P half lies left of the axis and the N half is its mirror image, every device of the N
-half flipped. From the bottom edge up:
+half flipped. The axis holds the two control inverters and, on each side, the lattice node's
+DC return. Each half then has two columns, the cross branch next to the axis and the series
+branch outside it. A column is, from the axis out:
 
-- the VSS rail (metal2), the control inverters and the gate and DC return resistors on the
-  axis, with their tap rings joined in local interconnect;
-- the switch row, each switch in its own tap ring tied to the rail, the cross switch next to
-  the axis and the series switch under its own Cx squares;
-- the crossover channel, where each cross arm climbs a neck at its switch's inner end, runs
-  across the axis on metal1 and metal2 at its own height and climbs into the Cy squares of the
-  other half, so the two cross wires have the same length, the same vias and one crossing;
-- in lat180, whose arms must be equal, a second channel above the first with a dead-end run
-  and riser on each series arm (see "Equal arms in lat180");
-- one MIM row, from the axis out: Cy of the other half's cross arm, the Cx squares, and a
-  dummy square at the row end with both plates on VSS;
-- the top-plate bus (metal4) with the B pad.
+- a slot with the switch node's return and the switch's gate resistor, their rings joined in
+  local interconnect and tapped to the rail;
+- the switch, with the MIM row above it reaching down over the switch's source half, so the
+  source bus on metal3 merges into the MIM bottom plate and the inner strap is a via stack and
+  that one sheet;
+- a dummy square of the row's size with both plates on VSS, so that every branch's row has the
+  same neighbours (in lat180 the series and cross columns are exactly alike).
 
-Drains are strapped on metal2 and metal3 over the lower half of each switch, sources over the
-upper half. The A pad sits on the bottom edge at the width-weighted centre of the two
-switches, the B pad on the top edge at the capacitance-weighted centre of the squares it
-feeds. AP, AN, BP and BN are labelled on metal5, B on metal1, VDD on metal3 and VSS on metal2.
+From the bottom edge up, the rows are the VSS rail (metal2), the two bit lines (metal2, bit_s
+below bit_n, under every column), the switch row and the MIM row. The A pin of each branch is a
+metal5 sheet over its switch from the bottom edge to the drain bus, with via3 on the drain bus
+and via4 below the switch. The B pin is a metal5 sheet over the row's top plates up to the top
+edge. Magic refuses a via4 over the generator's MIM contact, so each top plate has a metal4
+tongue past its top edge with a row of via4 on it. Every switch and resistor sits in its own
+tap ring tied to the one VSS rail. SAP, SBP, SAN, SBN, CAP, CBN, CAN and CBP are labelled on
+metal5, B on metal1, VDD on metal3 and VSS on metal2.
+
+The gate resistors sit beside their own switch, so each gate net is a join bar and a short
+jog, alike in both kinds. The bit lines carry the inverters' outputs, whose impedance is low,
+so their length along the core costs nothing at RF. bit_s leaves its inverter sideways and
+drops past bit_n on metal3.
 
 A CD MIM across a switch is not drawn, and the script stops on a sizes file that asks for one.
 It also stops on fingers under 4 um, which leave no room for the two buses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Size (um)
+     - Area (um2)
+     - Area before
+   * - lat180
+     - 199.8 x 37.5
+     - 7483
+     - 13173
+   * - lat90
+     - 311.8 x 38.5
+     - 12016
+     - 22302
+   * - lat45
+     - 555.8 x 37.5
+     - 20838
+     - 37078
+
+lat45's five Cx squares in one row make it 556 um long, twice a coil's 280 um. Two rows of
+squares around a split switch would halve that and shorten the series strap's spreading (see
+below), which a later revision can take up.
+
+Returns to VSS
+--------------
+
+Every switch node (the node between a switch and its MIM) returns to VSS through a
+res_high_po resistor. ``clupas.network.switch_node_res`` sets it for a time constant of 10 ns
+with the switch off, against the MIM and the off switch's capacitance on the node (0.75 fF/um
+of switch, the architecture's switch figures), and ``clupas.cores.switch_node_res`` draws it in
+the narrowest generator that gives at least 2 um of poly. The values lie far above the
+branches' impedance, so the loss they add is small, and the drawn model carries them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Series node
+     - Cross node
+   * - lat180
+     - 15.2 kOhm (0.66 pF), w 0.35 l 14.3
+     - 15.2 kOhm (0.66 pF), w 0.35 l 14.3
+   * - lat90
+     - 2.88 kOhm (3.48 pF), w 0.69 l 5.0
+     - 15.0 kOhm (0.67 pF), w 0.35 l 14.1
+   * - lat45
+     - 1.22 kOhm (8.18 pF), w 1.41 l 4.1
+     - 15.6 kOhm (0.64 pF), w 0.35 l 14.7
+
+Each lattice node keeps one DC return of the cell's ground resistance (31 kOhm in lat180,
+20 kOhm in lat90 and lat45) on the cross branch's pin, CAP or CAN. The wrapper joins CAP to SAP
+with no strap between them, so this is the circuit the lattice had, and it takes half the poly
+of a return of twice the value on each pin (lat180's would be 66 um long each). The return on
+one pin is no asymmetry in lat180, whose two pins on a node are one net in the wrapper.
+
+The steps bench now reports the switch nodes' voltage, each averaged over three tone periods
+from 50 ns after every code edge (``signoff sim signoff/clupas.toml steps --corner tt
+--samples 0`` on commit 2ae3b30). The largest is 12.8 mV, on lat45's cross nodes and lat90's
+series nodes just after their switch turns on, when each follows its lattice node's 200 ns
+recovery. lat45's cross nodes read -8.3 mV 50 ns after their switch turns off. lat180's read
+0.4 mV at most. Without the returns, lat45's cross node sat at -0.11 V 3 us after a code
+change at ss_hot. The steps row reads 7.69 deg at tt.
+
+Straps
+------
+
+Each branch kind's strap runs from lattice node to lattice node: the join to the node at the A
+pin, what the core draws between its pins, the join at the B pin and, for the cross branches,
+the crossover. ``clupas.layout.strap_estimates`` turns each piece into a series R (sheet
+resistance at typical, metal3 and metal4 0.047, metal5 0.029 ohm/sq) and a partial
+self-inductance as a lone strip (Grover), with mutual terms and the return path left out, so L
+is an upper estimate. A spread, where a pin feeds many fingers or squares, counts as a strip of
+the mean distance. The drawn pieces are the A pin's rise to the drain bus and its spread to the
+fingers, the inner plate's spread from the fingers to the squares, the B pin's spread over the
+squares and its rise from the squares to the top edge.
+
+The joins lie outside the core and are planned, not drawn, on these assumptions:
+
+- Every join is a 10 um metal5 strip, a coil's trace.
+- Along the A edge a bar joins SAP and CAP (SAN and CAN), and the lattice node sits on it at
+  the centroid of the two branches' MIM area, so the large MIM gets the short join. Each A join
+  is a 5 um stub into the bar and the run along it.
+- Above the B edge, BP joins SBP to the other half's CBP and BN joins SBN to CBN, in two
+  channels 15 um apart. Each bar changes channels at the axis, where the two cross, and its node
+  sits at the centroid of MIM area along it. Each B join is its riser and its run. A cross join
+  rises 5 um and takes the crossover, one 15 um jog on metal4 under the other bar. A series join
+  rises 20 um on metal5, except in lat180, whose series joins take the same jog, so its two
+  kinds are equal by construction.
+- The coils, about 280 um across, land on the nodes. Their leads are the user's.
+
+The script records every piece it drew and planned in ``build/layout/CELL_core/CELL_core.straps``.
+``clupas.layout.planned_straps(cell, record)`` computes the same pieces from the sizes alone with
+the script's floor-plan arithmetic, for sizes that have never been drawn, and ``make layout``
+fails if the two differ by more than 1 % on any value. ``python3 -m clupas.layout record`` writes
+the planned straps of the current sizes into each cell's record as
+``"straps": {"series": {"r_ohm", "l_nh"}, "cross": {...}}``, and ``python3 -m clupas.cores``
+writes them into the wrappers.
+
+Strap of each branch kind, and w^2 L C at 4 GHz with C the branch's MIM
+(``python3 -m clupas.layout straps`` on commit bf7570a). w^2 L C is an aim of the layout and
+gates nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - R (ohm)
+     - L (pH)
+     - Of L, in the core
+     - w^2 L C
+     - Of it, in the core
+   * - lat180 series and cross
+     - 0.366
+     - 51.0
+     - 9.2
+     - 0.020
+     - 0.004
+   * - lat90 series
+     - 0.231
+     - 32.2
+     - 13.1
+     - 0.069
+     - 0.028
+   * - lat90 cross
+     - 0.617
+     - 116.0
+     - 9.7
+     - 0.047
+     - 0.004
+   * - lat45 series
+     - 0.251
+     - 48.9
+     - 38.0
+     - 0.244
+     - 0.190
+   * - lat45 cross
+     - 1.248
+     - 288.8
+     - 23.0
+     - 0.038
+     - 0.003
+
+The cross joins are long, because each cross node sits near the series pin of the large MIM,
+but their MIMs are small. lat45's series branch misses the aim of 0.03 in the core by far: of
+its 38 pH, 13.7 pH is the inner plate's spread from the 72 fingers to five squares in a
+150 um row and 12.8 pH the B pin's spread over them. The joins add 10.9 pH. The earlier core
+had 56 pH in the same branch without any join.
 
 Results
 -------
 
 Each core passes the kit's KLayout deck and Magic's full rules with no error, matches its
-schematic in LVS, and meets its own row (``signoff run signoff/CELL_core.toml``).
+schematic in LVS, and meets its own row (``signoff run signoff/CELL_core.toml`` on commit
+2ae3b30, SIGNOFF PASS for all three).
 
 .. list-table::
    :header-rows: 1
 
    * - Core
-     - Area
      - Row
-     - Worst over the four corners
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Worst before
    * - lat180
-     - 13173 um2
      - 180 degree step error, at most 0.5 deg
-     - 0.118 deg (ff_cold)
+     - 0.056
+     - 0.021
+     - 0.056
+     - 0.052
+     - 0.118
    * - lat90
-     - 22302 um2
      - output common mode over differential output, at most 0.01
-     - 0.0077 (ss_hot)
+     - 0.00010
+     - 0.0016
+     - 0.00011
+     - 0.00006
+     - 0.0077
    * - lat45
-     - 37078 um2
      - output common mode over differential output, at most 0.01
-     - 0.0065 (ss_hot)
+     - 0.0035
+     - 0.00002
+     - 0.00001
+     - 0.00001
+     - 0.0065
 
-On the schematic the core bench gives a lat180 step error of 0 to 0.10 deg over the corners
-(``signoff sim signoff/lat180_core.toml core --corner CORNER --schematic``), so the layout adds
-at most about 0.12 deg. The same script drew all three cores from a copy of the sizes file with other widths
-and MIM values (lat90 with three Cx squares, lat45 with a 4-finger cross switch), and all
-three passed DRC, LVS and their rows there too.
+With no crossover in the core, lat180's series and cross nodes extract alike. By net pair
+(``build/extracted/lat180_core.spice`` after ``make drawn``), in fF:
 
-Extraction
-----------
+.. list-table::
+   :header-rows: 1
 
-Magic's extraction puts 84 aF/um2 of metal4 to metal3 overlap in parallel with every MIM
-square, on top of the kit's MIM model. One 28.98 um square extracts as the device plus
-73.8 fF between its plates, 4.3 % of its value, although the capm plate lies between the two
-metals. The chain and every core row see this extra capacitance. The other larger terms are
-the drain and source buses over each switch (48 fF from AP to inner_sp in lat90, 72 fF in
-lat45) and the bottom plates, which extract at about 1 % of the MIM against the 3 % that the
-schematic estimated.
+   * - Series pair
+     - fF
+     - Cross pair
+     - fF
+   * - SBP to inner_sp (plate)
+     - 31.33
+     - CBN to inner_cp
+     - 31.33
+   * - SAP to inner_sp (bus)
+     - 8.55
+     - CAP to inner_cp
+     - 8.79
+   * - inner_sp to VSS
+     - 10.05
+     - inner_cp to VSS
+     - 9.84
+   * - SBP to VSS
+     - 7.17
+     - CBN to VSS
+     - 7.17
 
-The chain with the first extracted cores, against the schematic with its wire-load estimates
-(``signoff sim signoff/clupas.toml sparam --corner CORNER`` on commit 7987de8, with the first
-LNA and the pair tuned before the drawing). The README holds the figures of the present chain.
+The cross bus carries 0.24 fF more, most likely from the DC return's connection along the
+foot of the cross switch's drain bus.
+
+Drawn model
+-----------
+
+``make drawn`` extracts the three cores and fits the drawn model
+(``python3 -m clupas.drawn``, commit 600bc0a). A lattice node's capacitance to ground is the
+sum over its two pins. The A pins now lie over the switches, so that term grows with the
+switch width on the node: 0.0182 fF/um and 6.93 fF, largest residual 0.11 fF (a constant
+left 10 fF). The cross branches' switch nodes share no capacitance, so the crossing term is
+zero. The drawn model also carries the switch node returns. Before it did, the core bench's
+gain row read 0.21 dB at ff_cold and ss_hot against 0.2.
+
+The chain at tt with these cores and their straps in the wrappers, against commit a364caa
+(``signoff sim signoff/clupas.toml BENCH --corner tt --samples 0``):
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Schematic, tt
-     - Extracted, tt
-     - Extracted, ss_hot
-     - Extracted, ss_cold
-     - Extracted, ff_cold
+     - a364caa
+     - 2ae3b30
    * - RMS phase error (deg)
-     - 5.03
-     - 5.53
-     - 6.39
-     - 6.20
-     - 4.95
+     - 5.51
+     - 6.42
    * - RMS gain error (dB)
-     - 0.89
-     - 1.10
-     - 1.43
-     - 1.24
-     - 0.74
+     - 0.914
+     - 0.904
    * - S21 (dB)
-     - -3.78
-     - -3.18
-     - -3.84
-     - -0.43
-     - -2.14
+     - 6.01
+     - 6.02
    * - Input return loss (dB)
-     - 11.02
-     - 11.04
-     - 7.90
-     - 10.10
-     - 9.99
+     - 14.20
+     - 13.92
+   * - Core bench against the synthesis, phase (deg)
+     - 0.89
+     - 0.24
+   * - Core bench against the synthesis, gain (dB)
+     - 0.059
+     - 0.011
+   * - Model against the chain, RMS phase (deg)
+     - 0.055
+     - 0.115
 
-The pair was tuned on the schematic's estimates, so the phase and gain error rows now miss at
-the slow corners and stand in ``signoff/pending`` until the pair is polished against the
-extracted cores. The synthesis rows of the core bench miss by 3.6 to 4.6 degrees for the same
-reason. Stability (mu 1.008 at ff_cold), start-up (0.92 us at ss_cold) and the 3 GHz steps bench
-(6.78 deg at tt) still hold with the extracted cores
-(``signoff sim signoff/clupas.toml BENCH --corner CORNER``). The front end's 180 degree step is
-given under "Equal arms in lat180".
-
-Straps
-------
-
-Capacitance-only extraction misses the straps' resistance and inductance.
-``python3 -m clupas.layout straps`` estimates them from the pieces that the script records as
-it draws: sheet resistance at typical (metal1 and metal2 0.125, metal3 and metal4
-0.047 ohm/sq) and each piece's partial self-inductance as a lone strip, with mutual terms
-left out. The A port feed from the pad to the switch row is common to both arms and is given
-apart. The figures come from ``make layout`` and land in ``build/layout/straps.json``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Core
-     - Series arm
-     - Cross arm
-     - A port feed
-   * - lat180
-     - 0.61 ohm, 0.026 nH
-     - 0.91 ohm, 0.039 nH
-     - 0.37 ohm, 0.025 nH
-   * - lat90
-     - 0.41 ohm, 0.020 nH
-     - 1.27 ohm, 0.056 nH
-     - 0.37 ohm, 0.025 nH
-   * - lat45
-     - 1.05 ohm, 0.052 nH
-     - 1.83 ohm, 0.099 nH
-     - 0.37 ohm, 0.025 nH
-
-lat180's second channel makes both of its arms' risers 12 um longer. Its series dummy carries
-no current and is not counted.
-
-Equal arms in lat180
---------------------
-
-lat180 is exact only while its series and cross arms are equal as drawn, parasitics included.
-When series and cross swap (inner_sp with inner_cp, inner_sn with inner_cn, BP with BN), every
-extracted capacitance must map onto one of the same value.
-
-The cross arms' crossover gave each cross inner node 4 to 5 fF more to VSS than a series node,
-and 5.8 fF between the two cross nodes against nothing between the two series nodes. The
-earlier fix, a dead-end run beside each series riser at 0.3 of the cross run's length, left the
-front end's 180 degree step at 0.86 deg once the core was re-sized.
-
-lat180 now has a second channel above the cross arms', 12 um taller than the plain floor plan.
-Each series arm runs from its riser across the axis on metal2 and ends in a dead riser between
-the axis and the cross risers. The N run lies below the P run and the N dead riser climbs across
-the P run, as the cp riser climbs across the cn run. The four runs lie in the order cp, cn, sn,
-sp from the bottom, which the swap maps onto itself, and each series run passes under the cross
-riser of the other half, so the sp to cn and sn to cp couplings stay alike. Two trims set the
-rest:
-
-- The series runs are 39 um long against the cross runs' 31 um, so they are drawn on metal2
-  alone, with metal1 only under the last 2.5 um below the dead riser.
-- The series runs face each other over 11 um only, against 24 um for the cross runs, so the P
-  dead riser reaches 1.7 um down over the N run to bring the series coupling up.
-
-Extracted capacitance by net pair, in fF (``make layout``, then
-``signoff extract signoff/clupas.toml lat180_core`` and the sum of
-``build/extracted/lat180_core.spice`` by net pair):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Net pair
-     - Dead-end run
-     - Second channel
-   * - inner_sp to VSS
-     - 12.81
-     - 18.41
-   * - inner_cp to VSS
-     - 16.87
-     - 17.97
-   * - inner_sn to VSS
-     - 12.92
-     - 17.73
-   * - inner_cn to VSS
-     - 17.90
-     - 17.77
-   * - inner_sp to inner_sn
-     - 0
-     - 5.23
-   * - inner_cp to inner_cn
-     - 5.78
-     - 5.31
-   * - inner_sp to inner_cn
-     - 0
-     - 4.09
-   * - inner_sn to inner_cp
-     - 0
-     - 3.78
-
-The front end's 180 degree step with the extracted lat180, in degrees
-(``signoff sim signoff/clupas.toml frontend --corner CORNER --samples 0``, and ``--schematic``
-for the schematic):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Schematic
-     - Dead-end run
-     - Second channel
-   * - tt
-     - 0.000
-     - 0.856
-     - 0.088
-   * - ss_hot
-     - 0.066
-     - 0.861
-     - 0.125
-   * - ss_cold
-     - 0.000
-     - 0.830
-     - 0.086
-   * - ff_cold
-     - 0.000
-     - 0.729
-     - 0.094
-
-Over 20 mismatch samples at tt the step reads 0.075 to 0.107 deg
-(``signoff sim signoff/clupas.toml frontend --corner tt``). What is left over the schematic
-comes mostly from terms the crossover does not touch. The gate nets carry 4.98 fF to VSS on
-the series switches against 3.57 to 3.66 fF on the cross switches, and each MIM's extra
-top-to-bottom plate capacitance is 29.4 to 29.6 fF on Cx against 28.9 fF on Cy.
-
-Trials on the way, each at tt unless stated (same commands):
-
-- Metal1 under the whole series run and dead risers up to the MIM row gave 22.4 and 21.1 fF
-  to VSS on the series nodes and 4.4 fF between them, and a step of 0.22 deg.
-- Metal1 under the last 20 um of the series run, without the P riser reaching down, gave
-  20.1 and 19.0 fF and 4.2 fF, and 0.087 deg. The series nodes were still 2 fF heavy.
-- Both dead risers across the whole of the other run gave 7.3 fF between the series nodes and
-  0.37 deg.
-- Dead risers 20 um above the runs took about 1 fF to VSS off the cross nodes, whose Cy plates
-  stand beside them, and gave 0.37 deg.
-- Metal1 under the last 5 um and the P riser 1.4 um over the N run gave 18.70 and 17.97 fF and
-  5.10 fF, and 0.090 deg. With no metal1 and 1.7 um over the N run, inner_sn fell 0.72 fF under
-  inner_cn (17.13 against 17.85 fF), and the step read 0.099 deg. The kept drawing lies between
-  the two.
-
-A straight-line fit over these trials moves the step by about 0.08 deg for each femtofarad that
-both series nodes carry to VSS over the cross nodes, and by about 0.09 deg for each femtofarad
-of series coupling over the cross coupling, both in the same direction.
+The RMS phase error moves by the straps now in the chain, and the pair, sized for straps at a
+tenth of their weight, misses the 6 degree row at tt. On the core bench at the other corners
+the synthesis rows read 0.96, 0.39 and 0.28 deg and 0.045, 0.021 and 0.056 dB (ss_hot,
+ss_cold, ff_cold).
 
 Trials on the way
 -----------------
 
-- With 3 um cross wires on metal2 alone, lat180's cross arms had 2.1 ohm of strap against the
-  series arms' 1.1 ohm. Wires of 5 um with metal1 under the metal2 run took the cross arm to
-  1.4 ohm, at about 5 fF more to ground on each cross arm.
-- With the B pad between the Cy and Cx squares, lat45's series arm read 1.37 ohm and
-  0.090 nH, because its five squares sat 79 um from the pad on average. The pad now sits at the
-  capacitance-weighted centre, which gave 1.01 ohm and 0.053 nH.
-- ``magic::gencell`` leaves a stray copy of a device when it places a second device of the
-  same size, and Magic loads a top cell left by an earlier run and draws over it. The script
-  makes each device once with ``magic::gencell_makecell``, places it with ``getcell``, and
-  deletes the old top cell first.
-
-The cores leave empty space under the MIM rows beside the switches, which a later revision can
-take back.
+- With the gate resistors on the axis, the series gate line ran under the cross column to
+  its switch, and gate_sp carried 9.6 fF to VSS against gate_cp's 3.8 fF. lat180's step read
+  0.42 deg at ss_hot. The gate resistors in each column's slot took it to 0.056 deg.
+- The DC return's connection first ran along the whole height of the cross switch's drain bus,
+  0.6 um below the inner plate, and added 0.6 fF between CAP and inner_cp. Running it along the
+  bus's foot left 0.24 fF.
+- A via4 field over the generator's MIM contact breaks Magic's rule on contacts overlapping
+  across cells, hence the tongue past each top plate.
 
 Planted fault
 -------------
 
-``tests/faults/missing_mim_square.patch`` drops the first Cx square of the N half's row. LVS
-on lat90 catches it (``xcx_n1 is cap_mim_m3_1 area=1679.7 in the schematic and area=839.84 in
-the layout``), which ``signoff run signoff/lat90_core.toml`` shows under faults.
+``tests/faults/missing_mim_square.patch`` draws the N half's series MIM row from its second
+square on. LVS on lat90 catches it (``xcx_n1 is cap_mim_m3_1 area=1679.7 in the schematic and
+area=839.84 in the layout``), which ``signoff run signoff/lat90_core.toml`` shows under faults.

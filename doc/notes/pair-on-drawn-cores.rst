@@ -9,14 +9,16 @@ drawn cores fitted to their extraction, and tried to polish the pair against it.
 Drawn model
 -----------
 
-``python3 -m clupas.lattice drawn`` reads the extracted netlists of the three cores (from
+``python3 -m clupas.drawn`` (at the time of this note ``python3 -m clupas.lattice drawn``)
+reads the extracted netlists of the three cores (from
 ``signoff extract signoff/clupas.toml CELL_core``) and fits each capacitance that the model
 carries as a linear term in what the sizes set: the MIM squares' area and perimeter, the switch
-width and the arm kind. The fit and the layout's strap estimates (``build/layout/straps.json``)
-go into the sizes file under ``drawn``. ``make drawn`` runs the whole step.
-``lattice_admittance`` takes the record as ``drawn`` and then builds the drawn core instead of
-the schematic's estimates, with the A feed as a node of its own, because the feed is common to
-both arms of its side. The core bench uses the same function.
+width and the arm kind. The fit goes into the sizes file under ``drawn``. ``make drawn`` runs
+the whole step. ``lattice_admittance`` takes the record as ``drawn`` and then builds the drawn
+core instead of the schematic's estimates. The core bench uses the same function. At the time
+of this note the layout's strap estimates (then ``build/layout/straps.json``) went into the
+same record, with the A feed as a node of its own; the straps now sit in each cell's record
+(``doc/notes/core-layout.rst``).
 
 Fitted over the cores of commit d99d43d:
 

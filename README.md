@@ -138,11 +138,14 @@ make test     # the tests of the synthesis, model, generators, layout numbers an
 
 `.ci/run` runs `make test` and `make layout`, then `signoff run` on each configuration in
 `signoff/`, and prints `signoff/pending`. `make layout` draws the three cores into
-`build/layout/` with their strap estimates (`build/layout/straps.json`), and `make images`
-renders `doc/layout_*.png` from them.
+`build/layout/` and fails if the straps the script records differ from
+`clupas.layout.planned_straps` by more than 1 %, and `make images` renders `doc/layout_*.png`
+from them. `python3 -m clupas.layout record` writes the planned straps of the current sizes
+into each cell's record in the sizes file, from where the wrappers, the synthesis and the model
+take them (`doc/notes/core-layout.rst`).
 
-`make drawn` fits the drawn cores' parasitics to their extracted netlists and takes the
-layout's strap estimates into the sizes file, where the pair's synthesis and the core bench
+`make drawn` fits the drawn cores' parasitics to their extracted netlists
+(`python3 -m clupas.drawn`) into the sizes file, where the pair's synthesis and the core bench
 read them (`doc/notes/pair-on-drawn-cores.rst`).
 
 Other targets: `make sizes` re-runs the design benches and the lattice synthesis and
