@@ -255,15 +255,8 @@ def lattice_kind(corner):
 
 
 def cell_straps(data, cells=CELLS, where="sizes file"):
-    """Each cell's strap record, its own "straps" key first, else the file's "straps" record."""
-    record = {cell: data["cells"][cell]["straps"] for cell in cells
-              if "straps" in data["cells"].get(cell, {})}
-    older = [cell for cell in cells if cell not in record]
-    if older:
-        if "straps" not in data:
-            raise SystemExit(f"model: the {where} holds no straps for {', '.join(older)}")
-        record.update({cell: data["straps"].get(cell) for cell in older})
-    return read_straps({"straps": record}, where, cells)
+    """Each cell's strap record, from its own "straps" key."""
+    return read_straps(data, where, cells)
 
 
 def scaled_straps(straps, inductance_scale):
@@ -500,6 +493,7 @@ def load_corner(folder, sizes_path=SIZES, freq=None):
         raise SystemExit(f"model: {path} holds density {density} and kelvin {kelvin}")
     lna = read_amplifier(folder / "lna.s2p")
     isamp = read_amplifier(folder / "isamp.s2p")
+    # the chain's lattice wrappers carry each branch's straps
     return Corner(freq=lna.freq if freq is None else np.asarray(freq, dtype=float), lna=lna,
                   isamp=isamp, switch=read_switch(folder / "switch.json"), density=density,
-                  kelvin=kelvin, sizes=read_sizes(sizes_path), name=name)
+                  kelvin=kelvin, sizes=read_sizes(sizes_path), name=name, straps=True)

@@ -329,17 +329,14 @@ def test_ideal_input_coil_is_a_lossless_inductance(recorded_corner):
     assert np.max(np.abs(noise)) == 0
 
 
-def test_cell_straps_take_the_cell_record_first():
+def test_cell_straps_are_each_cells_own():
     cell = {"series": {"r_ohm": 1.0, "l_nh": 0.05}, "cross": {"r_ohm": 2.0, "l_nh": 0.1}}
-    older = {"series": {"r_ohm": 0.3, "l_nh": 0.02}, "cross": {"r_ohm": 0.2, "l_nh": 0.01}}
-    data = {"cells": {"lat90": {"straps": cell}, "lat45": {}}, "straps": {"lat45": older}}
-    straps = model.cell_straps(data, ("lat90", "lat45"))
-    assert straps["lat90"]["cross"] == cell["cross"]
-    assert straps["lat45"]["series"] == older["series"]
+    data = {"cells": {"lat90": {"straps": cell}, "lat45": {}}}
+    assert model.cell_straps(data, ("lat90",))["lat90"]["cross"] == cell["cross"]
     with pytest.raises(SystemExit):
-        model.cell_straps({"cells": {"lat90": {}, "lat45": {}}}, ("lat90", "lat45"))
+        model.cell_straps(data, ("lat90", "lat45"))
     with pytest.raises(SystemExit):
-        model.cell_straps({"cells": {"lat90": {}}, "straps": {}}, ("lat90",))
+        model.cell_straps({"cells": {"lat90": {"straps": {"series": cell["series"]}}}}, ("lat90",))
 
 
 def test_strap_inductance_scale_moves_only_the_inductance(recorded_corner):
@@ -415,7 +412,10 @@ def test_load_corner_gives_the_corner_it_was_written_from(recorded_corner, tmp_p
     loaded = model.load_corner(folder, SIZES, freq=BAND)
     assert loaded.name == "tt" and loaded.kelvin == recorded_corner.kelvin
     loaded.input_coil = False
-    assert np.max(np.abs(model.chain(loaded)["s"] - model.chain(recorded_corner)["s"])) < 1e-12
+    # the chain's wrappers carry the straps, so a loaded corner does too
+    assert loaded.straps
+    written = dataclasses.replace(recorded_corner, straps=True)
+    assert np.max(np.abs(model.chain(loaded)["s"] - model.chain(written)["s"])) < 1e-12
     assert np.array_equal(model.load_corner(folder, SIZES).freq, recorded_corner.lna.freq)
 
 
