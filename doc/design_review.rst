@@ -313,7 +313,7 @@ front end's next round of work, and the table says so where their test is not bu
      - Both ends of every branch are pins of the core, and each branch's whole strap is a
        lumped R and L at its pins in the wrapper, so every chain bench simulates it. The
        synthesis and the model read the same values from the sizes file.
-     - COVERED_R21
+     - Rows ``phase_rms`` and ``gain_rms``, whose chain carries the straps in the wrappers; ``test_wrapper_straps_are_the_sizes_record``, ``test_sizes_file_holds_the_planned_straps``, ``test_drawn_and_planned_straps_must_agree`` and ``make layout``'s own check that the drawn and planned straps agree within 1 %.
    * - R22
      - The LNA's common-mode input resistance is negative from about 2.5 to 25 MHz (mu of
        the common mode -1.05 from 1 MHz), and with 220 nH of common-mode inductance in each
@@ -354,7 +354,7 @@ front end's next round of work, and the table says so where their test is not bu
      - minor
      - Every switch node returns to VSS through a kit poly resistor sized for about 10 ns
        against the node's capacitance.
-     - COVERED_R26
+     - ``test_switch_nodes_settle_near_10_ns``; the ``steps`` bench's figure ``switch_node_v_max_mv``, each switch node's voltage 50 ns after each edge (12.8 mV at tt, ``notes/core-layout.rst``); row ``steps``.
    * - R27
      - The chain's mu of 1.006 at the sweep's ends is 1/|S22| of the passive output, not
        an amplifier's margin.
@@ -396,7 +396,7 @@ front end's next round of work, and the table says so where their test is not bu
      - serious
      - Each branch's whole strap sits at its pins in the wrapper. w^2 L C is reported per
        branch as a layout aim and gates nothing.
-     - COVERED_R32
+     - ``test_wrapper_straps_are_the_sizes_record`` and ``test_lat180_straps_are_equal``; w^2 L C per branch in ``notes/core-layout.rst``.
    * - R33
      - The input coil's own capacitance adds at least 94 fF differential to the 0.36 pF it
        tunes, past what one shunt resonator can match to 11 dB over the octave.
@@ -417,7 +417,7 @@ front end's next round of work, and the table says so where their test is not bu
      - serious
      - The leads are the user's floor plan. The model records the rows against a series
        inductance between blocks, and the datasheet states what the IP tolerates.
-     - Built by the front end's next round: the lead record in ``records.rst``. Not built
+     - Built by the front end's next round: the record against the leads' inductance in ``records.rst``. Not built
        yet.
 
 Review of the topology changes with the pi coils

@@ -144,7 +144,7 @@ ss_hot, the worst corner for phase, was judged with:
 - the coils' own capacitances, which the figures above carry;
 - each strap's inductance 1.5 times the estimate, for the joins and crossover outside the
   core (3.09 degrees, 0.74 dB);
-- each link's inductance 5 % off with its spiral kept, which covers about 0.1 nH of lead
+- each link's inductance 5 % off with its spiral kept, which covers about 0.1 nH of wiring
   on the ``in`` and ``mid`` coils (3.69 degrees, 1.00 dB), and 10 % off (4.42 degrees,
   1.27 dB, over the gain limit);
 - every link 0.25 nH longer, for the leads of ``design_review.rst`` R35 (5.48 degrees,
