@@ -34,7 +34,7 @@ GROUND_RES_WIDTH = 0.35
 # SWITCH NODE RETURNS
 # network.switch_node_res sets each value from the node's capacitance, for a time constant of
 # network.SWITCH_NODE_TAU; that lies far above the branch's impedance, so it costs little loss
-NODE_RES_WIDTHS = (0.35, 0.69, 1.41, 2.85)  # um, the kit's res_high_po generators
+NODE_RES_WIDTHS = (0.35, 0.69, 1.41)  # um, the kit's res_high_po generators
 NODE_RES_LENGTH_MIN = 2.0  # um, so that the heads stay a small part of the value
 
 # CORE PINS
@@ -151,6 +151,9 @@ def switch_node_res(capacitance, width):
         length = round(poly_length(target, poly), 1)
         if length >= NODE_RES_LENGTH_MIN:
             break
+    # a large MIM would want a shorter body than the widest drawn poly allows, so the node
+    # settles a little slower instead
+    length = max(length, NODE_RES_LENGTH_MIN)
     resistance = poly_resistance(poly, length)
     return poly, length, (f"{resistance / 1e3:.3g} kOhm holds the switch node at 0 V, "
                           f"{resistance * node * 1e9:.0f} ns with the {node * 1e12:.2f} pF on it")

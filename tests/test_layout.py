@@ -72,8 +72,13 @@ def test_switch_nodes_settle_near_10_ns():
             width, length, _ = cores.switch_node_res(sizes["c" + tag], sizes["w_" + kind])
             node = sizes["c" + tag] + network.SWITCH_NODE_CAP * sizes["w_" + kind]
             tau = cores.poly_resistance(width, length) * node
-            assert tau == pytest.approx(network.SWITCH_NODE_TAU, rel=0.05), (cell, kind)
             assert length >= cores.NODE_RES_LENGTH_MIN
+            if length > cores.NODE_RES_LENGTH_MIN:
+                assert tau == pytest.approx(network.SWITCH_NODE_TAU, rel=0.05), (cell, kind)
+            else:
+                # held at the shortest body of the widest poly, so slower, never faster
+                assert width == cores.NODE_RES_WIDTHS[-1]
+                assert network.SWITCH_NODE_TAU * 0.95 <= tau <= 2 * network.SWITCH_NODE_TAU
     # a series node of about 8 pF, as lat45's was, takes a return near 1.2 kOhm
     width, length, _ = cores.switch_node_res(7.91e-12, 362.4)
     assert cores.poly_resistance(width, length) == pytest.approx(1.2e3, rel=0.05)
