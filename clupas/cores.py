@@ -275,6 +275,30 @@ def wrapper_text(cell, record):
     return "\n".join(lines)
 
 
+# LINKS
+LINKS = {"in": "isamp output to lat90", "mid": "lat90 to lat45", "out": "lat45 to the output MIMs"}
+
+
+def links_text(records):
+    missing = [place for place in LINKS if place not in records]
+    if missing or set(records) - set(LINKS):
+        raise SystemExit(f"cores: the sizes file's links must be {', '.join(LINKS)}, not "
+                         f"{', '.join(records)}")
+    lines = [HEADER, "* a pi coil in each line between the pair's cells, leads included", ""]
+    for place, between in LINKS.items():
+        record = records[place]
+        inductance, trace = record["l_nh"], record.get("trace_um")
+        lines += [
+            f".subckt link_{place} AP AN BP BN",
+            coil_line("xl_p", "AP", "BP", inductance, trace,
+                      f"{between}, {spiral_reason(inductance, trace)}"),
+            coil_line("xl_n", "AN", "BN", inductance, trace),
+            f".ends link_{place}",
+            "",
+        ]
+    return "\n".join(lines)
+
+
 def generated(sizes_path=SIZES):
     data = json.loads(Path(sizes_path).read_text())
     files = {SPICE / "input_coil.sp": input_coil_text(data["input_coil"])}
@@ -282,6 +306,9 @@ def generated(sizes_path=SIZES):
         record = data["cells"][cell]
         files[SPICE / f"{cell}_core.sp"] = core_text(cell, record)
         files[SPICE / f"{cell}.sp"] = wrapper_text(cell, record)
+    if "links" not in data:
+        raise SystemExit(f"cores: {Path(sizes_path).as_posix()} holds no links")
+    files[SPICE / "pair_links.sp"] = links_text(data["links"])
     return files
 
 

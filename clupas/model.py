@@ -202,14 +202,17 @@ def isamp_block(corner, freq):
 LINK_PLACES = ("in", "mid", "out")  # isamp to lat90, lat90 to lat45, lat45 to the output MIMs
 
 
-def link_block(corner, freq, inductance_nh, drawn_nh=None):
+def link_block(corner, freq, inductance_nh, drawn_nh=None, lead_ff=0.0):
     """A pi coil in each line, as the lattices' coils are modelled, with the capacitances of
-    the spiral drawn for drawn_nh where given."""
+    the spiral drawn for drawn_nh where given, and lead_ff more to ground at each end."""
     y = np.zeros((freq.size, 4, 4), dtype=complex)
     stamp = stamper(y)
     drawn_as = drawn_nh * 1e-9 if drawn_nh else None
+    lead = 2j * math.pi * freq * lead_ff * 1e-15
     for a, b in ((AP, BP), (AN, BN)):
         stamp_coil(stamp, a, b, inductance_nh * 1e-9, freq, q=corner.coil_q, drawn_as=drawn_as)
+        stamp(a, None, lead)
+        stamp(b, None, lead)
     y = differential_y(y)
     return abcd_from_y(y), passive_noise(y, corner.kelvin)
 
@@ -223,10 +226,10 @@ def link_blocks(corner, freq, links=None):
     blocks = {place: [] for place in LINK_PLACES}
     if links is None:
         links = sized_links(corner.sizes) if corner.links is None else corner.links
-    for place, inductance_nh, *drawn_nh in links:
+    for place, inductance_nh, *spiral in links:
         if place not in blocks:
             raise ValueError(f"a link goes {LINK_PLACES}, not {place!r}")
-        blocks[place].append(link_block(corner, freq, inductance_nh, *drawn_nh))
+        blocks[place].append(link_block(corner, freq, inductance_nh, *spiral))
     return blocks
 
 

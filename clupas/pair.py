@@ -34,6 +34,17 @@ STEP_BUDGET = 10.3  # deg, worst code against code 0 at the steps bench's tone
 LOSS_TARGET = 7.0  # dB, the pair's worst state in place, every CI corner
 LOSS_PENALTY = 0.5  # per dB beyond it
 SHARPNESS = 60.0  # of the smooth maximum, per unit of ratio
+# every link off together, as leads or an error of the spiral estimate would make it, each
+# with the leads' capacitance to ground at each end (21 fF per 0.12 nH of lead), against
+# the limits at CI's corners
+COMMON_SHIFTS = (-0.05, 0.10)
+LEAD_FF_PER_NH = 175.0
+COMMON_PHASE = 6.0
+COMMON_GAIN = 1.2
+COMMON_WEIGHT = 0.5
+# the chain's output match, which has no row, costs a little below its aim at CI's corners
+RL_OUT_TARGET = 10.0  # dB
+RL_OUT_PENALTY = 0.02  # per dB short of it
 
 # SEARCH
 COIL_MAX = 20e-9
@@ -154,6 +165,7 @@ def case_figures(case, s):
         "gain_rms_db": float(measure.gain_rms_db(s21).max()),
         "s21_min_db": float(measure.s21_min_db(s21)),
         "rl_in_min_db": float(measure.return_loss_min_db(s[..., 0, 0])),
+        "rl_out_min_db": float(measure.return_loss_min_db(s[..., 1, 1])),
         "pair_loss_db": float(np.max(-20 * np.log10(np.abs(s21 / front)))),
         "step_err_deg": float(np.max(np.abs(measure.code_errors_deg(s21)[:, tone]))),
     }
@@ -174,10 +186,23 @@ def ratios(results, cases):
                         figures["gain_rms_db"] / GAIN_TARGET,
                         figures["step_err_deg"] / STEP_BUDGET]
             loss.append(figures["pair_loss_db"])
-        else:
+        elif case.weight == "crossing":
             crossing += [figures["phase_rms_deg"] / CROSSING_PHASE,
                          figures["gain_rms_db"] / CROSSING_GAIN]
     return np.array(primary), np.array(crossing), np.array(loss)
+
+
+def common_ratios(results, cases):
+    return np.array([value for case in cases if case.weight == "common" for value in (
+        results[case.name]["phase_rms_deg"] / COMMON_PHASE,
+        results[case.name]["gain_rms_db"] / COMMON_GAIN)])
+
+
+def output_shortfall(results, cases):
+    """dB by which the worst CI corner's output return loss falls short of its aim."""
+    found = [results[case.name]["rl_out_min_db"] for case in cases
+             if case.weight == "corner" and "rl_out_min_db" in results[case.name]]
+    return max(RL_OUT_TARGET - min(found), 0.0) if found else 0.0
 
 
 def smooth_max(values):
@@ -191,13 +216,19 @@ def objective(results, cases):
     cost = smooth_max(primary) + LOSS_PENALTY * max(loss.max() - LOSS_TARGET, 0.0)
     if crossing.size:
         cost += CROSSING_WEIGHT * smooth_max(crossing)
-    return cost
+    common = common_ratios(results, cases)
+    if common.size:
+        cost += COMMON_WEIGHT * smooth_max(common)
+    return cost + RL_OUT_PENALTY * output_shortfall(results, cases)
 
 
 def worst(results, cases):
     primary, crossing, loss = ratios(results, cases)
+    common = common_ratios(results, cases)
     return {"corners": float(primary.max()),
             "crossings": float(crossing.max()) if crossing.size else None,
+            "common_shifts": float(common.max()) if common.size else None,
+            "rl_out_short_db": output_shortfall(results, cases),
             "pair_loss_db": float(loss.max())}
 
 
@@ -205,7 +236,8 @@ def worst(results, cases):
 class Problem:
     """The pair's sizes in log space, without CD, which the drawn cores do not carry."""
 
-    def __init__(self, cases, r0_90=R0_PAIR, link_places=(), link_tolerance=0.0):
+    def __init__(self, cases, r0_90=R0_PAIR, link_places=(), link_tolerance=0.0,
+                 common_shifts=()):
         self.cases = cases
         self.r0_90 = r0_90  # lat90's impedance for its starts and bounds
         self.link_places = tuple(link_places)
@@ -213,9 +245,13 @@ class Problem:
         self.spreads = [(place, factor) for place in self.link_places
                         for factor in (1 - link_tolerance, 1 + link_tolerance)
                         if link_tolerance > 0]
+        self.common_shifts = tuple(common_shifts) if self.link_places else ()
+        corners = [case for case in cases if case.weight == "corner"]
         self.judged = list(cases) + [
             SimpleNamespace(name=spread_name(case.name, place, factor), weight="corner")
-            for case in cases if case.weight == "corner" for place, factor in self.spreads]
+            for case in corners for place, factor in self.spreads] + [
+            SimpleNamespace(name=shift_name(case.name, shift), weight="common")
+            for case in corners for shift in self.common_shifts]
         lower, upper = [], []
         for cell in CELLS:
             nominal = denormalise(design_equations(THETA[cell]), self.impedance(cell))
@@ -270,6 +306,9 @@ class Problem:
                               {**links, place: (links[place] * factor, links[place])})
             results.update({spread_name(name, place, factor): figures
                             for name, figures in spread.items()})
+        for shift in self.common_shifts:
+            moved = evaluate(corners, *cells, shifted_links(links, shift))
+            results.update({shift_name(name, shift): figures for name, figures in moved.items()})
         return results
 
     def cost(self, x):
@@ -281,6 +320,17 @@ class Problem:
 
 def spread_name(name, place, factor):
     return f"{name}, {place} link x{factor:g}"
+
+
+def shift_name(name, shift):
+    return f"{name}, links {shift:+.0%}"
+
+
+def shifted_links(links, shift):
+    """Every link off by shift with its spiral kept, and the capacitance to ground of leads
+    as long as the change at each end."""
+    return {place: (value * (1 + shift), value, LEAD_FF_PER_NH * abs(shift) * value)
+            for place, value in links.items()}
 
 
 def equation_start(problem, scale=1.0, widths=(300.0, 60.0)):
@@ -335,17 +385,19 @@ def search(problem, start_evaluations=START_EVALUATIONS, polish_rounds=POLISH_RO
 
 # RECORD
 def report(results, cases, stream=sys.stdout):
-    print(f"{'case':15}{'phase deg':>10}{'gain dB':>9}{'S21 dB':>8}{'RL dB':>7}"
-          f"{'pair loss':>10}{'step deg':>9}", file=stream)
+    width = max([15] + [len(case.name) + 1 for case in cases])
+    print(f"{'case':{width}}{'phase deg':>10}{'gain dB':>9}{'S21 dB':>8}{'RL dB':>7}"
+          f"{'RL out':>8}{'pair loss':>10}{'step deg':>9}", file=stream)
     for case in cases:
         figures = results[case.name]
-        print(f"{case.name:15}{figures['phase_rms_deg']:10.2f}{figures['gain_rms_db']:9.3f}"
-              f"{figures['s21_min_db']:8.2f}{figures['rl_in_min_db']:7.2f}"
+        print(f"{case.name:{width}}{figures['phase_rms_deg']:10.2f}"
+              f"{figures['gain_rms_db']:9.3f}{figures['s21_min_db']:8.2f}"
+              f"{figures['rl_in_min_db']:7.2f}{figures['rl_out_min_db']:8.2f}"
               f"{figures['pair_loss_db']:10.2f}{figures['step_err_deg']:9.2f}", file=stream)
 
 
 def pair_record(data, sizes90, sizes45, links, cases, command, evaluations, ends,
-                link_tolerance=0.0):
+                link_tolerance=0.0, common_shifts=()):
     results = evaluate(cases, sizes90, sizes45, links)
     corner = cases[0].corner
     data["made_by"]["lat90, lat45"] = command
@@ -372,6 +424,11 @@ def pair_record(data, sizes90, sizes45, links, cases, command, evaluations, ends
         # the cells' straps follow their layout, so the search's own are kept for the check
         "straps": {cell: model.cell_straps(corner.sizes, (cell,))[cell] for cell in CELLS},
         "link_tolerance": link_tolerance,
+        "common_shifts": list(common_shifts),
+        "lead_ff_per_nh": LEAD_FF_PER_NH,
+        "common_weight": COMMON_WEIGHT,
+        "rl_out_target_db": RL_OUT_TARGET,
+        "rl_out_penalty": RL_OUT_PENALTY,
         "blocks": "build/model/CORNER from signoff sim signoff/clupas.toml model (CI corners) "
                   "and design/crossings.toml model (crossings)",
         "cases": {name: {key: round(value, 4) for key, value in figures.items()}
@@ -412,6 +469,12 @@ def main(argv=None):
                         help=f"judge each searched link off by this fraction too, at CI's "
                              f"corners and against their targets ({LINK_TOLERANCE:g} in the "
                              f"design)")
+    parser.add_argument("--common-shifts", type=float, nargs="+", default=[],
+                        metavar="FRACTION",
+                        help="judge every searched link off together by each fraction too, "
+                             "with its leads' capacitance, at CI's corners against the limits "
+                             f"at weight {COMMON_WEIGHT:g} ({' '.join(f'{shift:g}' for shift in COMMON_SHIFTS)} in "
+                             "the design)")
     parser.add_argument("--start", metavar="SIZES",
                         help="start from this sizes file's pair and links alone, in place of "
                              "the fixed starts")
@@ -437,13 +500,16 @@ def main(argv=None):
                        strap_inductance_scale=arguments.strap_inductance_scale, links=links,
                        isamp_shunt_ohm=arguments.isamp_shunt)
     committed = [from_units(data["cells"][cell]) for cell in CELLS]
+    problem = Problem(cases, arguments.r0_90, arguments.search_links, arguments.link_tolerance,
+                      arguments.common_shifts)
     if arguments.judge:
-        results = evaluate(cases, *committed)
-        report(results, cases)
-        print(f"objective {objective(results, cases):.4f}, worst {worst(results, cases)}")
+        sized = {place: record["l_nh"] for place, record in data.get("links", {}).items()}
+        results = problem.results(problem.pack(*committed, sized))
+        report(results, problem.judged)
+        print(f"objective {objective(results, problem.judged):.4f}, "
+              f"worst {worst(results, problem.judged)}")
         return
 
-    problem = Problem(cases, arguments.r0_90, arguments.search_links, arguments.link_tolerance)
     points = None
     if arguments.start:
         begun = start_record(arguments.start)
@@ -464,7 +530,7 @@ def main(argv=None):
         print(f"pair: the search gives {arguments.sizes}'s pair again")
         return
     data = pair_record(data, sizes90, sizes45, links, cases, command, problem.evaluations, ends,
-                       arguments.link_tolerance)
+                       arguments.link_tolerance, arguments.common_shifts)
     Path(arguments.out or arguments.sizes).write_text(dump_json(data))
     results = evaluate(cases, sizes90, sizes45, links)
     for cell, sizes in zip(CELLS, (sizes90, sizes45)):

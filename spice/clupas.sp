@@ -12,8 +12,13 @@ xlat180 lna_p lna_n mid_p mid_n B2 VDD VSS lat180
 xisamp mid_p mid_n isa_p isa_n VDD VSS nb isamp
 
 * 90/45 PAIR
-xlat90 isa_p isa_n pair_p pair_n B1 VDD VSS lat90
-xlat45 pair_p pair_n out_p out_n B0 VDD VSS lat45
+* Each link is a pi coil in each line, outside the IP like the lattices' coils, and its
+* inductance includes the leads between the blocks.
+xlink_in isa_p isa_n in90_p in90_n link_in
+xlat90 in90_p in90_n pair_p pair_n B1 VDD VSS lat90
+xlink_mid pair_p pair_n in45_p in45_n link_mid
+xlat45 in45_p in45_n out45_p out45_n B0 VDD VSS lat45
+xlink_out out45_p out45_n out_p out_n link_out
 
 * OUTPUT COUPLING
 * keeps a biased next stage off the lattice, whose switches need 0 V DC

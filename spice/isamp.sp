@@ -28,8 +28,8 @@ xmn_n ncas_n ngate_n VSS VSS sky130_fd_pr__nfet_01v8 w=198 l=0.15 nf=18 ad=28.71
 * LOAD AND OUTPUT
 * The load centre ocm is a virtual ground for the differential signal, so the feedback
 * to the PMOS gates carries only the common mode, and the MIM makes that DC only.
-xrload_p drain_p ocm VSS sky130_fd_pr__res_high_po w=5.73 l=1.71 ; 170 ohm, sets the output resistance and the gain
-xrload_n drain_n ocm VSS sky130_fd_pr__res_high_po w=5.73 l=1.71
+xrload_p drain_p ocm VSS sky130_fd_pr__res_high_po w=5.73 l=0.96 ; 127 ohm, sets the output resistance seen by the pair and the gain
+xrload_n drain_n ocm VSS sky130_fd_pr__res_high_po w=5.73 l=0.96
 xcocm ocm VSS sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 ; 10 pF, common-mode loop crosses near 100 MHz
 xcout_p drain_p OUTP sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 ; 6 pF, a larger MIM's bottom plate costs more gain than its reactance saves
 xcout_n drain_n OUTN sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
