@@ -45,6 +45,8 @@ COMMON_WEIGHT = 0.5
 # the chain's output match, which has no row, costs a little below its aim at CI's corners
 RL_OUT_TARGET = 10.0  # dB
 RL_OUT_PENALTY = 0.02  # per dB short of it
+LOAD_REFLECTION = 0.2  # of the 100 ohm load, at eight phases, recorded only
+LOAD_PHASES = 8
 
 # SEARCH
 COIL_MAX = 20e-9
@@ -154,6 +156,20 @@ def chain_s(case, sizes90, sizes45, links=None):
     return s
 
 
+def loaded_errors(s, reflection=LOAD_REFLECTION, phases=LOAD_PHASES):
+    """Worst RMS phase and gain error into a load of the given reflection at each phase.
+
+    The load's own factor (1 + reflection) is the same in every code, so only
+    1 / (1 - S22 reflection) moves the errors."""
+    phase, gain = 0.0, 0.0
+    for index in range(phases):
+        gamma = reflection * np.exp(2j * math.pi * index / phases)
+        s21 = s[..., 1, 0] / (1 - s[..., 1, 1] * gamma)
+        phase = max(phase, float(measure.phase_rms_deg(s21).max()))
+        gain = max(gain, float(measure.gain_rms_db(s21).max()))
+    return phase, gain
+
+
 def case_figures(case, s):
     freq = np.asarray(case.corner.freq)
     s21 = s[..., 1, 0]
@@ -168,6 +184,7 @@ def case_figures(case, s):
         "rl_out_min_db": float(measure.return_loss_min_db(s[..., 1, 1])),
         "pair_loss_db": float(np.max(-20 * np.log10(np.abs(s21 / front)))),
         "step_err_deg": float(np.max(np.abs(measure.code_errors_deg(s21)[:, tone]))),
+        **dict(zip(("load_phase_rms_deg", "load_gain_rms_db"), loaded_errors(s))),
     }
 
 
@@ -387,13 +404,16 @@ def search(problem, start_evaluations=START_EVALUATIONS, polish_rounds=POLISH_RO
 def report(results, cases, stream=sys.stdout):
     width = max([15] + [len(case.name) + 1 for case in cases])
     print(f"{'case':{width}}{'phase deg':>10}{'gain dB':>9}{'S21 dB':>8}{'RL dB':>7}"
-          f"{'RL out':>8}{'pair loss':>10}{'step deg':>9}", file=stream)
+          f"{'RL out':>8}{'pair loss':>10}{'step deg':>9}{'loaded deg':>11}{'loaded dB':>10}",
+          file=stream)
     for case in cases:
         figures = results[case.name]
         print(f"{case.name:{width}}{figures['phase_rms_deg']:10.2f}"
               f"{figures['gain_rms_db']:9.3f}{figures['s21_min_db']:8.2f}"
               f"{figures['rl_in_min_db']:7.2f}{figures['rl_out_min_db']:8.2f}"
-              f"{figures['pair_loss_db']:10.2f}{figures['step_err_deg']:9.2f}", file=stream)
+              f"{figures['pair_loss_db']:10.2f}{figures['step_err_deg']:9.2f}"
+              f"{figures['load_phase_rms_deg']:11.2f}{figures['load_gain_rms_db']:10.3f}",
+              file=stream)
 
 
 def pair_record(data, sizes90, sizes45, links, cases, command, evaluations, ends,
