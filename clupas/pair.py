@@ -495,6 +495,9 @@ def main(argv=None):
                              "with its leads' capacitance, at CI's corners against the limits "
                              f"at weight {COMMON_WEIGHT:g} ({' '.join(f'{shift:g}' for shift in COMMON_SHIFTS)} in "
                              "the design)")
+    parser.add_argument("--leads", type=float, nargs="+", default=[], metavar="NH",
+                        help="with --judge, judge CI's corners with each lead added to every "
+                             "link, spiral kept, with the lead's capacitance at each end")
     parser.add_argument("--start", metavar="SIZES",
                         help="start from this sizes file's pair and links alone, in place of "
                              "the fixed starts")
@@ -528,6 +531,14 @@ def main(argv=None):
         report(results, problem.judged)
         print(f"objective {objective(results, problem.judged):.4f}, "
               f"worst {worst(results, problem.judged)}")
+        corners = [case for case in cases if case.weight == "corner"]
+        for lead in arguments.leads:
+            led = evaluate(corners, *committed, {
+                place: (value + lead, value, LEAD_FF_PER_NH * lead)
+                for place, value in sized.items()})
+            print(f"\nevery link with {lead:g} nH of lead and "
+                  f"{LEAD_FF_PER_NH * lead:.0f} fF at each end")
+            report(led, corners)
         return
 
     points = None

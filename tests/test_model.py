@@ -226,11 +226,11 @@ def test_lossy_lattice_noise_is_its_available_loss(recorded_corner):
 def test_model_pair_is_the_synthesis_pair(recorded_corner):
     # between unilateral amplifiers, the LNA matched and the interstage output reflecting
     # as the simulated one does, the chain is lat180 at 100 ohm times the pair as the
-    # synthesis computes it from that source
+    # synthesis computes it from that source, which knows no links between the cells
     reflection = 0.55 * np.exp(-1j * math.radians(30))
     corner = dataclasses.replace(
         recorded_corner, lna=amplifier(recorded_corner.lna.freq),
-        isamp=amplifier(recorded_corner.isamp.freq, s22=reflection))
+        isamp=amplifier(recorded_corner.isamp.freq, s22=reflection), links=())
     data = corner.sizes
     sizes = {cell: lattice.from_units(data["cells"][cell]) for cell in model.CELLS}
     drawn = lattice.read_drawn(data)
@@ -248,11 +248,12 @@ def test_model_pair_is_the_synthesis_pair(recorded_corner):
 
 def test_terminal_capacitance_moves_phase_error(recorded_corner, capsys):
     # R9: a model without the switches' capacitance to ground misses by far more than the
-    # model row's 1 degree. Held on the seed pair, whose switches are up to 577 um wide.
+    # model row's 1 degree. Held on the seed pair, whose switches are up to 577 um wide, in
+    # the topology it was designed for, without links.
     sizes = json.loads(json.dumps(recorded_corner.sizes))
     for cell, record in zip(("lat90", "lat45"), pair.SEED_PAIR):
         sizes["cells"][cell].update(record)
-    wide = dataclasses.replace(recorded_corner, sizes=sizes)
+    wide = dataclasses.replace(recorded_corner, sizes=sizes, links=())
     base = model.chain(wide)["figures"]
     stripped = dataclasses.replace(wide, switch=without_terminal_capacitance(wide.switch))
     bare = model.chain(stripped)["figures"]
