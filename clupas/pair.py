@@ -9,7 +9,7 @@ from types import SimpleNamespace
 import numpy as np
 from scipy import optimize
 
-from clupas import lattice, measure, model, records
+from clupas import coils, lattice, measure, model, records
 from clupas.lattice import (
     SIZES, STEP_TONE, WIDTH_MAX, WIDTH_MIN, cell_record, denormalise, design_equations,
     dump_json, from_units, rounded, start_record)
@@ -335,6 +335,22 @@ class Problem:
         return objective(self.results(x), self.judged) + 10 * outside
 
 
+def rounded_link(value):
+    """The link in nH to three decimals, on the same planned spiral as the searched value.
+
+    The spiral's trace steps where a narrower one reaches Q 12, and its capacitance steps
+    with it, so plain rounding can land on the other spiral."""
+    def geometry(inductance_nh):
+        pi = coils.pi_model(inductance_nh * 1e-9)
+        return pi["turns"], pi["trace_um"]
+
+    nearest = round(value, 3)
+    for candidate in (nearest, nearest + 0.001, nearest - 0.001):
+        if geometry(candidate) == geometry(value):
+            return round(candidate, 3)
+    return nearest
+
+
 def spread_name(name, place, factor):
     return f"{name}, {place} link x{factor:g}"
 
@@ -395,7 +411,7 @@ def search(problem, start_evaluations=START_EVALUATIONS, polish_rounds=POLISH_RO
             x, cost = result.x, float(result.fun)
     links = problem.links_of(x)
     if links is not None:
-        links = {place: round(value, 3) for place, value in links.items()}
+        links = {place: rounded_link(value) for place, value in links.items()}
     return [rounded(sizes) for sizes in problem.unpack(x)], links, [
         {"start": end["start"], "cost": round(end["cost"], 4)} for end in ends]
 

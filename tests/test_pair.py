@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from clupas import lattice, measure, model, network, pair  # noqa: E402
+from clupas import coils, lattice, measure, model, network, pair  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 SIZES = ROOT / "clupas" / "lattice_sizes.json"
@@ -162,6 +162,13 @@ def test_link_spread_is_judged_at_the_corners(tt_case, recorded):
     # the drawn spiral keeps its capacitance when its inductance is off
     moved = pair.evaluate([case], sizes["lat90"], sizes["lat45"], {"mid": 2.2})["tt"]
     assert moved["phase_rms_deg"] != pytest.approx(by_hand["phase_rms_deg"], abs=1e-6)
+
+
+def test_rounded_link_keeps_its_spiral():
+    # the planned spiral of 2.2131 nH takes a 26 um trace, that of 2.213 nH a 30 um one
+    assert coils.pi_model(2.213e-9)["trace_um"] != coils.pi_model(2.2131e-9)["trace_um"]
+    assert pair.rounded_link(2.21305) == pytest.approx(2.214)
+    assert pair.rounded_link(2.1284) == pytest.approx(2.128)
 
 
 def test_check_takes_the_straps_the_search_ran_with():

@@ -111,7 +111,8 @@ changes from a 30 um to a 26 um trace, because the narrower trace then reaches Q
 its capacitance to ground drops from 221 fF to 183 fF. Rounded to 2.213 nH the link took
 the wider spiral, and the cost rose to 2.10. The sizes file therefore holds 2.214 nH, which
 is the spiral that the search found (cost 1.345 judged with the layout's straps above). A
-link's spiral, not its inductance alone, is what the design needs.
+link's spiral, not its inductance alone, is what the design needs, and the search now
+rounds each link to three decimals on the spiral that it ended on.
 
 Links and leads
 ---------------
