@@ -175,6 +175,9 @@ def size_180_record(arguments, command):
     typical = next(case for case in cases if case["corner"] == "tt")
     loss = cell180_loss_db(sizes, BAND, typical["switch"])
     record["loss_200_ohm_tt_db"] = [round(float(loss.min()), 3), round(float(loss.max()), 3)]
+    # the straps follow the layout, and python3 -m clupas.layout record plans them again
+    if "straps" in data["cells"].get("lat180", {}):
+        record["straps"] = data["cells"]["lat180"]["straps"]
     data["cells"]["lat180"] = record
     data["front_end"] = {
         "return_loss_min_db": RETURN_LOSS_MIN,
