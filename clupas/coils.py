@@ -152,12 +152,6 @@ def grounded_q(pi, freq=Q_FREQ):
 
 
 # COIL POSITIONS
-POSITIONS = (("input", "input coil, across RFINP and RFINN", None),
-             ("lat180", "lat180 arms (four, all equal)", ("lx", "ly")),
-             ("lat90", "lat90 series arms (two) and cross arms (two)", ("lx", "ly")),
-             ("lat45", "lat45 series arms (two) and cross arms (two)", ("lx", "ly")))
-
-
 def positions(data):
     """Each coil position of the sizes file: name, inductance (H) and trace (um or None)."""
     rows = [("input coil", data["input_coil"]["l_nh"] * 1e-9, data["input_coil"].get("trace_um"))]
@@ -168,13 +162,15 @@ def positions(data):
         for label, key in kinds:
             rows.append((f"{cell} {label}", record[key + "_nh"] * 1e-9,
                          record.get(key + "_trace_um")))
+    for place, record in data.get("links", {}).items():
+        rows.append((f"{place} link, each line", record["l_nh"] * 1e-9, record.get("trace_um")))
     return rows
 
 
 def table(data):
     lines = ["| Position | L | Spiral | R | Q at 3 GHz, series | Q at 3 GHz, one end grounded "
-             "| C to ground, each end | C across | Self-resonance, one end grounded |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "| C to ground, each end | C across | Self-resonance, one end grounded | Area with keep-out |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for name, inductance, trace in positions(data):
         pi = pi_model(inductance, trace)
         spiral_text = (f"{pi['turns']} turns, {pi['trace_um']:g} um, {pi['outer_um']:.0f} um"
@@ -182,7 +178,8 @@ def table(data):
         lines.append(
             f"| {name} | {inductance * 1e9:.3f} nH | {spiral_text} | {pi['r_ohm']:.2f} ohm "
             f"| {Q:g} | {grounded_q(pi):.1f} | {pi['c_ground_f'] * 1e15:.0f} fF "
-            f"| {pi['c_across_f'] * 1e15:.0f} fF | {self_resonance(pi) / 1e9:.2f} GHz |")
+            f"| {pi['c_across_f'] * 1e15:.0f} fF | {self_resonance(pi) / 1e9:.2f} GHz "
+            f"| {(pi['outer_um'] + 2 * KEEP_OUT) ** 2 / 1e6:.3f} mm2 |")
     return "\n".join(lines)
 
 

@@ -8,23 +8,26 @@ pair. The chain is fully differential with 100 ohm differential ports, and a mir
 from a 100 uA reference biases both amplifiers.
 
 Every analog block is hand-written SPICE on the PDK's devices (nfet_01v8, pfet_01v8,
-cap_mim_m3_1, res_high_po). The lattice coils are lumped models with a Q of 12 at 3 GHz,
-outside the drawn core. The three lattice cores are drawn in Magic on the PDK's device
-generators and their extracted netlists (capacitance only) replace the schematics in every
-chain bench. The other blocks are still simulated as schematics.
+cap_mim_m3_1, res_high_po). The coils are lumped models with a Q of 12 at 3 GHz, outside the
+drawn core, each the pi model of a planned metal-5 spiral with its capacitance to ground and
+across. Coils in series with the lines between the interstage amplifier, lat90, lat45 and the
+output absorb the lattice coils' capacitance into short artificial lines. The three lattice
+cores are drawn in Magic on the PDK's device generators, with both ends of every switch
+branch pinned, and their extracted netlists (capacitance only) replace the schematics in
+every chain bench, while each branch's strap R and L stands in its wrapper. The other blocks
+are still simulated as schematics.
 
 ## Block diagram
 
 ```
-             6.1 nH
-RFIN_P/N --+--+-----+   +--------+   +-------+   +-------+   +-------+   10 pF
-           )  | lna |-->| lat180 |-->| isamp |-->| lat90 |-->| lat45 |--||--> RFOUT_P/N
-           +--+-----+   +--------+   +-------+   +-------+   +-------+
-                 ^          ^            ^           ^           ^
- IREF --> bias --+----------|------------+           |           |
- B2 ------------------------+     B1 ----------------+  B0 ------+
+             6.1 nH                                       in          mid          out
+RFIN_P/N --+--+-----+   +--------+   +-------+   +------+ +-------+ +------+ +-------+ +---+  10 pF
+           )  | lna |-->| lat180 |-->| isamp |-->| 2.13 |-| lat90 |-| 2.21 |-| lat45 |-|1.74|--||--> RFOUT_P/N
+           +--+-----+   +--------+   +-------+   +------+ +-------+ +------+ +-------+ +---+
+                 ^          ^            ^                    ^                   ^
+ IREF --> bias --+----------|------------+                    |                   |
+ B2 ------------------------+                  B1 ------------+       B0 ---------+
 ```
-
 The code is 4 B2 + 2 B1 + B0, and each set bit advances the output phase by its weight, so
 code k is ideally k x 45 degrees ahead of code 0.
 
@@ -32,31 +35,33 @@ code k is ideally k x 45 degrees ahead of code 0.
 
 Figures are the worst over 2 to 4 GHz and the eight codes, from a 100 ohm differential source
 into a 100 ohm differential load, at the four corners (tt, ss_hot, ss_cold, ff_cold). The three
-lattice cores are simulated from their drawn layouts (Magic extraction, capacitance only). The
-LNA, the interstage amplifier and the bias are simulated as schematics with estimated wire
-loads, so signoff marks each chain row "on the schematic". Every figure comes from
-`signoff run signoff/clupas.toml` as `.ci/run` ran it on a clean clone of commit 9b69ece, which
-ended in `SIGNOFF PASS`, as did the drawn cores' own configurations.
+lattice cores are simulated from their drawn layouts (Magic extraction, capacitance only) with
+their straps, and every coil as its pi model. The LNA, the interstage amplifier and the bias
+are simulated as schematics with estimated wire loads, so signoff marks each chain row "on
+the schematic". Every figure comes from `signoff run signoff/clupas.toml` as `.ci/run` ran it
+on a clean clone of commit CIRUN, which ended in `SIGNOFF OPEN`: the gain, noise figure and
+input return loss rows miss, and stand in `signoff/pending` with their records. The drawn
+cores' own configurations ended in `SIGNOFF PASS`.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| RMS phase error | at most 6 deg | 5.51 deg | 5.90 deg (ss_hot) | met |
-| RMS phase error, 20 mismatch samples at tt | at most 6 deg | 5.52 deg (worst sample) | | met |
-| RMS gain error | at most 1.2 dB | 0.91 dB | 1.13 dB (ss_hot) | met |
-| Noise figure | at most 6.5 dB | 5.58 dB | 6.05 dB (ss_hot) | met |
-| S21 | at least 3 dB | 6.01 dB | 5.83 dB (ss_hot) | met |
-| Input return loss | at least 10 dB | 14.2 dB | 11.09 dB (ss_hot) | met |
-| Supply power at 1.8 V, 27 C | at most 28 mW | 25.6 mW | | met |
-| Worst code phase error, 3 GHz transient, tt | at most 11.25 deg | 7.29 deg | | met |
-| Worst code phase error, 3 GHz transient | at most 11.25 deg | 7.29 deg | 9.91 deg (ss_hot) | met |
-| Rollett K, 0.1 to 12 GHz, worse of both modes | at least 1 | 10.5 | 6.80 (ss_cold) | met |
-| mu of the chain, 0.1 to 12 GHz, worse of both modes | at least 1 | 1.007 | 1.006 (ff_cold) | met |
-| mu of the LNA alone | at least 1 | 1.021 | 1.017 (ss_hot) | met |
-| mu of the interstage amplifier alone | at least 1 | 1.041 | 1.022 (ff_cold) | met |
-| Bias and common-mode settling after the supply ramp | at most 2 us | 0.32 us | 0.44 us (ss_hot) | met |
-| Model against transistors, greatest RMS phase difference | at most 1 deg | 0.055 deg | 0.259 deg (ss_hot) | met |
-| Noise figure, stretch | at most 5 dB | 5.58 dB | 6.05 dB (ss_hot) | missed, gates nothing |
-| RMS phase error, stretch | at most 3.5 deg | 5.51 deg | 5.90 deg (ss_hot) | missed, gates nothing |
+| RMS phase error | at most 6 deg | 2.48 deg | 3.15 deg (ss_cold) | met |
+| RMS phase error, 20 mismatch samples at tt | at most 6 deg | 2.54 deg (worst sample) | | met |
+| RMS gain error | at most 1.2 dB | 0.41 dB | 0.62 dB (ss_cold) | met |
+| Noise figure | at most 6.5 dB | 7.24 dB | 7.92 dB (ss_hot) | missed, pending |
+| S21 | at least 3 dB | 1.10 dB | 0.88 dB (ff_cold) | missed, pending |
+| Input return loss | at least 10 dB | 10.41 dB | 7.98 dB (ss_hot) | missed, pending |
+| Supply power at 1.8 V, 27 C | at most 28 mW | 26.8 mW | | met |
+| Worst code phase error, 3 GHz transient, tt | at most 11.25 deg | 1.59 deg | | met |
+| Worst code phase error, 3 GHz transient | at most 11.25 deg | 1.59 deg | 4.76 deg (ss_cold) | met |
+| Rollett K, 0.1 to 12 GHz, worse of both modes | at least 1 | 15.7 | 9.91 (ss_cold) | met |
+| mu of the chain, 0.1 to 12 GHz, worse of both modes | at least 1 | 1.0033 | 1.0033 (ff_cold) | met |
+| mu of the LNA alone | at least 1 | 1.019 | 1.015 (ss_hot) | met |
+| mu of the interstage amplifier alone | at least 1 | 1.042 | 1.024 (ff_cold) | met |
+| Bias and common-mode settling after the supply ramp | at most 2 us | 0.072 us | 0.19 us (ss_hot) | met |
+| Model against transistors, greatest RMS phase difference | at most 1 deg | 0.090 deg | 0.171 deg (ss_hot) | met |
+| Noise figure, stretch | at most 5 dB | 7.24 dB | 7.92 dB (ss_hot) | missed, gates nothing |
+| RMS phase error, stretch | at most 3.5 deg | 2.48 deg | 3.15 deg (ss_cold) | met, gates nothing |
 
 The model row holds the model (`clupas/model.py`), built from the block simulations that
 its own bench (`benches/model.py`) makes at each corner, against the chain's transistors.
@@ -68,14 +73,14 @@ The project adds its own rows in `signoff/clupas.toml`:
 | Project row | Limit | Worst corner | Status |
 |---|---|---|---|
 | Noise bench on a 6 dB pad, error against 1 + (L - 1) T / T0 | at most 0.01 dB | 0.0002 dB (ss_hot) | met |
-| RMS phase error into a load at 0.9 V common mode | at most 6 deg | 5.90 deg (ss_hot) | met |
-| S21 into a load at 0.9 V common mode | at least 3 dB | 5.83 dB (ss_hot) | met |
+| RMS phase error into a load at 0.9 V common mode | at most 6 deg | 3.15 deg (ss_cold) | met |
+| S21 into a load at 0.9 V common mode | at least 3 dB | 0.88 dB (ff_cold) | missed, pending |
 | Interstage amplifier headroom, least Vds - Vdsat | at least 50 mV | 91 mV (ss_cold) | met |
-| LNA input pair gm/Id | at most 13.5 | 12.9 (ss_cold) | met |
-| Each drawn core against the synthesis, phase | at most 1 deg | 0.97 deg (ff_cold, lat180) | met |
-| Each drawn core against the synthesis, level | at most 0.2 dB | 0.11 dB (ff_cold) | met |
-| 180 degree step of the front end, extracted lat180 | at most 0.5 deg | 0.125 deg (ss_hot) | met |
-| The same, 20 mismatch samples at tt | at most 0.5 deg | 0.107 deg | met |
+| LNA input pair gm/Id | at most 13.5 | 12.5 (ss_cold) | met |
+| Each drawn core against the synthesis, phase | at most 1 deg | 0.55 deg (ss_cold) | met |
+| Each drawn core against the synthesis, level | at most 0.2 dB | 0.10 dB (ss_hot) | met |
+| 180 degree step of the front end, extracted lat180 | at most 0.5 deg | 0.075 deg (ss_hot) | met |
+| The same, 20 mismatch samples at tt | at most 0.5 deg | 0.076 deg | met |
 
 `signoff run` also applies three planted faults, each a slip a designer could make, and
 each must turn a met row into a failing one: the LNA's feedback resistors crossed
@@ -90,28 +95,27 @@ PDK's KLayout DRC deck, Magic's full rules and LVS in the same run:
 
 | Core | Area | Row | Worst corner |
 |---|---|---|---|
-| lat180_core | 13173 um2 | 180 degree step between its states, into 200 ohm, at most 0.5 deg | 0.118 deg (ff_cold) |
-| lat90_core | 23429 um2 | output common mode over differential output, at most 0.01 | 0.0017 (ss_hot) |
-| lat45_core | 38484 um2 | output common mode over differential output, at most 0.01 | 0.0084 (ss_hot) |
+| lat180_core | AREA180 um2 | 180 degree step between its states, into 200 ohm, at most 0.5 deg | CORE180 |
+| lat90_core | AREA90 um2 | output common mode over differential output, at most 0.01 | CORE90 |
+| lat45_core | AREA45 um2 | output common mode over differential output, at most 0.01 | CORE45 |
 
-The coils are lumped models and are not drawn.
+The coils are lumped models and are not drawn. The datasheet states each position's coil
+(L, spiral, Q, capacitances, self-resonance and area).
 
-The front end is a current-reuse shunt-feedback LNA behind a 6.1 nH input coil, lat180 and
-the interstage amplifier's input, sized together at the four corners with every coil as its
-spiral's pi model (`design/frontend_search/search.py`, then `python3 -m clupas.size180
---keep`). Its three designs before the pi coils are recorded in
-`doc/notes/frontend-first-design.rst`, `frontend-second-design.rst` and
-`frontend-third-design.rst`, and the three with them in `frontend-pi-coils-first-design.rst`
-and the two notes after it. With the pi coils the front end misses its gain, noise and match
-targets, and a topology change is proposed in `doc/notes/frontend-topology-proposal.rst`. The pair is synthesised against a model of the drawn cores
-fitted to their extraction, with the switches characterised one device a finger as the
-extraction gives them (`doc/notes/switch-characterisation.rst`,
-`doc/notes/pair-with-finger-switches.rst`). With the layout's strap estimates, which the
-extraction does not carry, that model puts the RMS phase error at 7.1 to 7.5 degrees at CI's
-corners, so the row's margin on silicon depends on the straps of lat45's series arm. At the
-crossings outside CI the chain misses S21 and the noise figure at the hot, low-supply corners
-with resistors low (`doc/crossings.rst`). `signoff/pending`, which CI prints, holds these
-crossing misses and the pair's budget test, a listed miss in `tests/test_pair.py`.
+The pair (lat90 and lat45 with the three links) is searched in the model with the coils'
+capacitance and the straps at full weight, min-max over the CI corners with the crossings,
+each link 5 % off and all links off together as weighted terms (`python3 -m clupas.pair`,
+`doc/notes/pair-links-built.rst`). The error split that led there is
+`doc/notes/error-split.rst` (`make split`), and the change of topology was reviewed
+(`doc/design_review.rst`, T1 to T7). The front end is a current-reuse shunt-feedback LNA
+behind a 6.1 nH input coil, lat180 and the interstage amplifier's input, sized together at
+the four corners with every coil as its spiral's pi model (`design/frontend_search/search.py`,
+then `python3 -m clupas.size180 --keep`). With the pi coils it misses its gain, noise and
+match targets in all three designs recorded (`doc/notes/frontend-pi-coils-first-design.rst`
+and the two notes after it), so the chain misses S21, the noise figure and the input return
+loss. Its reviewed topology proposal (`doc/notes/frontend-topology-proposal.rst`) is not
+built. The crossings outside CI are in `doc/crossings.rst`. `signoff/pending`, which CI
+prints, holds these misses with their figures and records.
 
 ## Ports
 
@@ -138,7 +142,7 @@ make chain    # the chain's benches at tt and the results table (build/results.m
 make test     # the tests of the synthesis, model, generators, layout numbers and measurements (pytest)
 ```
 
-`.ci/run` runs `make test` and `make layout`, then `signoff run` on each configuration in
+`.ci/run` runs `make test` and `make chain` (which draws the cores first), then `signoff run` on each configuration in
 `signoff/`, and prints `signoff/pending`. `make layout` draws the three cores into
 `build/layout/` and fails if the straps the script records differ from
 `clupas.layout.planned_straps` by more than 1 %, and `make images` renders `doc/layout_*.png`
@@ -156,12 +160,16 @@ sign-off. The pair's search is sensitive to its inputs and a re-run can end on a
 so check the chain before keeping new sizes (`doc/notes/pair-optimiser-restarts.rst`).
 `make sizes-check` re-runs the pair's synthesis from fresh bench output and compares it with
 the committed sizes. `make crossings` runs each block's shortest bench at the four corners and
-the five crossings of `design/crossings.toml` and writes `build/crossings.md` (about 10
-minutes, recorded in `doc/crossings.rst`). `python3 design/pair_polish/polish.py` scales
+the five crossings of `design/crossings.toml`, four benches side by side, and writes
+`build/crossings.md` (about 12 minutes, recorded in `doc/crossings.rst`, whose table
+`python3 -m clupas.crossings` makes from it). `python3 design/pair_polish/polish.py` scales
 lat90's arm values against the chain's own sparam bench on the extracted cores
 (`doc/notes/pair-chain-polish.rst`).
 `python3 design/frontend_search/search.py` searches the front end's sizes over the corners
 and `ff_hot_lv` (about 15 minutes on two threads), and prints the point to round into `spice/`.
+
+`make split` splits the chain's errors into their causes in the model at the four corners
+(`doc/notes/error-split.rst`).
 
 The model's records run the model bench at tt and ss_hot, then the model
 (`doc/records.rst`, about a minute each): `make coil-q` (the rows against coil Q from 6 to
@@ -173,9 +181,9 @@ benches at the four corners and draws the datasheet's curves (`doc/datasheet_*.p
 
 | Path | Contents |
 |---|---|
-| `spice/` | one block a file: `lna`, `lat180_core`, `lat90_core`, `lat45_core`, `isamp`, `bias`, the `coil` model, the lattice wrappers and the chain `clupas` |
+| `spice/` | one block a file: `lna`, `lat180_core`, `lat90_core`, `lat45_core`, `isamp`, `bias`, the `coil` pi model, the generated input coil, lattice wrappers and pair links, and the chain `clupas` |
 | `benches/` | ngspice decks and their post scripts, and the model's command bench (`model.py`) |
-| `clupas/` | two-port and lattice network arithmetic (`network.py`), lattice synthesis (`lattice.py`), model of errors and noise (`model.py`) and its records (`records.py`), core generator (`cores.py`), layout numbers and strap estimates (`layout.py`), coil area estimate (`coils.py`), measurements (`measure.py`), datasheet curves (`plots.py`) |
+| `clupas/` | two-port and lattice network arithmetic (`network.py`), lattice equations and shared synthesis arithmetic (`lattice.py`), lat180 sizing (`size180.py`), the pair's search (`pair.py`), the drawn cores' parasitic fit (`drawn.py`), model of errors and noise (`model.py`), its error split (`split.py`) and records (`records.py`), core generator (`cores.py`), layout numbers and strap estimates (`layout.py`), the coils' pi models (`coils.py`), the crossing table (`crossings.py`), measurements (`measure.py`), datasheet curves (`plots.py`) |
 | `layout/` | the Magic script that draws the lattice cores, and the picture renderer |
 | `signoff/` | the locked limits, the chain's configuration, one configuration for each drawn core, and the pending list |
 | `design/` | the crossing corners outside CI (`crossings.toml`), the front-end search (a parametrised copy of the LNA, lat180 and the interstage input with its own decks) and the chain-level polish of lat90 |
