@@ -329,7 +329,7 @@ front end's next round of work, and the table says so where their test is not bu
      - serious
      - The output return loss is a figure of the sparam bench and stands in the datasheet.
        The interstage output stage is a variable of the pair's design.
-     - COVERED_R23
+     - The sparam bench's figure ``rl_out_min_db`` (5.21 to 6.06 dB at the CI corners), stated in the datasheet; the pair's search carries it as a weighted term (T6). The load record in ``records.rst`` is built by the front end's next round.
    * - R24
      - 10 fF across each coil and 20 fF to ground at each end took the chain to 7.30
        degrees, 1.58 dB and 8.78 dB input return loss at ss_hot.
@@ -403,14 +403,14 @@ front end's next round of work, and the table says so where their test is not bu
      - serious
      - The input coil carries its capacitance in the chain, and the input coil, the LNA's
        input capacitance and a second matching element are front-end variables.
-     - Row ``input_return_loss`` with the pi coils; COVERED_R33
+     - Row ``input_return_loss`` with the pi coils; the three front-end designs with the pi coils (``notes/frontend-pi-coils-*-design.rst``), which miss the row at ss_hot and ss_cold, so it stands in ``signoff/pending``.
    * - R34
      - The pair's own search without straps read 6.3 to 7.3 degrees at its worst cases, and
        a met row would break once the straps landed.
      - serious
      - Target 5.5 degrees at every CI corner with the straps. The error split and the
        search are done in the model first, and the straps land with the pair.
-     - COVERED_R34
+     - Rows ``phase_rms`` and ``gain_rms`` with the straps in every chain bench (3.15 degrees and 0.62 dB at worst); ``test_chosen_sizes_hold_at_mim_corners`` on the pair's record; ``notes/error-split.rst``, ``notes/pair-with-pi-coils.rst`` and ``notes/pair-links-built.rst``.
    * - R35
      - Leads of 300 to 600 um between blocks are 0.24 to 0.49 nH, and 1 to 3 % coupling
        between coils is 30 to 90 pH, in a pair that is not constant-resistance at its ports.
@@ -451,14 +451,14 @@ the pair's model, and are an estimate, not a simulated chain.
      - serious
      - The front end is held to 5.3 dB plus the pair's worst-state loss at each frequency,
        about 12.6 dB at 4 GHz, and the load change counts against the pair.
-     - COVERED_T1
+     - Not fixed: the front-end proposal was not built after three recorded front-end designs, and row ``gain`` stands in ``signoff/pending`` (0.88 dB at ff_cold with the pair built).
    * - T2
      - The front-end proposal alone reads 6.79 dB of noise figure at ss_hot, over the 6.5 dB
        row before the pair is added. A cascade estimate with the pair's 7.3 dB loss gives
        about 7.3 dB at ss_hot and 6.7 dB at tt.
      - serious
      - The front end's noise and gain are designed together with the pair's loss at 4 GHz.
-     - COVERED_T2
+     - Not fixed, as T1. Row ``noise_figure`` stands in ``signoff/pending`` (7.92 dB at ss_hot).
    * - T3
      - Leads of 0.245 nH and 42 fF a side in every line of the three links take the pair's
        third links design to 6.55 degrees at tt and 7.47 at ff_cold, about 19 degrees per
@@ -468,7 +468,7 @@ the pair's model, and are an estimate, not a simulated chain.
      - The pair's search carries the three links shifted together, with the leads'
        capacitance, and the datasheet states each link's inductance including its leads and
        the window over which the rows hold.
-     - COVERED_T3
+     - The pair's search with all three links -5 % and +10 % together and their leads' capacitance, and the judged window of -10 % to +12 % in ``notes/pair-links-built.rst``; the datasheet states each link's inductance with its leads.
    * - T4
      - The LNA's common-mode input resistance is still negative from 2.4 to 22.4 MHz at
        ss_hot (mu of the common mode -1.046 at 3.2 MHz). A passive network at a port keeps
@@ -485,7 +485,7 @@ the pair's model, and are an estimate, not a simulated chain.
      - serious
      - The front-end search is judged over 41 points from 2 to 4 GHz on a deck kept in the
        project, and the port capacitance is recorded with the series coil in place.
-     - COVERED_T5
+     - Not built: the front-end proposal stays a record. Row ``input_return_loss`` stands in ``signoff/pending``.
    * - T6
      - With the links the chain's output return loss is 2.74 to 2.82 dB in the model, and
        into a load with a reflection of 0.2 at eight phases the RMS gain error reaches 1.21
@@ -493,13 +493,13 @@ the pair's model, and are an estimate, not a simulated chain.
      - minor
      - The output reflection is a weighted term of the pair's search, and the datasheet
        states the load the IP tolerates.
-     - COVERED_T6
+     - Figure ``rl_out_min_db`` of the sparam bench (5.21 dB at worst with the links, from 2.2 dB); the loaded errors in ``notes/pair-links-built.rst`` (at most 5.78 degrees and 0.97 dB into a 0.2 reflection, model).
    * - T7
      - With 127 ohm loads the interstage amplifier's common-mode mu at ff_cold falls from
        1.022 to 1.017, under the plan's 1.02.
      - minor
      - None in the circuit. The row is mu of at least 1, and the margin is stated.
-     - Row ``isamp_stability``; COVERED_T7
+     - Row ``isamp_stability``; 1.024 at ff_cold in CI with the built pair's 127 ohm loads.
 
 Claims the reviewer checked that hold:
 
