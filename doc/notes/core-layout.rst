@@ -82,21 +82,23 @@ It also stops on fingers under 4 um, which leave no room for the two buses.
      - Area (um2)
      - Area before
    * - lat180
-     - 199.8 x 37.5
-     - 7483
+     - see the picture
+     - 9317
      - 13173
    * - lat90
-     - 311.8 x 38.5
-     - 12016
+     - see the picture
+     - 12919
      - 22302
    * - lat45
-     - 555.8 x 37.5
-     - 20838
+     - see the picture
+     - 15673
      - 37078
 
-lat45's five Cx squares in one row make it 556 um long, twice a coil's 280 um. Two rows of
-squares around a split switch would halve that and shorten the series strap's spreading (see
-below), which a later revision can take up.
+The areas are signoff's figures for the cores of the pair with links
+(``signoff run signoff/CELL_core.toml``), whose sizes differ from those the floor plan was
+first drawn for. lat45's Cx squares in one row make it the longest core, about twice a coil's width. Two rows
+of squares around a split switch would halve that and shorten the series strap's spreading
+(see below), which a later revision can take up.
 
 Returns to VSS
 --------------
@@ -105,7 +107,8 @@ Every switch node (the node between a switch and its MIM) returns to VSS through
 res_high_po resistor. ``clupas.network.switch_node_res`` sets it for a time constant of 10 ns
 with the switch off, against the MIM and the off switch's capacitance on the node (0.75 fF/um
 of switch, the architecture's switch figures), and ``clupas.cores.switch_node_res`` draws it in
-the narrowest generator that gives at least 2 um of poly. The values lie far above the
+the narrowest generator that gives at least 2 um of poly. Where even 1.41 um poly would need
+a shorter body, the body is held at 2 um and the node settles a little slower. The values lie far above the
 branches' impedance, so the loss they add is small, and the drawn model carries them.
 
 .. list-table::
@@ -173,9 +176,10 @@ the planned straps of the current sizes into each cell's record as
 ``"straps": {"series": {"r_ohm", "l_nh"}, "cross": {...}}``, and ``python3 -m clupas.cores``
 writes them into the wrappers.
 
-Strap of each branch kind, and w^2 L C at 4 GHz with C the branch's MIM
-(``python3 -m clupas.layout straps`` on commit bf7570a). w^2 L C is an aim of the layout and
-gates nothing.
+Strap of each branch kind, and w^2 L C at 4 GHz with C the branch's MIM, for the sizes of
+the pair with links (``make layout`` and its strap record on the commit that merged that pair,
+the part in the core being every piece but the joins and the crossover). w^2 L C is an aim of
+the layout and gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -187,41 +191,41 @@ gates nothing.
      - w^2 L C
      - Of it, in the core
    * - lat180 series and cross
-     - 0.366
-     - 51.0
-     - 9.2
-     - 0.020
-     - 0.004
+     - 0.394
+     - 59.7
+     - 7.5
+     - 0.043
+     - 0.005
    * - lat90 series
-     - 0.231
-     - 32.2
-     - 13.1
-     - 0.069
-     - 0.028
+     - 0.255
+     - 37.2
+     - 16.4
+     - 0.097
+     - 0.043
    * - lat90 cross
-     - 0.617
-     - 116.0
-     - 9.7
-     - 0.047
+     - 0.704
+     - 140.2
+     - 9.1
+     - 0.065
      - 0.004
    * - lat45 series
-     - 0.251
-     - 48.9
-     - 38.0
-     - 0.244
-     - 0.190
+     - 0.263
+     - 45.7
+     - 34.7
+     - 0.184
+     - 0.140
    * - lat45 cross
-     - 1.248
-     - 288.8
-     - 23.0
-     - 0.038
-     - 0.003
+     - 0.838
+     - 175.7
+     - 12.5
+     - 0.029
+     - 0.002
 
 The cross joins are long, because each cross node sits near the series pin of the large MIM,
-but their MIMs are small. lat45's series branch misses the aim of 0.03 in the core by far: of
-its 38 pH, 13.7 pH is the inner plate's spread from the 72 fingers to five squares in a
-150 um row and 12.8 pH the B pin's spread over them. The joins add 10.9 pH. The earlier core
-had 56 pH in the same branch without any join.
+but their MIMs are small. lat45's series branch misses the aim of 0.03 in the core by far:
+34.7 of its 45.7 pH lie in the core, mostly the inner plate's spread from the fingers to the
+squares in one row and the B pin's spread over them. The core before the pins were split had
+56 pH in the same branch without any join.
 
 Results
 -------
