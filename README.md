@@ -39,7 +39,7 @@ lattice cores are simulated from their drawn layouts (Magic extraction, capacita
 their straps, and every coil as its pi model. The LNA, the interstage amplifier and the bias
 are simulated as schematics with estimated wire loads, so signoff marks each chain row "on
 the schematic". Every figure comes from `signoff run signoff/clupas.toml` as `.ci/run` ran it
-on a clean clone of commit CIRUN, which ended in `SIGNOFF OPEN`: the gain, noise figure and
+on a clean clone of commit cfb94ad, which ended in `SIGNOFF OPEN`: the gain, noise figure and
 input return loss rows miss, and stand in `signoff/pending` with their records. The drawn
 cores' own configurations ended in `SIGNOFF PASS`.
 
@@ -95,9 +95,9 @@ PDK's KLayout DRC deck, Magic's full rules and LVS in the same run:
 
 | Core | Area | Row | Worst corner |
 |---|---|---|---|
-| lat180_core | AREA180 um2 | 180 degree step between its states, into 200 ohm, at most 0.5 deg | CORE180 |
-| lat90_core | AREA90 um2 | output common mode over differential output, at most 0.01 | CORE90 |
-| lat45_core | AREA45 um2 | output common mode over differential output, at most 0.01 | CORE45 |
+| lat180_core | 9317 um2 | 180 degree step between its states, into 200 ohm, at most 0.5 deg | 0.069 deg (ss_cold) |
+| lat90_core | 12919 um2 | output common mode over differential output, at most 0.01 | 0.00002 (ss_hot) |
+| lat45_core | 15673 um2 | output common mode over differential output, at most 0.01 | 0.0000005 (ff_cold) |
 
 The coils are lumped models and are not drawn. The datasheet states each position's coil
 (L, spiral, Q, capacitances, self-resonance and area).
