@@ -52,6 +52,8 @@ def switch_node_res(capacitance, width):
 
     The cores draw it on the poly grid (clupas.cores), within a few percent of this value."""
     return SWITCH_NODE_TAU / (capacitance + SWITCH_NODE_CAP * width)
+
+
 SWITCH_KEYS = tuple(ASSUMED_SWITCH)
 # simulated 2x2 tables per um, by width and frequency
 TABLE_KEYS = ("g_on_s_per_um", "c_on_ff_per_um", "g_off_s_per_um", "c_off_ff_per_um")
