@@ -6,19 +6,18 @@ that the model bench leaves in ``build/model/CORNER`` (``signoff sim signoff/clu
 model --corner CORNER --samples 0``): the LNA and the interstage amplifier as two-ports with
 their noise parameters, and the lattice switch in both states, from 0.5 to 6 GHz, with the
 lattices from ``clupas/lattice_sizes.json`` on the drawn cores' model and without straps.
-The model held the transistors' RMS phase error within 0.26 degree at the four CI corners
-(``doc/notes/model-bench.rst``). It reads 0.26 degree low at ss_hot, so its figures there
-are slightly optimistic.
+The model carries the same pi coils, links and straps as the chain, and held the
+transistors' RMS phase error within 0.17 degree at the four CI corners (CI on commit cfb94ad).
 
 Each target runs the model bench at tt and ss_hot first (``make model-blocks``), then writes
 its figures to ``build/records/`` and its picture to ``doc/``. All three were run on commit
-3290b9b, one after another on one thread, with the cores drawn (``make layout``).
+e64ac60, one after another, with the cores drawn (``make layout``).
 
 Coil Q
 ------
 
-``make coil-q`` (57 s) sets every coil's Q at 3 GHz, the input coil's included, from 6 to 30,
-at tt and ss_hot.
+``make coil-q`` sets every coil's Q at 3 GHz, the input coil's and the links' included, from
+6 to 30, at tt and ss_hot.
 
 .. image:: record_coil_q.png
 
@@ -31,47 +30,45 @@ at tt and ss_hot.
      - Noise figure, tt and ss_hot
      - S21, tt and ss_hot
    * - 6
-     - 6.98 deg, 0.74 dB
-     - 6.97 deg, 1.01 dB
-     - 6.68, 7.12 dB
-     - 2.58, 2.85 dB
+     - 3.54 deg, 0.48 dB
+     - 3.47 deg, 0.57 dB
+     - 9.99, 10.55 dB
+     - -4.88, -4.42 dB
    * - 10
-     - 5.79 deg, 0.87 dB
-     - 5.88 deg, 1.09 dB
-     - 5.65, 6.12 dB
-     - 5.83, 5.76 dB
+     - 2.57 deg, 0.41 dB
+     - 2.80 deg, 0.52 dB
+     - 7.81, 8.48 dB
+     - -0.25, 0.01 dB
    * - 12
-     - 5.48 deg, 0.92 dB
-     - 5.64 deg, 1.12 dB
-     - 5.59, 6.06 dB
-     - 6.07, 5.99 dB
+     - 2.56 deg, 0.41 dB
+     - 2.75 deg, 0.52 dB
+     - 7.29, 7.99 dB
+     - 1.08, 1.25 dB
    * - 14
-     - 5.26 deg, 0.96 dB
-     - 5.96 deg, 1.14 dB
-     - 5.55, 6.01 dB
-     - 6.23, 6.15 dB
+     - 2.56 deg, 0.41 dB
+     - 2.76 deg, 0.53 dB
+     - 6.93, 7.64 dB
+     - 2.08, 2.17 dB
    * - 20
-     - 4.87 deg, 1.04 dB
-     - 6.54 deg, 1.21 dB
-     - 5.47, 5.93 dB
-     - 6.52, 6.45 dB
+     - 2.67 deg, 0.43 dB
+     - 2.88 deg, 0.54 dB
+     - 6.35, 7.05 dB
+     - 3.78, 3.37 dB
    * - 30
-     - 5.03 deg, 1.11 dB
-     - 7.03 deg, 1.28 dB
-     - 5.42, 5.86 dB
-     - 6.74, 6.67 dB
+     - 2.95 deg, 0.45 dB
+     - 3.04 deg, 0.56 dB
+     - 6.21, 6.77 dB
+     - 4.57, 4.15 dB
 
-The pair is tuned for Q 12, where the coils' loss flattens the arms' resonances. At Q 8 the
-phase row misses at both corners, and at Q 6 the noise figure and S21 miss too. Above Q 14
-the phase row misses at ss_hot, from Q 20 the gain row too, and at Q 30 the input return loss
-reads 9.99 dB there, because the sharper resonances that the MIM-high corner pulls into the
-band are no longer damped. Coils from Q 10 to 14 keep every row at both corners, so the
-coils' Q is as much a design value as their inductance.
+The phase and gain rows hold from Q 6 to 30 at both corners, with the links absorbing the
+coils' capacitance. The noise figure and S21 follow the coils' loss, and S21 reaches 3 dB at
+both corners only from about Q 18. The input return loss falls as Q rises (11.0 to 8.2 dB at
+tt), because the input coil's loss helps the match.
 
 Sweep
 -----
 
-``make sweep`` (60 s) takes the eight codes from 0.5 to 6 GHz at tt
+``make sweep`` takes the eight codes from 0.5 to 6 GHz at tt
 (``build/records/sweep_tt.csv``).
 
 .. image:: record_sweep.png
@@ -86,45 +83,44 @@ Sweep
      - Worst S11 (dB)
      - Worst noise figure (dB)
    * - 1.5
-     - 14.1
-     - 3.20
-     - -12.6
-     - -9.9
      - 12.9
+     - 3.52
+     - -24.0
+     - -4.3
+     - 23.5
    * - 2.0
-     - 5.48
-     - 0.92
-     - 6.76
-     - -15.1
-     - 5.39
+     - 2.46
+     - 0.38
+     - 1.08
+     - -10.5
+     - 7.29
    * - 3.0
-     - 2.65
-     - 0.81
-     - 8.85
-     - -14.4
-     - 4.95
+     - 1.09
+     - 0.39
+     - 7.64
+     - -10.5
+     - 5.34
    * - 4.0
-     - 4.41
-     - 0.92
-     - 6.07
-     - -18.0
-     - 5.59
+     - 2.20
+     - 0.20
+     - 2.19
+     - -12.7
+     - 6.66
    * - 4.5
-     - 9.19
-     - 1.66
-     - 2.90
-     - -9.2
-     - 6.11
+     - 3.41
+     - 1.32
+     - -5.57
+     - -5.5
+     - 8.89
    * - 5.0
-     - 16.4
-     - 1.98
-     - -0.44
-     - -5.4
-     - 6.86
+     - 9.18
+     - 5.07
+     - -19.3
+     - -3.0
+     - 16.1
 
-The band is held from 2 to 4 GHz only. Below 2 GHz the input coil and the coupling MIMs
-roll the gain off and the match goes, and above 4 GHz the lattices' steps leave their
-design values, so S21 falls under 3 dB at 4.5 GHz and the phase error doubles.
+The phase and gain errors hold over the band, and S21 peaks near 3 GHz and falls to about
+1 and 2 dB at the band edges, where the front end's gain is lowest.
 
 Yield
 -----
@@ -172,24 +168,23 @@ MIM spread there.
      - Input return loss
      - Every row
    * - tt
-     - 95.0 %
      - 99.5 %
      - 100 %
-     - 100 %
-     - 100 %
-     - 94.5 %
+     - 0 %
+     - 0.5 %
+     - 56.0 %
+     - 0 %
    * - ss_hot
-     - 58.0 %
-     - 99.0 %
+     - 98.5 %
      - 100 %
-     - 100 %
-     - 100 %
-     - 57.5 %
+     - 0 %
+     - 0 %
+     - 0 %
+     - 0 %
 
 .. image:: record_yield.png
 
-The phase row sets the yield. At ss_hot the chain sits 0.10 degree under its 6 degree limit
-(5.90 degrees in CI) and the model 0.36 degree under it, so almost half of the samples pass
-over. The coils' spread moves each lattice's resonances apart, which the pair's search has no
-margin for at the MIM-high corner. The yield figures are the model's, with its assumed
-spreads, and no transistor-level Monte Carlo of the coils stands behind them.
+The phase and gain rows hold in nearly every sample. The noise figure, S21 and the input
+return loss miss at both corners already without spread (``signoff/pending``), so no sample
+meets every row. The yield figures are the model's, with its assumed spreads, and no
+transistor-level Monte Carlo of the coils stands behind them.

@@ -161,7 +161,7 @@ so check the chain before keeping new sizes (`doc/notes/pair-optimiser-restarts.
 `make sizes-check` re-runs the pair's synthesis from fresh bench output and compares it with
 the committed sizes. `make crossings` runs each block's shortest bench at the four corners and
 the five crossings of `design/crossings.toml`, four benches side by side, and writes
-`build/crossings.md` (about 12 minutes, recorded in `doc/crossings.rst`, whose table
+`build/crossings.md` (34 minutes with four jobs on commit cfb94ad, set by the steps bench, recorded in `doc/crossings.rst`, whose table
 `python3 -m clupas.crossings` makes from it). `python3 design/pair_polish/polish.py` scales
 lat90's arm values against the chain's own sparam bench on the extracted cores
 (`doc/notes/pair-chain-polish.rst`).

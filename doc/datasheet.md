@@ -111,7 +111,7 @@ run on commit cfb94ad.
 
 ## Typical curves
 
-From `make plots` on commit d1cac7b (the chain's sparam and noise benches, extracted cores):
+From `make plots` on commit e64ac60 (the chain's sparam and noise benches, extracted cores with their straps, pi coils and links):
 
 ![S21 and relative phase of the eight codes at tt](datasheet_states.png)
 
@@ -119,7 +119,7 @@ From `make plots` on commit d1cac7b (the chain's sparam and noise benches, extra
 
 ![Input match and noise figure at the four corners](datasheet_match_noise.png)
 
-From the model (`doc/records.rst`, commit 3290b9b): the eight codes from 0.5 to 6 GHz at tt,
+From the model (`doc/records.rst`, commit e64ac60): the eight codes from 0.5 to 6 GHz at tt,
 the rows against coil Q at tt and ss_hot, and 200 spread samples at each of tt and ss_hot.
 
 ![Eight codes from 0.5 to 6 GHz, model](record_sweep.png)
@@ -130,9 +130,9 @@ the rows against coil Q at tt and ss_hot, and 200 spread samples at each of tt a
 
 | Record | Result (model) |
 |---|---|
-| Coil Q | every row met from Q 10 to 14 at tt and ss_hot; the pair is tuned for Q 12 |
-| 0.5 to 6 GHz | S21 of the worst code at least 3 dB from 1.85 to 4.45 GHz |
-| Yield, every row | 94.5 % at tt, 57.5 % at ss_hot, set by the phase row |
+| Coil Q | the phase and gain rows hold from Q 6 to 30 at tt and ss_hot; S21 reaches 3 dB only from about Q 18 |
+| 0.5 to 6 GHz | RMS phase error at most 2.5 degrees from 2 to 4 GHz; S21 of the worst code 1.1 dB at 2 GHz, 7.6 dB at 3 GHz and 2.2 dB at 4 GHz |
+| Yield | phase row 99.5 % at tt and 98.5 % at ss_hot, gain row 100 %; every row 0 %, because the noise figure, S21 and the input return loss miss already |
 
 ## Coils
 
