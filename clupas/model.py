@@ -208,11 +208,11 @@ def link_block(corner, freq, inductance_nh, drawn_nh=None, lead_ff=0.0):
     y = np.zeros((freq.size, 4, 4), dtype=complex)
     stamp = stamper(y)
     drawn_as = drawn_nh * 1e-9 if drawn_nh else None
-    lead = 2j * math.pi * freq * lead_ff * 1e-15
+    wiring = 2j * math.pi * freq * lead_ff * 1e-15
     for a, b in ((AP, BP), (AN, BN)):
         stamp_coil(stamp, a, b, inductance_nh * 1e-9, freq, q=corner.coil_q, drawn_as=drawn_as)
-        stamp(a, None, lead)
-        stamp(b, None, lead)
+        stamp(a, None, wiring)
+        stamp(b, None, wiring)
     y = differential_y(y)
     return abcd_from_y(y), passive_noise(y, corner.kelvin)
 

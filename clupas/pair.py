@@ -35,7 +35,7 @@ LOSS_TARGET = 7.0  # dB, the pair's worst state in place, every CI corner
 LOSS_PENALTY = 0.5  # per dB beyond it
 SHARPNESS = 60.0  # of the smooth maximum, per unit of ratio
 # every link off together, as leads or an error of the spiral estimate would make it, each
-# with the leads' capacitance to ground at each end (21 fF per 0.12 nH of lead), against
+# with the leads' capacitance to ground at each end (21 fF per 0.12 nH of wiring), against
 # the limits at CI's corners
 COMMON_SHIFTS = (-0.05, 0.10)
 LEAD_FF_PER_NH = 175.0
@@ -512,8 +512,8 @@ def main(argv=None):
                              f"at weight {COMMON_WEIGHT:g} ({' '.join(f'{shift:g}' for shift in COMMON_SHIFTS)} in "
                              "the design)")
     parser.add_argument("--leads", type=float, nargs="+", default=[], metavar="NH",
-                        help="with --judge, judge CI's corners with each lead added to every "
-                             "link, spiral kept, with the lead's capacitance at each end")
+                        help="with --judge, judge CI's corners with each length of wiring added to "
+                             "every link, spiral kept, with its capacitance at each end")
     parser.add_argument("--start", metavar="SIZES",
                         help="start from this sizes file's pair and links alone, in place of "
                              "the fixed starts")
@@ -548,12 +548,12 @@ def main(argv=None):
         print(f"objective {objective(results, problem.judged):.4f}, "
               f"worst {worst(results, problem.judged)}")
         corners = [case for case in cases if case.weight == "corner"]
-        for lead in arguments.leads:
+        for extra in arguments.leads:
             led = evaluate(corners, *committed, {
-                place: (value + lead, value, LEAD_FF_PER_NH * lead)
+                place: (value + extra, value, LEAD_FF_PER_NH * extra)
                 for place, value in sized.items()})
-            print(f"\nevery link with {lead:g} nH of lead and "
-                  f"{LEAD_FF_PER_NH * lead:.0f} fF at each end")
+            print(f"\nevery link with {extra:g} nH of wiring added and "
+                  f"{LEAD_FF_PER_NH * extra:.0f} fF at each end")
             report(led, corners)
         return
 

@@ -143,11 +143,11 @@ targets of 5.5 degrees and 1.1 dB hold too:
 
 At 15 % high the phase error reads 6.02 degrees at tt and 6.69 degrees at ff_cold, and at
 20 % high 8.7 to 10.5 degrees. 10 % low was the end of the sweep (at most 4.86 degrees and
-0.81 dB). Leads that are not counted in the links add to them. With 0.245 nH of lead and
+0.81 dB). Leads that are not counted in the links add to them. With 0.245 nH of wiring and
 43 fF at each end added to every line of the three links, CI's corners read 3.14 to 4.37
 degrees and 0.49 to 0.71 dB, within the targets. With 0.49 nH and 86 fF they read 11.7 to
 13.2 degrees, far past the row (``python3 -m clupas.pair --judge --leads 0.12 0.245 0.49``,
-commit cae3e18). So the upper half of the 0.24 to 0.49 nH of lead that the architecture
+commit cae3e18). So the upper half of the 0.24 to 0.49 nH of wiring that the architecture
 budgets must come out of the spirals.
 
 Figures in the model
