@@ -7,7 +7,7 @@ model --corner CORNER --samples 0``): the LNA and the interstage amplifier as tw
 their noise parameters, and the lattice switch in both states, from 0.5 to 6 GHz, with the
 lattices from ``clupas/lattice_sizes.json`` on the drawn cores' model and without straps.
 The model carries the same pi coils, links and straps as the chain, and held the
-transistors' RMS phase error within 0.17 degree at the four CI corners (CI on commit cfb94ad).
+transistors' RMS phase error within 0.17 degree at the four CI corners (CI on commit 43745c7).
 
 Each target runs the model bench at tt and ss_hot first (``make model-blocks``), then writes
 its figures to ``build/records/`` and its picture to ``doc/``. All three were run on commit

@@ -39,7 +39,7 @@ lattice cores are simulated from their drawn layouts (Magic extraction, capacita
 their straps, and every coil as its pi model. The LNA, the interstage amplifier and the bias
 are simulated as schematics with estimated wire loads, so signoff marks each chain row "on
 the schematic". Every figure comes from `signoff run signoff/clupas.toml` as `.ci/run` ran it
-on a clean clone of commit cfb94ad, which ended in `SIGNOFF OPEN`: the gain, noise figure and
+on a clean clone of commit 43745c7, which ended in `SIGNOFF OPEN`: the gain, noise figure and
 input return loss rows miss, and stand in `signoff/pending` with their records. The drawn
 cores' own configurations ended in `SIGNOFF PASS`.
 

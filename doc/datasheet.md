@@ -65,7 +65,7 @@ differential load. Min and max are taken over the four corners, typ at tt. "Extr
 the chain with the three lattice cores extracted from their layout (capacitance only), each
 branch's strap R and L in the wrapper, every coil as its pi model, and the amplifiers and
 bias as schematics. The figures are from `signoff run signoff/clupas.toml` as `.ci/run` ran
-it on a clean clone of commit cfb94ad, which ended in `SIGNOFF OPEN`: the gain, noise figure
+it on a clean clone of commit 43745c7, which ended in `SIGNOFF OPEN`: the gain, noise figure
 and input return loss rows miss and stand in `signoff/pending`.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
@@ -107,7 +107,7 @@ its block data at each corner and holds it against the chain (`doc/notes/model-b
 
 The specification holds the model within 1 degree of the transistors at every corner. The
 model carries the same pi coils, links and straps as the chain. Figures from the same CI
-run on commit cfb94ad.
+run on commit 43745c7.
 
 ## Typical curves
 
@@ -168,7 +168,7 @@ values above less the leads. 0.49 nH of wiring added on top of every link breaks
 | lat45_core | 15673 um2 | signoff, `signoff/lat45_core.toml` |
 | Nineteen coils | about 2.14 mm2 | estimate, the planned spirals above with 20 um of keep-out on every side |
 
-The cores' areas are from the CI run on commit cfb94ad. The LNA, the interstage amplifier, the
+The cores' areas are from the CI run on commit 43745c7. The LNA, the interstage amplifier, the
 bias block and the output coupling are not drawn, and no area is given for them.
 
 ![lat180 core](layout_lat180_core.png) ![lat90 core](layout_lat90_core.png) ![lat45 core](layout_lat45_core.png)
