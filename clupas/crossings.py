@@ -2,8 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot_lv", "ss_hot_plow", "ss_cold_plow",
-           "ff_hot_phigh", "ff_cold_phigh")
+from clupas import lattice
+
+CORNERS = lattice.CORNERS + lattice.CROSSINGS
 
 
 def read_rows(path):

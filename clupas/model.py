@@ -16,7 +16,9 @@ from clupas.network import (
 BOLTZMANN = 1.380649e-23
 T0 = 290.0  # K
 R0 = R0_PAIR  # differential, at both ports and between blocks
-INPUT_COIL = json.loads(SIZES.read_text())["input_coil"]["l_nh"] * 1e-9  # spice/input_coil.sp
+# the committed sizes, found beside this module so that an import from any folder works
+INPUT_COIL = json.loads((Path(__file__).parent / SIZES.name).read_text())[
+    "input_coil"]["l_nh"] * 1e-9  # spice/input_coil.sp
 CELLS = ("lat180", "lat90", "lat45")  # set by B2, B1 and B0
 CODES = 8
 

@@ -11,7 +11,7 @@ from scipy import optimize
 
 from clupas import coils, lattice, measure, model, records
 from clupas.lattice import (
-    SIZES, STEP_TONE, WIDTH_MAX, WIDTH_MIN, cell_record, denormalise, design_equations,
+    CORNERS, CROSSINGS, SIZES, STEP_TONE, WIDTH_MAX, WIDTH_MIN, cell_record, denormalise, design_equations,
     dump_json, from_units, rounded, start_record)
 from clupas.network import (
     R0_PAIR, STATE_A, STATE_B, abcd_from_y, cascade, coupling_abcd, differential_y,
@@ -20,8 +20,6 @@ from clupas.network import (
 # CASES
 # CI's corners are held to the targets, and the crossings that the specification's ranges
 # allow are weighted terms against the limits
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
-CROSSINGS = ("ff_hot_lv", "ss_hot_plow", "ss_cold_plow", "ff_hot_phigh", "ff_cold_phigh")
 BLOCKS = records.BLOCKS
 
 # TARGETS

@@ -4,8 +4,8 @@ import sys
 from pathlib import Path
 
 from clupas import model, records
+from clupas.lattice import CORNERS
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 PAIR = ("lat90", "lat45")
 FIGURES = {
     "phase_rms_deg": "phase_rms_max_deg",
@@ -30,7 +30,7 @@ CAUSES = (
 )
 # cases beside the causes
 EXTRA = (
-    ("all straps off, as the chain today", {"straps": False}),
+    ("all straps off", {"straps": False}),
     ("straps with 1.5 times their L", {"strap_inductance_scale": 1.5}),
     ("every cause out, the pair's own design", {
         "ideal_cells": PAIR + ("lat180",), "matched_isamp_output": True,
