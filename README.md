@@ -58,11 +58,12 @@ cores' own configurations ended in `SIGNOFF PASS`.
 | mu of the chain, 0.1 to 12 GHz, worse of both modes | at least 1 | 1.0033 | 1.0033 (ff_cold) | met |
 | mu of the LNA alone | at least 1 | 1.019 | 1.015 (ss_hot) | met |
 | mu of the interstage amplifier alone | at least 1 | 1.042 | 1.024 (ff_cold) | met |
-| Bias and common-mode settling after the supply ramp | at most 2 us | 0.072 us | 0.19 us (ss_hot) | met |
+| Bias and common-mode settling after a 1 us supply ramp, each node within 1 % of VDD | at most 2 us | 0.072 us | 0.19 us (ss_hot) | met |
 | Model against transistors, greatest RMS phase difference | at most 1 deg | 0.090 deg | 0.171 deg (ss_hot) | met |
 | Noise figure, stretch | at most 5 dB | 7.24 dB | 7.92 dB (ss_hot) | missed, gates nothing |
 | RMS phase error, stretch | at most 3.5 deg | 2.48 deg | 3.15 deg (ss_cold) | met, gates nothing |
 
+The settling row has IREF on from the start of the ramp; a faster supply ramp settles later.
 The model row holds the model (`clupas/model.py`), built from the block simulations that
 its own bench (`benches/model.py`) makes at each corner, against the chain's transistors.
 The datasheet (`doc/datasheet.md`) gives the electrical characteristics with their sources,
@@ -121,7 +122,7 @@ prints, holds these misses with their figures and records.
 
 | Pin | Direction | Function |
 |---|---|---|
-| RFINP, RFINN | input | RF input, 100 ohm differential, AC-coupled inside the LNA |
+| RFINP, RFINN | input | RF input, 100 ohm differential, AC-coupled inside the LNA; common mode to ground through a resistance or directly, or left open, since an inductive return (a choke) makes the chain oscillate in common mode |
 | RFOUTP, RFOUTN | output | RF output, 100 ohm differential, AC-coupled through 10 pF MIMs |
 | B2, B1, B0 | input | phase code, static CMOS levels (180, 90 and 45 degrees) |
 | IREF | input | 100 uA reference current into the bias block |

@@ -54,6 +54,10 @@ Area).
 | Frequency | 2 | | 4 | GHz |
 | Source and load, differential | | 100 | | ohm |
 
+The RF inputs were characterised with 50 ohm from each pin to ground. Their common mode must
+return to ground through a resistance or directly, or be left open: an inductive common-mode
+return, such as a balun's centre tap through a choke, makes the chain oscillate in common mode.
+
 The corners of characterisation are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 85 C, resistors and
 MIMs high), ss_cold (ss, 1.71 V, -40 C, resistors and MIMs high) and ff_cold (ff, 1.89 V,
 -40 C, resistors and MIMs low).
@@ -81,14 +85,15 @@ and input return loss rows miss and stand in `signoff/pending`.
 | Supply power | | 26.8 | | mW | at most 28 | extracted |
 | Rollett K, 0.1 to 12 GHz, every code | 9.91 (ss_cold) | 15.7 | | | at least 1 | extracted |
 | mu, 0.1 to 12 GHz, every code | 1.0033 (ff_cold) | 1.0033 | | | at least 1 | extracted |
-| Bias settling after a supply ramp, to 1 % | | 0.072 | 0.19 (ss_hot) | us | at most 2 | extracted |
+| Bias settling after a 1 us supply ramp, each node within 1 % of VDD | | 0.072 | 0.19 (ss_hot) | us | at most 2 | extracted |
 | 180 degree step error of the front end | | 0.065 | 0.075 (ss_hot) | deg | at most 0.5 | extracted |
 
 The stretch figure of an RMS phase error of at most 3.5 degrees is met at every corner, and
 the noise figure's stretch of 5 dB is met at none. The chain's mu near 1.003 is set at the
 sweep's ends by the passive output's own reflection (1/|S22| there), not by an amplifier.
 The amplifiers alone hold mu of at least 1.015 (LNA, ss_hot) and 1.024 (interstage
-amplifier, ff_cold) from 0.1 to 12 GHz.
+amplifier, ff_cold) from 0.1 to 12 GHz. The bias settling row has IREF on from the start of the
+ramp; a faster supply ramp settles later.
 
 ## Model against the transistors
 
@@ -185,8 +190,8 @@ bias block and the output coupling are not drawn, and no area is given for them.
   designs with them are in `doc/notes/frontend-pi-coils-*-design.rst`.
 - At corners outside CI, where process, supply, temperature and the passives do not move
   together, see `doc/crossings.rst`.
-- Into a load with a reflection of 0.2 at eight phases the model reads at most 5.78 degrees
-  and 0.97 dB at the CI corners (`doc/notes/pair-links-built.rst`).
+- Into a load with a reflection of 0.2 the RMS phase error passes 6 degrees at ss_cold at
+  some load phases, while the RMS gain error stays below 1 dB.
 - RFOUTP and RFOUTN are AC-coupled, so the next stage may be biased (0.9 V common mode was
   simulated). The lattices and every switch node sit at 0 V DC through their own return
   resistors.
