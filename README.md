@@ -64,6 +64,7 @@ cores' own configurations ended in `SIGNOFF PASS`.
 | RMS phase error, stretch | at most 3.5 deg | 2.48 deg | 3.15 deg (ss_cold) | met, gates nothing |
 
 The settling row has IREF on from the start of the ramp; a faster supply ramp settles later.
+
 The model row holds the model (`clupas/model.py`), built from the block simulations that
 its own bench (`benches/model.py`) makes at each corner, against the chain's transistors.
 The datasheet (`doc/datasheet.md`) gives the electrical characteristics with their sources,

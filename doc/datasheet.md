@@ -92,8 +92,10 @@ The stretch figure of an RMS phase error of at most 3.5 degrees is met at every 
 the noise figure's stretch of 5 dB is met at none. The chain's mu near 1.003 is set at the
 sweep's ends by the passive output's own reflection (1/|S22| there), not by an amplifier.
 The amplifiers alone hold mu of at least 1.015 (LNA, ss_hot) and 1.024 (interstage
-amplifier, ff_cold) from 0.1 to 12 GHz. The bias settling row has IREF on from the start of the
-ramp; a faster supply ramp settles later.
+amplifier, ff_cold) from 0.1 to 12 GHz.
+
+The bias settling row has IREF on from the start of the ramp; a faster supply ramp settles
+later.
 
 ## Model against the transistors
 
